@@ -1,0 +1,34 @@
+# Sectick: benches, tests and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/sectick.toml
+BENCH ?= dll
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all rtl sweep bench test pytest rtl-test signoff clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+# whole circuit at tt, printing the codes of the hit sweep
+sweep: rtl
+	$(SIGNOFF) sim $(CONFIG) core --corner tt
+
+# one bench at one corner while designing
+bench: rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every test, then the sign-off run
+test: pytest rtl-test signoff
+
+signoff: rtl
+	cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

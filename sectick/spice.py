@@ -1,0 +1,66 @@
+"""Running ngspice decks for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# the kit's models need HSPICE compatibility; one thread a run
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set numdgt=10
+"""
+
+ERROR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*doAnalyses: .*|.*timestep too small.*)$",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings that signoff hands to a command bench."""
+    try:
+        return {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is unset") from None
+
+
+def run(deck_text, folder, name, minutes=40):
+    """Write deck_text as folder/name.sp, run ngspice in batch there, return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck}: over {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    problems = [line for line in ERROR.findall(text) if "warning" not in line.lower()]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit {result.returncode}"
+        raise SimulationError(f"{deck}: {detail}")
+    return text
+
+
+def measures(log_text):
+    """The 'name = value' lines that ngspice printed, as floats."""
+    values = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$",
+                                  log_text, re.MULTILINE):
+        values[name.lower()] = float(value)
+    return values
