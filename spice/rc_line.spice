@@ -11,7 +11,7 @@
 + vdd vss
 
 * hit driver, fanout about 3 a stage
-* The last stage drives up to 1.2 pF of line at the longest code, so its
+* The last stage drives about 1 pF of line at the longest code, so its
 * output resistance is kept well under the first segment's 300 ohm.
 xmdn1 drive1 hit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdp1 drive1 hit vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -23,9 +23,9 @@ xmdn4 tap0 drive3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd
 xmdp4 tap0 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * segments
-* Lengths were fitted for equal 62.5 ps copy spacings at common code 8 (tt).
-* R1 is longer than R2 because tap 0 has the driver's sharp edge and its buffer
-* fires earlier than the slope-limited buffers further down.
+* Lengths were fitted in simulation for equal 62.5 ps copy spacings at common
+* code 8 at tt. Elmore sizing (R_k in proportion to 1/(8-k)) leaves the first
+* spacings short, because the copies are timed at half supply after a buffer.
 xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=5.96
 xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=4.69
 xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=4.8
@@ -66,8 +66,8 @@ cw_tap7 tap7 vss 5.5f
 .ends rc_line
 
 * bank: bit i is 2^i separate 4 fF units and one switch 2^i x 0.42 um wide
-* Switch widths scale with the capacitance so every bit sees the same 10 ps
-* on-resistance time constant and the binary weights hold at every corner.
+* Switch widths scale with the capacitance, so every bit has the same on-state
+* time constant (about 10 ps at tt) and the weights stay binary at every corner.
 .subckt rc_line_bank tap b0 b1 b2 b3 b4 vss
 
 * bit 0
