@@ -8,6 +8,7 @@ from pathlib import Path
 # the kit's models need HSPICE compatibility; one thread a run
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
+set norefvalue
 set num_threads=1
 set numdgt=10
 """
