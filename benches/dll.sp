@@ -1,0 +1,148 @@
+dll: lock from reset, static phase error, wander, delay range and pump currents
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* reference clock, 50 ohm source, 100 ps edges
+vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+rref ref_src ref_in 50
+
+* reset, released at 18 ns through 1 kohm
+vrst rst_src 0 pwl(0 0 18n 0 18.2n {vdd})
+rrst rst_src rst_n 1k
+
+* the loop
+xclk ref_in ref_out vdd 0 clock_buffer
+xbias ibias ipump ifloor iosc vdd 0 bias_mirror
+xdb vctrl ifloor vbn vbp vdd 0 delay_bias
+xline ref_out vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 pd_ref pd_fb vdd 0 delay_line
+xpd pd_ref pd_fb rst_n up down gear locked vdd 0 phase_detector
+xcp up down gear rst_n ipump vctrl vdd 0 charge_pump
+
+* loads: logic clock, lock flag, stopped oscillator leg
+clogic ref_out 0 30f
+clocked locked 0 5f
+cosc iosc 0 100f
+
+* tap loads, eight latch inputs and 10 fF of wire each, until the latch array exists
+.subckt latch_inputs tap vss
+xg1 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg3 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg4 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg5 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg6 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg7 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg8 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire tap vss 10f
+.ends latch_inputs
+xload1 tap1 0 latch_inputs
+xload2 tap2 0 latch_inputs
+xload3 tap3 0 latch_inputs
+xload4 tap4 0 latch_inputs
+xload5 tap5 0 latch_inputs
+xload6 tap6 0 latch_inputs
+xload7 tap7 0 latch_inputs
+xload8 tap8 0 latch_inputs
+
+* range runs hold vctrl through rhold; in the loop run rhold is open
+vhold vhold 0 0.9
+rhold vctrl vhold 1e12
+
+* pump current check: a second pump and mirror, vctrl held by vpump
+ibias2 vdd ibias2 10u
+ribias2 vdd ibias2 10meg
+xbias2 ibias2 ipump2 ifloor2 iosc2 vdd 0 bias_mirror
+cfloor2 ifloor2 0 100f
+cosc2 iosc2 0 100f
+vup2 up2_src 0 0
+vdown2 down2_src 0 0
+rup2 up2_src up2 1k
+rdown2 down2_src down2 1k
+vgear2 gear2 0 {vdd}
+vrst2 rst2 0 {vdd}
+xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd 0 charge_pump
+vpump vpump 0 0.9
+
+.control
+set wr_singlescale
+save v(vdd) v(xline.c0) v(xline.c8) v(vctrl) v(gear) v(locked) i(vpump)
+tran 30p 620n
+let vhalf = v(vdd)[0]/2
+set vh = "$&vhalf"
+let period = 4n
+let release = 18.1n
+
+* line delay of each edge, cell 1 input (dummy output) to cell 8 output
+let nedge = 152
+let tin = vector(nedge)
+let err = vector(nedge)
+let k = 0
+while k < nedge
+  let kk = k + 1
+  meas tran tc0 when v(xline.c0)=$&vhalf rise=$&kk
+  meas tran tc8 when v(xline.c8)=$&vhalf rise=$&kk
+  let tin[k] = tc0
+  let err[k] = tc8 - tc0 - period
+  let k = k + 1
+end
+
+* final band: the mean of the last 40 edges +-15 ps (half the wander limit);
+* lock_cycles counts reference cycles from reset release to the first edge
+* after which every edge stays inside that band
+let nlast = 40
+let first = nedge - nlast
+let final = mean(err[first,nedge-1])
+let wander = maximum(err[first,nedge-1]) - minimum(err[first,nedge-1])
+let kin = nedge - 1
+while kin > 0
+  if abs(err[kin-1] - final) > 15p
+    break
+  end
+  let kin = kin - 1
+end
+let lockc = (tin[kin] - release)/period
+let lockc = floor(lockc + 0.999)
+let phase_err = abs(final)*1e12
+let wander_ps = wander*1e12
+echo "lock_cycles = $&lockc"
+echo "phase_error_ps = $&phase_err"
+echo "wander_pp_ps = $&wander_ps"
+meas tran vctrl_lock avg v(vctrl) from=460n to=620n
+set vlock = "$&vctrl_lock"
+let vfull = v(vdd)[0]
+set vfull = "$&vfull"
+let vtop = v(vdd)[0] - 0.5
+set vtop = "$&vtop"
+
+* delay range, vctrl held at each compliance edge
+alter rhold = 10
+alter vhold dc = 0.5
+tran 30p 40n
+meas tran tlo0 when v(xline.c0)=$vh rise=6
+meas tran tlo8 when v(xline.c8)=$vh rise=6
+let dlong = (tlo8 - tlo0)*1e9
+echo "delay_long_ns = $&dlong"
+alter vhold dc = $vtop
+tran 30p 40n
+meas tran thi0 when v(xline.c0)=$vh rise=6
+meas tran thi8 when v(xline.c8)=$vh rise=6
+let dshort = (thi8 - thi0)*1e9
+echo "delay_short_ns = $&dshort"
+
+* pump currents, tracking gear, vctrl at its locked value
+alter vpump dc = $vlock
+alter vup2 dc = $vfull
+op
+let iup = i(vpump)*1e6
+echo "pump_up_ua = $&iup"
+alter vup2 dc = 0
+alter vdown2 dc = $vfull
+op
+let idown = -i(vpump)*1e6
+echo "pump_down_ua = $&idown"
+echo "vctrl_lock = $vlock"
+.endc
+.end
