@@ -1,0 +1,42 @@
+Design failures
+===============
+
+Each entry is a circuit or bench that did not work when first simulated, what caused it and how
+it was fixed. Runs are schematic simulations at tt unless an entry names another corner.
+
+RC line
+-------
+
+Uneven spacings from Elmore-sized segments
+   The first segment lengths came from an Elmore estimate and gave copy spacings of 52 to 75 ps
+   at code 8. The copies are timed at half supply after a tap buffer, which the estimate does not
+   see. The seven lengths were fitted in simulation instead.
+
+Slow copy edges
+   A two-stage tap buffer gave copy edges of 118 to 165 ps, slower on the far taps where the line
+   edge is slow. A four-stage tapered buffer gives 80 ps on every copy.
+
+Hit oscillator
+--------------
+
+PMOS bias diodes at l = 2
+   The reference diode needed 1.45 V of gate drive at 10 uA, which left the bias node at 0.35 V
+   with no headroom, and the four settings shrank to 18 to 34 MHz. Wider devices at l = 0.5 fixed it.
+
+Select switches on the PMOS drain side
+   Their source rode at about 0.75 V and lost gate drive at ss, which held setting 11 to 52 MHz.
+   The legs are now NMOS, switched at their sources.
+
+First edge of the ring
+   The ring was held with its output high, so the first rising edge after enable was the second
+   edge and start-up read 73 ns at setting 00. The hold pattern now leaves the output low, and
+   start-up is about 44 ns.
+
+Core bench
+----------
+
+Run time of the lock step
+   The first lock run loaded the DLL taps with the whole latch array and a 10 ps step limit, and
+   took 9 minutes for 120 cycles. Gate loads for the latch inputs and a 20 ps limit bring it to
+   under 5 minutes. A 50 ps limit was tried and moved tap edges by up to 6 ps against a 10 ps run,
+   so it was not kept. The KLU solver is used in every core deck.
