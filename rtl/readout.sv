@@ -1,0 +1,190 @@
+// Hit readout on the buffered reference clock.
+// The set-only hit flag is synchronised twice, once on each clock edge. Once the chain whose
+// sampling edge lies far from the flag's rise has seen it, we take the snapshot of the 64 latch
+// states, clear the flag and pulse arm low for half a cycle to re-arm the hit gate; the code of
+// copy 0 alone is enough to pick that chain. The next edge reports the code with the hit's own
+// reference cycle, or drops the hit as an overrun when it falls within the dead time of the last
+// reported one. Nothing is reported, and the gate is not re-armed, until locked is seen.
+
+`timescale 1ps / 1ps
+
+module readout #(
+    parameter int FLAG_DELAY = 18,   // hit phase zero to flag at the synchroniser, LSB
+    parameter int CYCLE_BITS = 16,
+    parameter int DEAD_LSB   = 256   // 4 reference cycles
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  locked,
+    input  logic                  flag,
+    input  logic                  overrun,
+    input  logic [63:0]           q,
+    output logic [63:0]           snapshot,
+    input  logic [5:0]            code,      // encoder output for the snapshot
+    output logic                  clear,
+    output logic                  arm,
+    output logic                  valid,
+    output logic [5:0]            code_out,
+    output logic                  overrun_out,
+    output logic [CYCLE_BITS-1:0] cycle_out
+);
+
+    localparam int STAMP_BITS = CYCLE_BITS + 6;
+
+    typedef enum logic [1:0] {UNLOCKED, IDLE, BLANK1, BLANK2} state_t;
+
+    state_t state;
+
+    logic lock_1, lock_2;
+    logic rise_1, rise_2;
+    logic fall_1, fall_2;
+    logic over_1, over_2, over_3;
+
+    logic [CYCLE_BITS-1:0] count;
+    logic [CYCLE_BITS-1:0] capture;
+    logic                  use_rise;
+    logic                  report;
+
+    logic hold_p, hold_n;
+    logic unlocked_n;
+
+    logic [STAMP_BITS-1:0] last_stamp;
+    logic                  recent;
+
+    // synchronisers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {lock_1, lock_2} <= '0;
+            {rise_1, rise_2} <= '0;
+            fall_2 <= 1'b0;
+            {over_1, over_2, over_3} <= '0;
+        end else begin
+            lock_1 <= locked;
+            lock_2 <= lock_1;
+            rise_1 <= flag;
+            rise_2 <= rise_1;
+            fall_2 <= fall_1;
+            over_1 <= overrun;
+            over_2 <= over_1;
+            over_3 <= over_2;
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) fall_1 <= 1'b0;
+        else        fall_1 <= flag;
+    end
+
+    // Chain choice from copy 0's leading tap, which puts the phase within 4 LSB of the code.
+    // The chain whose first stage sampled at least 12 LSB away from the flag's rise is used.
+    logic [2:0] lead;
+    logic [5:0] phase_guess;
+    logic       pick_rise;
+
+    always_comb begin
+        lead = '0;
+        for (int k = 7; k >= 0; k--)
+            if (q[k] && !q[(k + 1) % 8])
+                lead = 3'(k);
+    end
+
+    assign phase_guess = {lead, 3'b100} + 6'(FLAG_DELAY % 64);
+    assign pick_rise   = (phase_guess >= 6'd16) && (phase_guess < 6'd48);
+
+    wire seen = pick_rise ? rise_2 : fall_2;
+
+    // own cycle of the hit from the chosen chain
+    logic [7:0]            lag;
+    logic [CYCLE_BITS-1:0] own_cycle;
+    logic [STAMP_BITS-1:0] stamp;
+    logic                  in_dead_time;
+
+    assign lag          = 8'(code) + 8'(FLAG_DELAY) + (use_rise ? 8'd0 : 8'd32);
+    assign own_cycle    = capture - CYCLE_BITS'(lag[7:6]) - (use_rise ? CYCLE_BITS'(1) : '0);
+    assign stamp        = {own_cycle, code};
+    assign in_dead_time = recent && (STAMP_BITS'(stamp - last_stamp) < STAMP_BITS'(DEAD_LSB));
+
+    // sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= UNLOCKED;
+            count       <= '0;
+            capture     <= '0;
+            use_rise    <= 1'b0;
+            report      <= 1'b0;
+            snapshot    <= '0;
+            hold_p      <= 1'b0;
+            valid       <= 1'b0;
+            overrun_out <= 1'b0;
+            code_out    <= '0;
+            cycle_out   <= '0;
+            last_stamp  <= '0;
+            recent      <= 1'b0;
+        end else begin
+            count       <= count + 1'b1;
+            hold_p      <= 1'b0;
+            report      <= 1'b0;
+            valid       <= 1'b0;
+            overrun_out <= 1'b0;
+
+            if (recent && (count - last_stamp[STAMP_BITS-1:6] >= CYCLE_BITS'(16)))
+                recent <= 1'b0;
+
+            case (state)
+                UNLOCKED:
+                    if (lock_2) begin
+                        hold_p <= 1'b1;
+                        state  <= BLANK1;
+                    end
+                IDLE:
+                    if (!lock_2) begin
+                        state <= UNLOCKED;
+                    end else if (seen) begin
+                        snapshot <= q;
+                        capture  <= count - 1'b1;
+                        use_rise <= pick_rise;
+                        hold_p   <= 1'b1;
+                        report   <= 1'b1;
+                        state    <= BLANK1;
+                    end
+                // The old flag still shows in the chains for two edges after the clear.
+                BLANK1:
+                    if (lock_2) state <= BLANK2;
+                    else        state <= UNLOCKED;
+                BLANK2:
+                    if (lock_2) state <= IDLE;
+                    else        state <= UNLOCKED;
+            endcase
+
+            if (report && lock_2) begin
+                if (in_dead_time) begin
+                    overrun_out <= 1'b1;
+                end else begin
+                    valid      <= 1'b1;
+                    code_out   <= code;
+                    cycle_out  <= own_cycle;
+                    last_stamp <= stamp;
+                    recent     <= 1'b1;
+                end
+            end
+
+            if (state != UNLOCKED && lock_2 && over_2 && !over_3)
+                overrun_out <= 1'b1;
+        end
+    end
+
+    // Arm is low and clear high from the decision edge to the next falling edge.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hold_n     <= 1'b0;
+            unlocked_n <= 1'b1;
+        end else begin
+            hold_n     <= hold_p;
+            unlocked_n <= (state == UNLOCKED);
+        end
+    end
+
+    assign arm   = !(hold_p && !hold_n);
+    assign clear = unlocked_n || (hold_p && !hold_n);
+
+endmodule

@@ -1,0 +1,281 @@
+// Readout sequences against a model of the hit gate, the latch array and the set-only flag
+
+`timescale 1ps / 1ps
+
+module tb_readout;
+
+    localparam int  FLAG_DELAY = 18;
+    localparam real PERIOD     = 4000.0;
+    localparam real LSB        = PERIOD / 64.0;
+    localparam real TAP_PHASE  = 500.0;   // code 0 after the logic clock edge
+    localparam real COPY_DELAY = 250.0;   // gate to latch states
+
+    // The flag reaches the synchroniser FLAG_DELAY LSB after the phase origin, less half a bin.
+    localparam real FLAG_LAG = (FLAG_DELAY - 0.5) * LSB - TAP_PHASE;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        locked = 1'b0;
+    logic        flag = 1'b0;
+    logic        overrun = 1'b0;
+    logic [63:0] q = '0;
+
+    logic [63:0] snapshot;
+    logic [5:0]  code;
+    logic        clear, arm, valid, overrun_out;
+    logic [5:0]  code_out;
+    logic [15:0] cycle_out;
+
+    readout #(.FLAG_DELAY(FLAG_DELAY)) dut (
+        .clk(clk), .rst_n(rst_n), .locked(locked), .flag(flag), .overrun(overrun), .q(q),
+        .snapshot(snapshot), .code(code), .clear(clear), .arm(arm), .valid(valid),
+        .code_out(code_out), .overrun_out(overrun_out), .cycle_out(cycle_out)
+    );
+
+    encoder encoder (.q(snapshot), .code(code), .found());
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // reference edge count, as the readout counts them
+    int  edges = 0;
+    real last_edge = 0.0;
+
+    always @(posedge clk) begin
+        if (rst_n) edges <= edges + 1;
+        last_edge = $realtime;
+    end
+
+    // analog side
+    real flag_error = 0.0;
+    bit  metastable = 1'b0;
+    bit  fired = 1'b0;
+    bit  copy7 = 1'b0;
+
+    function automatic logic [63:0] pattern(int c);
+        logic [63:0] bits;
+        real t0 = (c + 0.5) * LSB;
+        for (int j = 0; j < 8; j++)
+            for (int k = 0; k < 8; k++) begin
+                real phase = t0 + j * LSB - k * 500.0;
+                while (phase < 0.0) phase += PERIOD;
+                while (phase >= PERIOD) phase -= PERIOD;
+                bits[8*j + k] = phase < PERIOD / 2.0;
+            end
+        return bits;
+    endfunction
+
+    // A flag rising within 40 ps of either clock edge lands on a random side of it.
+    function automatic real flag_time(real t);
+        real phase = t;
+        while (phase >= PERIOD / 2.0) phase -= PERIOD / 2.0;
+        if (metastable && (phase < 40.0 || phase > PERIOD / 2.0 - 40.0))
+            return t + ($urandom_range(1) ? 60.0 : -60.0);
+        return t;
+    endfunction
+
+    task automatic hit_edge(int c);
+        if (arm && !fired) begin
+            fired = 1'b1;
+            fork
+                begin
+                    #(COPY_DELAY) q = pattern(c);
+                end
+                begin
+                    real t_flag = flag_time($realtime + FLAG_LAG + flag_error);
+                    #(t_flag - $realtime);
+                    copy7 = 1'b1;
+                    flag  = 1'b1;
+                end
+            join_none
+        end else begin
+            overrun = 1'b1;
+        end
+    endtask
+
+    always @(negedge arm) begin
+        overrun = 1'b0;
+        fired   = 1'b0;
+        #800 copy7 = 1'b0;
+    end
+
+    always @(arm) if (!arm) fired = 1'b0;
+
+    always @(clear or copy7) if (clear && !copy7) flag = 1'b0;
+
+    // Pending hits wait in slots, one process each, since forked threads here must not share a
+    // task's automatic variables.
+    localparam int SLOTS = 4;
+
+    real slot_at   [SLOTS];
+    int  slot_code [SLOTS];
+    bit [SLOTS-1:0] slot_busy = '0;
+    int  next_slot = 0;
+
+    for (genvar s = 0; s < SLOTS; s++) begin : slot
+        always begin
+            wait (slot_busy[s]);
+            #(slot_at[s] - $realtime);
+            hit_edge(slot_code[s]);
+            slot_busy[s] = 1'b0;
+        end
+    end
+
+    // hit in cycle "ahead" cycles from now, at the centre of bin c; returns its own cycle
+    task automatic schedule_hit(int c, int ahead, real extra, output int own);
+        own = edges + ahead;
+        slot_at[next_slot]   = last_edge + ahead * PERIOD + TAP_PHASE + (c + 0.5) * LSB + extra;
+        slot_code[next_slot] = c;
+        slot_busy[next_slot] = 1'b1;
+        next_slot = (next_slot + 1) % SLOTS;
+    endtask
+
+    // observed reports
+    int seen_valid = 0;
+    int seen_overrun = 0;
+    int last_code = -1;
+    int last_cycle = -1;
+
+    always @(posedge clk) begin
+        if (valid) begin
+            seen_valid++;
+            last_code  = code_out;
+            last_cycle = cycle_out;
+        end
+        if (overrun_out) seen_overrun++;
+    end
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(bit ok, string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            if (failed <= 20) $display("FAIL %s at %0t", what, $time);
+        end
+    endtask
+
+    // returns just after a rising edge, once the edge count has moved
+    task automatic wait_cycles(int n);
+        repeat (n) @(posedge clk);
+        #1;
+    endtask
+
+    task automatic expect_reports(int valids, int overruns, int c, int own, string what);
+        check(seen_valid == valids, $sformatf("%s: %0d reports, %0d expected", what, seen_valid, valids));
+        check(seen_overrun == overruns, $sformatf("%s: %0d overruns, %0d expected", what, seen_overrun, overruns));
+        if (valids > 0) begin
+            check(last_code == c, $sformatf("%s: code %0d, %0d expected", what, last_code, c));
+            check(last_cycle == (own & 16'hffff), $sformatf("%s: cycle %0d, %0d expected", what, last_cycle, own));
+        end
+        seen_valid = 0;
+        seen_overrun = 0;
+    endtask
+
+    task automatic sweep_codes(string what);
+        int own;
+        for (int c = 0; c < 64; c++) begin
+            wait_cycles(1);
+            schedule_hit(c, 2, 0.0, own);
+            wait_cycles(8);
+            expect_reports(1, 0, c, own, $sformatf("%s code %0d", what, c));
+        end
+    endtask
+
+    int seed = 11;
+    int pair_codes [6] = '{0, 15, 16, 31, 47, 63};
+
+    initial begin
+        int own, own2;
+        void'($urandom(seed));
+
+        wait_cycles(3);
+        @(negedge clk) rst_n = 1'b1;
+        wait_cycles(3);
+
+        // hit before lock
+        schedule_hit(20, 2, 0.0, own);
+        wait_cycles(12);
+        expect_reports(0, 0, 0, 0, "before lock");
+
+        locked = 1'b1;
+        wait_cycles(8);
+        check(arm === 1'b1 && clear === 1'b0, "armed after lock");
+        expect_reports(0, 0, 0, 0, "lock re-arm");
+
+        // one hit
+        schedule_hit(37, 2, 0.0, own);
+        wait_cycles(10);
+        expect_reports(1, 0, 37, own, "one hit");
+
+        // cycle marker over all codes, with the flag delay off by up to 6 LSB and near-edge flags
+        sweep_codes("nominal");
+        flag_error = 380.0;
+        sweep_codes("late flag");
+        flag_error = -380.0;
+        sweep_codes("early flag");
+        flag_error = 0.0;
+        metastable = 1'b1;
+        sweep_codes("metastable");
+        for (int r = -6; r <= 6; r += 3) begin
+            flag_error = r * LSB;
+            sweep_codes($sformatf("metastable, flag %0d LSB off", r));
+        end
+        flag_error = 0.0;
+
+        // pair inside the dead time: the gate drops the second hit
+        foreach (pair_codes[i]) begin
+            wait_cycles(1);
+            schedule_hit(pair_codes[i], 2, 0.0, own);
+            schedule_hit((pair_codes[i] + 17) % 64, 2, 5000.0 - 17 * LSB, own2);
+            wait_cycles(14);
+            expect_reports(1, 1, pair_codes[i], own, $sformatf("pair 5 ns, code %0d", pair_codes[i]));
+        end
+
+        // second hit 3.6 cycles later, after re-arming: dropped by the dead-time rule
+        foreach (pair_codes[i]) begin
+            wait_cycles(1);
+            schedule_hit(pair_codes[i], 2, 0.0, own);
+            schedule_hit((pair_codes[i] + 38) % 64, 5 + (pair_codes[i] + 38) / 64, 0.0, own2);
+            wait_cycles(16);
+            expect_reports(1, 1, pair_codes[i], own, $sformatf("pair 3.6 cycles, code %0d", pair_codes[i]));
+        end
+
+        // second hit 4 cycles later, and 4 cycles less a bin at the phase wrap: both converted
+        foreach (pair_codes[i]) begin
+            wait_cycles(1);
+            schedule_hit(pair_codes[i], 2, 0.0, own);
+            schedule_hit(pair_codes[i], 6, 0.0, own2);
+            wait_cycles(8);
+            expect_reports(1, 0, pair_codes[i], own, $sformatf("spaced pair first, code %0d", pair_codes[i]));
+            wait_cycles(8);
+            expect_reports(1, 0, pair_codes[i], own2, $sformatf("spaced pair second, code %0d", pair_codes[i]));
+        end
+        wait_cycles(1);
+        schedule_hit(63, 2, 0.0, own);
+        schedule_hit(0, 7, -0.5 * LSB, own2);
+        wait_cycles(8);
+        expect_reports(1, 0, 63, own, "wrap pair first");
+        wait_cycles(8);
+        expect_reports(1, 0, 0, own2, "wrap pair second");
+
+        // lock lost and regained
+        locked = 1'b0;
+        wait_cycles(4);
+        schedule_hit(5, 2, 0.0, own);
+        wait_cycles(10);
+        expect_reports(0, 0, 0, 0, "lock lost");
+        locked = 1'b1;
+        wait_cycles(8);
+        schedule_hit(44, 2, 0.0, own);
+        wait_cycles(10);
+        expect_reports(1, 0, 44, own, "lock regained");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "readout bench failed");
+        $finish;
+    end
+
+endmodule
