@@ -1,10 +1,10 @@
 // Hit readout on the buffered reference clock.
-// The set-only hit flag is synchronised twice, once on each clock edge. Once the chain whose
-// sampling edge lies far from the flag's rise has seen it, we take the snapshot of the 64 latch
-// states, clear the flag and pulse arm low for half a cycle to re-arm the hit gate; the code of
-// copy 0 alone is enough to pick that chain. The next edge reports the code with the hit's own
-// reference cycle, or drops the hit as an overrun when it falls within the dead time of the last
-// reported one. Nothing is reported, and the gate is not re-armed, until locked is seen.
+// The set-only hit flag runs through two synchronising stages in two chains, one starting on each
+// clock edge, and the chain whose first stage sampled far from the flag's rise (picked from copy
+// 0's leading tap) marks the decision.
+// At that edge we take the snapshot of the 64 latch states, clear the flag and pulse arm low for
+// half a cycle to re-arm the hit gate. The next edge reports the code with the hit's own
+// reference cycle, or drops the hit as an overrun if it lies within the dead time of the last one.
 
 `timescale 1ps / 1ps
 

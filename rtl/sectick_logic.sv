@@ -15,7 +15,6 @@ module sectick_logic #(
 
     logic [63:0] snapshot;
     logic [5:0]  code;
-    logic        found;
     logic        clear, arm, valid, overrun_out;
     logic [5:0]  code_out;
     logic [15:0] cycle_out;
@@ -43,7 +42,7 @@ module sectick_logic #(
     encoder encoder (
         .q    (snapshot),
         .code (code),
-        .found(found)
+        .found()
     );
 
     assign result = {clear, arm, valid, overrun_out, code_out, cycle_out};
