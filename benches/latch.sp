@@ -3,9 +3,9 @@ Sectick hit path: latch array, hit select and logic through d_cosim
 vdd vdd 0 {vdd}
 vlogic vdl 0 {vdd}
 
-* timing: logic clock edges at 1 ns + 4 ns m, tap k rising 500 ps after by k, hits as
-* (own cycle m, code c) with copy 0 crossing at 1 ns + 4 ns m + 500 ps + (c + 0.5) 62.5 ps
-* less the latch's 5 ps sampling offset, copies 62.5 ps apart
+* Logic clock edges are at 1 ns + 4 ns m and tap k rises k times 500 ps later. A hit in own
+* cycle m with code c puts copy 0 at 1 ns + 4 ns m + 500 ps + (c + 0.5) 62.5 ps, less the
+* latch's 5 ps sampling offset, and the copies follow 62.5 ps apart.
 .param period=4n lsb=62.5p offset=-5p
 .param m1=5 c1=3 t1={1n + m1*period + 500p + (c1 + 0.5)*lsb + offset}
 .param m2=9 c2=21 t2={1n + m2*period + 500p + (c2 + 0.5)*lsb + offset}
@@ -43,8 +43,9 @@ rtap7 tap7_s tap7 200
 vtap8 tap8_s 0 pulse(0 {vdd} {1n + 8*500p - 40p} 80p 80p 1.92n 4n)
 rtap8 tap8_s tap8 200
 
-* copy lines from a clean hit edge, 60 ps edges through 200 ohm; each copy falls 6 ns after
-* its rise, ahead of the logic's clear. The pair's second hit gets no copies: the gate stops it.
+* copy lines from a clean hit edge, 60 ps edges through 200 ohm
+* Each copy falls 6 ns after its rise, ahead of the logic's clear. The pair's second hit gets
+* no copies because the gate stops it.
 .subckt copy_source out vss delay=0
 vcopy src vss pwl(0 0
 + {t1 + delay - 30p} 0 {t1 + delay + 30p} {vdd}
@@ -148,8 +149,8 @@ xarm1 a_arm 0 0 vdl vdl arm_b sky130_fd_sc_hd__inv_1
 xarm2 arm_b 0 0 vdl vdl arm sky130_fd_sc_hd__inv_1
 cw_arm arm 0 10f
 
-* aperture probes: 21 latches with their own copy-like clock at 2 ns and a tap-like data
-* edge 20 ps before to 30 ps after it in 2.5 ps steps, all set to 0 by a first clock at 1 ns
+* Aperture probes are 21 latches, each with its own copy-like clock at 2 ns and a tap-like data
+* edge from 20 ps before to 30 ps after it in 2.5 ps steps. A first clock at 1 ns sets them to 0.
 xrtop_probe vdd vref_probe sky130_fd_pr__res_generic_po w=0.5 l=205
 xrbot_probe vref_probe 0 sky130_fd_pr__res_generic_po w=0.5 l=820
 xcref_probe vref_probe 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
@@ -187,6 +188,7 @@ xprobe18 vref_probe vdd 0 probe shift={25p}
 xprobe19 vref_probe vdd 0 probe shift={27.5p}
 xprobe20 vref_probe vdd 0 probe shift={30p}
 
+* KLU runs this bench in half the time of the default solver
 .options klu
 
 .control
@@ -194,7 +196,7 @@ xprobe20 vref_probe vdd 0 probe shift={30p}
 tran 20p 136n
 let half = mean(v(vdd)) / 2
 
-* aperture: each probe's decision time against its data edge
+* decision time of each probe against its data edge
 let shift = vector(21) * 2.5 - 20
 let decide = vector(21)
 let resolve = vector(21)
