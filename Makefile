@@ -6,7 +6,7 @@ BENCH ?= dll
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rtl sweep bench test pytest rtl-test signoff clean
+.PHONY: all sweep bench test pytest signoff clean
 
 all: rtl
 
@@ -24,7 +24,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every test, then the sign-off run
-test: pytest rtl-test signoff
+test: pytest rtl-check signoff
 
 signoff: rtl
 	cat signoff/pending

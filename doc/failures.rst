@@ -32,6 +32,31 @@ First edge of the ring
    edge and start-up read 73 ns at setting 00. The hold pattern now leaves the output low, and
    start-up is about 44 ns.
 
+Hit latch and logic
+-------------------
+
+Equaliser across the input pair
+   An always-on equaliser between the drains of the input pair removed the difference signal,
+   so every decision came out the same. It was removed.
+
+Slow decision with vref at half supply
+   With vref at 0.9 V the flip point sat about 130 ps after the clock and a decision was spread
+   over about 150 ps. vref is now 0.8 vdd, with a wider regenerative nfet and a minimum-size
+   output latch, which gives a 12.9 ps window.
+
+Aperture offset over 3 ps
+   The random offset was 3.4 ps in a 30-sample run, because the drains of the input pair started
+   a threshold below vdd. Precharging them brought it to 2.6 ps.
+
+Garbled latch bits through d_cosim
+   ngspice's Icarus shim packs each port into a 32-bit word, so a 69-bit input vector came out
+   garbled. The logic top now takes three ports, and Icarus keeps their order.
+
+A flag subcircuit the netlist never got
+   The set-only flag was first a separate subcircuit in the latch file, and signoff copies only
+   listed cells out of a file, so it was never found. The flag is now the hit latch itself with
+   its data tied high and a clear input on its output latch.
+
 Core bench
 ----------
 
@@ -40,3 +65,9 @@ Run time of the lock step
    took 9 minutes for 120 cycles. Gate loads for the latch inputs and a 20 ps limit bring it to
    under 5 minutes. A 50 ps limit was tried and moved tap edges by up to 6 ps against a 10 ps run,
    so it was not kept. The KLU solver is used in every core deck.
+
+A core with no supply
+   In the first whole-circuit run the core drew only the 10 uA bias. ngspice had read the supply
+   node vdd in the long sectick_core instance line as the corner's vdd parameter, so the core's
+   supply pin sat on a floating node named ``{vdd}``. The command bench's decks now name their
+   supply node vpwr.

@@ -36,6 +36,9 @@ PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
 LAST_CODE = 43           # one more hit after the pair, to show the gate re-armed
 POWER_WINDOW = (24e-9, 38e-9)
 
+# The supply node is vpwr in these decks: in the long sectick_core instance line ngspice took
+# a node named vdd for the corner's vdd parameter and left the core unpowered.
+
 # kit flip-flop storage nodes: Q, its inverse and the slave node that Q follows
 FLOP_NODES = {"a_1283_21#": 0, "a_1108_47#": 1}
 DLL_FLAGS = ["steer", "middle", "track", "lock1", "locked"]
@@ -55,7 +58,7 @@ def preamble(title, env, core=False):
 
 
 def bank_nodes(code):
-    return " ".join("vdd" if code >> bit & 1 else "0"
+    return " ".join("vpwr" if code >> bit & 1 else "0"
                     for tap in range(1, 8) for bit in range(BANK_BITS))
 
 
@@ -69,22 +72,22 @@ def wrapped(items, per_line=8):
 def trim_deck(env, code):
     vdd = env["vdd"]
     return preamble("core trim: hit selector, line and latch clocks at one common code", env) + f"""
-vdd vdd 0 {vdd}
+vdd vpwr 0 {vdd}
 vhit hit_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rhit hit_src hit_in 50
 varm arm_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rarm arm_src arm 1k
-xselect hit_in 0 0 arm hit overrun vdd 0 hit_select
+xselect hit_in 0 0 arm hit overrun vpwr 0 hit_select
 xrc hit
 + {bank_nodes(code)}
-+ {" ".join(COPIES)} vdd 0 rc_line
++ {" ".join(COPIES)} vpwr 0 rc_line
 cw_hit hit 0 5f
 
 * Nine latch clock inputs a copy, as gate loads: the array's 1,500 devices would set the pace.
 .subckt clock_loads copy vdd vss
 {chr(10).join(f"xn{i} vss copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58{chr(10)}xpa{i} vdd copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58{chr(10)}xpb{i} vdd copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" for i in range(9))}
 .ends clock_loads
-{chr(10).join(f"xload_{copy} {copy} vdd 0 clock_loads" for copy in COPIES)}
+{chr(10).join(f"xload_{copy} {copy} vpwr 0 clock_loads" for copy in COPIES)}
 .control
 tran 5p 6n
 """ + "\n".join(
@@ -137,19 +140,19 @@ def dll_deck(env):
 {chr(10).join(f"xg{i} vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" for i in range(8))}
 .ends latch_inputs
 
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-ribias vdd ibias 10meg
+vdd vpwr 0 {vdd}
+ibias vpwr ibias 10u
+ribias vpwr ibias 10meg
 vref ref_src 0 pulse(0 {vdd} {REF_DELAY - 50e-12} 100p 100p 1.9n 4n)
 rref ref_src ref_in 50
 vrst rst_src 0 pwl(0 0 {DLL_RESET_RELEASE} 0 {DLL_RESET_RELEASE + 0.2e-9} {vdd})
 rrst rst_src rst_n 1k
-xclock ref_in ref_out vdd 0 clock_buffer
-xbias ibias ipump ifloor iosc vdd 0 bias_mirror
-xdelay_bias vctrl ifloor vbn vbp vdd 0 delay_bias
-xline ref_out vbn vbp {" ".join(TAPS)} pd_ref pd_fb vdd 0 delay_line
-xdetector pd_ref pd_fb rst_n up down gear locked vdd 0 phase_detector
-xpump up down gear rst_n ipump vctrl vdd 0 charge_pump
+xclock ref_in ref_out vpwr 0 clock_buffer
+xbias ibias ipump ifloor iosc vpwr 0 bias_mirror
+xdelay_bias vctrl ifloor vbn vbp vpwr 0 delay_bias
+xline ref_out vbn vbp {" ".join(TAPS)} pd_ref pd_fb vpwr 0 delay_line
+xdetector pd_ref pd_fb rst_n up down gear locked vpwr 0 phase_detector
+xpump up down gear rst_n ipump vctrl vpwr 0 charge_pump
 {chr(10).join(f"xload_{tap} {tap} 0 latch_inputs" for tap in TAPS)}
 cw_ref ref_out 0 45f
 {chr(10).join(f"cw_{tap} {tap} 0 20f" for tap in TAPS)}
@@ -223,22 +226,23 @@ def core_deck(env, common_code, state, schedule):
     initial = [f".ic v(xcore.vctrl)={state['vctrl']:.6f}"]
     for name, value in state.items():
         if name != "vctrl":
-            initial.append(f".ic v(xcore.{name})={value:.4f}")
+            node = name if name == "locked" else f"xcore.{name}"
+            initial.append(f".ic v({node})={value:.4f}")
     logic_in = ["ref_out", "logic_rst_n", "locked", "flag", "overrun"] + \
         [f"q{j}{k}" for j in reversed(range(8)) for k in reversed(range(8))]
     logic_out = ["l_clear", "l_arm", "l_valid", "l_over"] + [f"l_code{b}" for b in reversed(range(6))] + \
         [f"l_cycle{b}" for b in reversed(range(16))]
-    saved = ["v(ref_in)", "v(hit_in)", "i(vdd)"] + [f"v(xcore.{tap})" for tap in TAPS] + \
+    saved = ["v(ref_in)", "v(hit_in)", "i(vpwr)"] + [f"v(xcore.{tap})" for tap in TAPS] + \
         [f"v(xcore.{copy})" for copy in COPIES]
     traced = ["l_valid", "l_over"] + [f"l_code{b}" for b in range(6)] + \
         [f"l_cycle{b}" for b in range(16)] + [f"d_{name}" for name in LATCHES]
 
     return preamble("core: the whole interpolator from the DLL's locked state, a sweep of hits",
                     env, core=True) + f"""
-vdd vdd 0 {vdd}
+vdd vpwr 0 {vdd}
 vlogic vdl 0 {vdd}
-ibias vdd ibias 10u
-ribias vdd ibias 10meg
+ibias vpwr ibias 10u
+ribias vpwr ibias 10meg
 vref ref_src 0 pulse(0 {vdd} {REF_DELAY - 50e-12} 100p 100p 1.9n 4n)
 rref ref_src ref_in 50
 vrst rst_src 0 {vdd}
@@ -254,7 +258,7 @@ xcore ref_in hit_in rst_n ibias 0 0 0 0
 + {bank_nodes(common_code)}
 + arm clear ref_out
 {wrapped(LATCHES)}
-+ flag overrun locked vdd 0 sectick_core
++ flag overrun locked vpwr 0 sectick_core
 {chr(10).join(initial)}
 
 * logic through d_cosim, bridges at 1 ps, outputs through kit inverters on the logic supply
@@ -374,7 +378,7 @@ def evaluate(env, schedule, folder):
 
     start, stop = POWER_WINDOW
     inside = (time_axis >= start) & (time_axis <= stop)
-    current = -np.trapezoid(wave["i(vdd)"][inside], time_axis[inside]) / (stop - start)
+    current = -np.trapezoid(wave["i(vpwr)"][inside], time_axis[inside]) / (stop - start)
     power_mw = current * vdd * 1e3
     return {
         "lines": lines, "worst": worst, "offset": None if result is None else result.offset,
