@@ -67,8 +67,10 @@ xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd 0 charge_pump
 vpump vpump 0 0.9
 
 .control
-set wr_singlescale
 save v(vdd) v(xline.c0) v(xline.c8) v(vctrl) v(gear) v(locked) i(vpump)
+
+* The 30 ps step limit matters: at 100 ps the line delay reads some 20 ps long
+* and scatters by +-10 ps from edge to edge.
 tran 30p 620n
 let vhalf = v(vdd)[0]/2
 set vh = "$&vhalf"
