@@ -27,19 +27,19 @@ xupacq up_on acq vss vss vdd vdd up_acq_off sky130_fd_sc_hd__nand2_1
 xdnacq1 down_on acq vss vss vdd vdd down_acq_off sky130_fd_sc_hd__nand2_1
 xdnacq2 down_acq_off vss vss vdd vdd down_acq_on sky130_fd_sc_hd__inv_1
 
-* tracking up source, about 0.65 uA, a step of 2 to 3 ps of line delay a cycle
+* tracking up source, about 0.45 uA, a step of 1 to 2 ps of line delay a cycle
 * The switch sits on the source side so that the cascode shields vctrl from it.
-xputs putsw ipump vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xputs putsw ipump vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xputw putc up_off putsw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xputc vctrl pcas putc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* acquisition up source, about 30 uA, some 45 times tracking
+* acquisition up source, about 30 uA, some 65 times tracking
 xpuas puasw ipump vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpuaw puac up_acq_off puasw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpuac vctrl pcas puac vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tracking down source
-xndts ndtsw nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndts ndtsw nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndtw ndtc down_on ndtsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndtc vctrl ncas ndtc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
