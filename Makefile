@@ -15,6 +15,7 @@ include rtl/rtl.mk
 # whole circuit at tt, printing the codes of the hit sweep
 sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) core --corner tt
+	cat build/signoff/sectick.sim.core/spec/core/tt/hits.txt
 
 # one bench at one corner while designing
 bench: rtl

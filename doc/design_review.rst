@@ -84,3 +84,51 @@ First round
        pass's noise.
      - Calibration moves bank k by up to (8-k) codes a pass.
      - Later, with the calibration engine and its logic bench.
+
+Second round
+------------
+
+A second reading of the plan and the specification, again without simulation, gave four more
+cases. Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR11
+     - serious
+     - Copy 3's eight latches wired one tap over. The code then reads one high for f = 0 to 4 and
+       right for 5 to 7, a 1 LSB error that the function rows allow, and no other row reads the
+       latch outputs. On silicon codes 4 and 5 merge and calibration fails on every chip.
+     - The core bench decodes each copy's latched state and compares it with the state that the
+       tap crossings and copy arrivals of the same run predict, away from the aperture. Its hits
+       cover every value of f twice.
+     - Row copy_states (core bench, every corner).
+   * - DR12
+     - serious
+     - A flag that rises at the synchroniser's sampling edge is reported one cycle early or late,
+       so two hits of equal code can differ by a whole period (64 LSB) with every row passing.
+     - The readout samples the flag on both clock edges, the code picks the sample taken far from
+       the flag's rise, and each report carries the hit's own reference cycle.
+     - The readout's Icarus bench over all 64 codes, and row hit_cycle (core bench).
+   * - DR13
+     - serious
+     - Calibration starts at the shortest code, where folded bin 0 is the cell minus the span
+       (at least 270 ps at tt), so it holds about 4,400 of 8,192 hits and every pass fails the
+       0.5 to 2 bin check with a perfectly uniform oscillator.
+     - The bin limits apply only after the coarse step. During the coarse step the hit source
+       is checked by comparing histograms from two oscillator settings at the same code.
+     - Later, with the calibration engine, which stands in the pending list with this rule.
+   * - DR14
+     - serious
+     - Static phase error is simulated without mismatch, its main cause. A detector offset sigma
+       of 10 ps would leave the dll row passing while about 5 % of chips exceed 20 ps.
+     - A fixed-seed mismatch bench of the detector with its two matched buffers at each corner.
+       Its three-sigma offset is added to the dll bench's phase error and the sum is held to 20 ps.
+     - Row detector_offset (pd_offset bench, 30 samples) and the goal
+       phase_error_with_offset_ps.

@@ -4,6 +4,30 @@ Design failures
 Each entry is a circuit or bench that did not work when first simulated, what caused it and how
 it was fixed. Runs are schematic simulations at tt unless an entry names another corner.
 
+Delay-locked loop
+-----------------
+
+Tracking current too large at ff
+   The first tracking current passed tt and ss, but at ff the loop took 141 cycles to lock and
+   wandered 32.8 ps peak to peak, against 100 cycles and 31.25 ps. The tracking current was cut
+   by about 30 %, after which every corner holds (dll bench at tt, ss and ff).
+
+Bias nodes lagging vctrl
+   With the delay_bias diodes carrying much less than the cell current, vbn and vbp followed
+   vctrl 4 to 5 cycles late, and the line overshot by about 500 ps after the hand-off to
+   tracking. The diodes now carry 1 to 2 times the cell current.
+
+Two gears were not enough
+   Dropping straight from the acquisition current to the tracking current left an overshoot
+   that the tracking current could not remove within the lock budget. A middle gear passes the
+   acquisition current one flag cycle in four until the next "early".
+
+Cell mismatch at the limit
+   dll_mismatch gives 14.4 ps against 15 ps over 30 samples at tt, about 2.7 % rather than the
+   planned 2 %. Starving devices 1.5 times longer did not help in a 16-sample run, so the
+   threshold mismatch of the small switching devices on slow starved edges is the likely cause.
+   It has not been confirmed by a run.
+
 RC line
 -------
 
@@ -71,3 +95,8 @@ A core with no supply
    node vdd in the long sectick_core instance line as the corner's vdd parameter, so the core's
    supply pin sat on a floating node named ``{vdd}``. The command bench's decks now name their
    supply node vpwr.
+
+Core run over the time limit
+   Once powered, the whole circuit with all 19 hits in one transient ran past the bench's 30
+   minutes and was stopped. The sweep now runs as three copies of the circuit from the same
+   locked state, each with a third of the hits, side by side, and the bench may take 60 minutes.

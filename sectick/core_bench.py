@@ -8,6 +8,7 @@ decks with one line a hit.
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,12 +30,16 @@ DLL_RESET_RELEASE = 18e-9
 
 # sweep: codes that put every copy-0 state (K0) and every fine count (f) twice
 SWEEP = [0, 9, 18, 27, 36, 45, 54, 63, 4, 13, 22, 31, 32, 41, 50, 59]
-FIRST_HIT_CYCLE = 10
+FIRST_HIT_CYCLE = 8
 HIT_SPACING = 5          # cycles; the readout's dead time is 4
 PAIR_CODE = 20
 PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
 LAST_CODE = 43           # one more hit after the pair, to show the gate re-armed
-POWER_WINDOW = (24e-9, 38e-9)
+POWER_WINDOW = (21e-9, 32e-9)
+
+# The sweep runs as three copies of the whole circuit from the same locked state, side by side,
+# because one run of all 19 hits took over 40 minutes.
+PARTS = [SWEEP[:6], SWEEP[6:12], SWEEP[12:] + [PAIR_CODE, None, LAST_CODE]]
 
 # The supply node is vpwr in these decks: in the long sectick_core instance line ngspice took
 # a node named vdd for the corner's vdd parameter and left the core unpowered.
@@ -200,11 +205,14 @@ def lock_dll(env):
 
 # whole circuit
 
-def hit_schedule(tap1_phase, copy0_delay):
-    """(cycle, code, hit_in crossing time) for each hit, at ideal bin centres."""
+def hit_schedule(sequence, tap1_phase, copy0_delay):
+    """(cycle, code, hit_in crossing time) for each hit, at ideal bin centres.
+
+    A code of None is the second hit of a pair, PAIR_GAP after the hit before it.
+    """
     plan = []
     cycle = FIRST_HIT_CYCLE
-    for code in SWEEP + [PAIR_CODE, None, LAST_CODE]:
+    for code in sequence:
         if code is None:
             previous = plan[-1]
             plan.append((previous[0], None, previous[2] + PAIR_GAP))
@@ -369,8 +377,6 @@ def evaluate(env, schedule, folder):
         lines.append(f"{index:2d} cycle {cycle:3d} code {code:2d}  read {got:2d}  "
                      f"cycle out {cycle_out}  copies off {mismatched}")
 
-    result = codes.code_error(expected, measured) if expected else None
-    worst = codes.CODES // 2 if missed or result is None else result.worst_lsb
     cycle_errors = 0
     if cycle_offsets:
         usual = max(set(cycle_offsets), key=cycle_offsets.count)
@@ -379,11 +385,10 @@ def evaluate(env, schedule, folder):
     start, stop = POWER_WINDOW
     inside = (time_axis >= start) & (time_axis <= stop)
     current = -np.trapezoid(wave["i(vpwr)"][inside], time_axis[inside]) / (stop - start)
-    power_mw = current * vdd * 1e3
     return {
-        "lines": lines, "worst": worst, "offset": None if result is None else result.offset,
-        "missed": missed, "copy_state_errors": copy_state_errors, "pair_errors": pair_errors,
-        "cycle_errors": cycle_errors, "power_mw": power_mw,
+        "lines": lines, "expected": expected, "measured": measured, "missed": missed,
+        "copy_state_errors": copy_state_errors, "pair_errors": pair_errors,
+        "cycle_errors": cycle_errors, "power_mw": current * vdd * 1e3,
     }
 
 
@@ -399,22 +404,40 @@ def main():
     offsets = [delay - delays[0] for delay in delays]
     state, phases = lock_dll(env)
 
-    schedule = hit_schedule(phases[0], delays[0])
-    folder = env["dir"] / "core"
+    schedules = [hit_schedule(part, phases[0], delays[0]) for part in PARTS]
+    folders = [env["dir"] / f"core{index + 1}" for index in range(len(PARTS))]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(core_deck(env, common_code, state, schedule), folder, "core", minutes=60)
+    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        runs = [pool.submit(spice.run, core_deck(env, common_code, state, schedule), folder, "core", 60)
+                for schedule, folder in zip(schedules, folders)]
+        for run in runs:
+            run.result()
     core_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    result = evaluate(env, schedule, folder)
+    parts = [evaluate(env, schedule, folder) for schedule, folder in zip(schedules, folders)]
+
+    expected = [code for part in parts for code in part["expected"]]
+    measured = [code for part in parts for code in part["measured"]]
+    missed = sum(part["missed"] for part in parts)
+    error = codes.code_error(expected, measured) if expected else None
+    worst = codes.CODES // 2 if missed or error is None else error.worst_lsb
+    result = {
+        "worst": worst, "offset": None if error is None else error.offset, "missed": missed,
+        "power_mw": parts[0]["power_mw"],
+        **{key: sum(part[key] for part in parts)
+           for key in ("copy_state_errors", "pair_errors", "cycle_errors")},
+    }
 
     predicted = [codes.predicted_code((code + 0.5) * LSB * 1e12, [p * 1e12 for p in phases],
                                       [o * 1e12 for o in offsets])
-                 for _, code, _ in schedule if code is not None]
+                 for schedule in schedules for _, code, _ in schedule if code is not None]
     report = [f"corner {env['corner']}  common code {common_code}  copy-0 delay "
               f"{delays[0] * 1e12:.1f} ps  span {(delays[7] - delays[0]) * 1e12:.1f} ps",
               "tap phases ps: " + " ".join(f"{p * 1e12:.1f}" for p in phases),
               "copy offsets ps: " + " ".join(f"{o * 1e12:.1f}" for o in offsets),
               "codes the measured bin edges predict: " + " ".join(map(str, predicted)),
-              f"fitted offset {result['offset']}", *result["lines"]]
+              f"fitted offset {result['offset']}"]
+    for index, part in enumerate(parts):
+        report += [f"run {index + 1}"] + part["lines"]
     (env["dir"] / "hits.txt").write_text("\n".join(report) + "\n")
 
     print(f"code_error_lsb = {result['worst']}")
