@@ -195,7 +195,7 @@ def lock_dll(env):
     reference = reference[reference > snapshot - 10 * PERIOD]
     phases = []
     for tap in TAPS:
-        rises = waves.crossings(time_axis, wave[f"v({tap})"], vdd / 2)
+        rises = waves.crossings(time_axis, wave[f"v({tap})"], LATCH_THRESHOLD * vdd)
         rises = rises[rises > reference[0]]
         ages = [(rise - reference[0]) % PERIOD for rise in rises]
         phases.append(float(np.angle(np.mean(np.exp(2j * np.pi * np.array(ages) / PERIOD)))
@@ -240,7 +240,7 @@ def core_deck(env, common_code, state, schedule):
         [f"q{j}{k}" for j in reversed(range(8)) for k in reversed(range(8))]
     logic_out = ["l_clear", "l_arm", "l_valid", "l_over"] + [f"l_code{b}" for b in reversed(range(6))] + \
         [f"l_cycle{b}" for b in reversed(range(16))]
-    saved = ["v(ref_in)", "v(hit_in)", "i(vpwr)"] + [f"v(xcore.{tap})" for tap in TAPS] + \
+    saved = ["v(ref_in)", "v(hit_in)", "vpwr#branch"] + [f"v(xcore.{tap})" for tap in TAPS] + \
         [f"v(xcore.{copy})" for copy in COPIES]
     traced = ["l_valid", "l_over"] + [f"l_code{b}" for b in range(6)] + \
         [f"l_cycle{b}" for b in range(16)] + [f"d_{name}" for name in LATCHES]
@@ -319,7 +319,8 @@ def evaluate(env, schedule, folder):
             return None
         return sum(int(bit) << b for b, bit in enumerate(bits))
 
-    tap_rises = {tap: waves.crossings(time_axis, wave[f"v(xcore.{tap})"], vdd / 2) for tap in TAPS}
+    tap_rises = {tap: waves.crossings(time_axis, wave[f"v(xcore.{tap})"], LATCH_THRESHOLD * vdd)
+                 for tap in TAPS}
     copy_rises = {copy: waves.crossings(time_axis, wave[f"v(xcore.{copy})"], vdd / 2)
                   for copy in COPIES}
 
@@ -384,7 +385,10 @@ def evaluate(env, schedule, folder):
 
     start, stop = POWER_WINDOW
     inside = (time_axis >= start) & (time_axis <= stop)
-    current = -np.trapezoid(wave["i(vpwr)"][inside], time_axis[inside]) / (stop - start)
+    supply = wave.get("i(vpwr)", wave.get("vpwr#branch"))
+    if supply is None:
+        raise ValueError(f"{folder}: no supply current saved")
+    current = -np.trapezoid(supply[inside], time_axis[inside]) / (stop - start)
     return {
         "lines": lines, "expected": expected, "measured": measured, "missed": missed,
         "copy_state_errors": copy_state_errors, "pair_errors": pair_errors,
@@ -394,6 +398,12 @@ def evaluate(env, schedule, folder):
 
 # a copy this close to a tap edge may go either way
 APERTURE = 20e-12
+
+# A tap counts as risen, for hit placement and for the copy-state check, once it passes 0.7 vdd.
+# The latch compares it with a 0.8 vdd reference and decides some 25 ps after its clock, and on
+# the tap's slow edge the two put the decision 45 ps after the tap's mid-rail crossing, or at
+# 0.7 vdd (whole-circuit run at tt, 112 copies within 60 ps of a tap edge).
+LATCH_THRESHOLD = 0.7
 
 
 def main():
