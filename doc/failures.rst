@@ -28,6 +28,22 @@ Cell mismatch at the limit
    threshold mismatch of the small switching devices on slow starved edges is the likely cause.
    It has not been confirmed by a run.
 
+Detector offset of 39 ps at three sigma
+   The pd_offset bench gave a sigma of 13.1 ps over 30 samples at tt. Runs with mismatch left on
+   in one group of devices at a time (the others given a huge mult, which only the mismatch term
+   reads) showed the 0.42 um input nfet of the pd buffers as the source, with a threshold sigma
+   near 55 mV against the slow cell edge. A 1 um input device driving a light second stage
+   brought the three-sigma offset to 19.7 ps, still over the 8 ps budget.
+
+Wider flip-flop, late sampling
+   Widening the detector flip-flop loaded its clock phases and moved the systematic offset to
+   +27 ps. A 7/5 um first clock inverter with the master gate back at 1/2 um gave -0.2 ps.
+
+A larger pd buffer input broke lock
+   A 2/2 um buffer input met the offset budget on its own, but the extra 4 fF on every cell
+   output pushed the short edge to 3.91 ns at tt and 4.45 ns at ss, so reset left the line only
+   100 ps short of a period and the loop ran to the long end. It was not kept.
+
 RC line
 -------
 

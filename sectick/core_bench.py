@@ -77,7 +77,7 @@ def wrapped(items, per_line=8):
 def trim_deck(env, code):
     vdd = env["vdd"]
     return preamble("core trim: hit selector, line and latch clocks at one common code", env) + f"""
-vdd vpwr 0 {vdd}
+vpwr vpwr 0 {vdd}
 vhit hit_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rhit hit_src hit_in 50
 varm arm_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -145,7 +145,7 @@ def dll_deck(env):
 {chr(10).join(f"xg{i} vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" for i in range(8))}
 .ends latch_inputs
 
-vdd vpwr 0 {vdd}
+vpwr vpwr 0 {vdd}
 ibias vpwr ibias 10u
 ribias vpwr ibias 10meg
 vref ref_src 0 pulse(0 {vdd} {REF_DELAY - 50e-12} 100p 100p 1.9n 4n)
@@ -247,7 +247,7 @@ def core_deck(env, common_code, state, schedule):
 
     return preamble("core: the whole interpolator from the DLL's locked state, a sweep of hits",
                     env, core=True) + f"""
-vdd vpwr 0 {vdd}
+vpwr vpwr 0 {vdd}
 vlogic vdl 0 {vdd}
 ibias vpwr ibias 10u
 ribias vpwr ibias 10meg
@@ -359,7 +359,8 @@ def evaluate(env, schedule, folder):
         expected.append(code)
         measured.append(got)
         if cycle_out is not None:
-            cycle_offsets.append((cycle_out - cycle) % 65536)
+            # cycle and code together are the hit's time; a code that wraps moves the cycle
+            cycle_offsets.append((cycle_out - cycle) * codes.CODES + got - code)
 
         # each copy's latched state against the tap it should have caught
         arrivals = [copy_rises[copy][copy_rises[copy] > crossing][0] for copy in COPIES]
@@ -381,7 +382,7 @@ def evaluate(env, schedule, folder):
     cycle_errors = 0
     if cycle_offsets:
         usual = max(set(cycle_offsets), key=cycle_offsets.count)
-        cycle_errors = sum(1 for offset in cycle_offsets if offset != usual)
+        cycle_errors = sum(1 for offset in cycle_offsets if abs(offset - usual) >= codes.CODES // 2)
 
     start, stop = POWER_WINDOW
     inside = (time_axis >= start) & (time_axis <= stop)
