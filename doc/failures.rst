@@ -32,8 +32,11 @@ Detector offset of 39 ps at three sigma
    The pd_offset bench gave a sigma of 13.1 ps over 30 samples at tt. Runs with mismatch left on
    in one group of devices at a time (the others given a huge mult, which only the mismatch term
    reads) showed the 0.42 um input nfet of the pd buffers as the source, with a threshold sigma
-   near 55 mV against the slow cell edge. A 1 um input device driving a light second stage
-   brought the three-sigma offset to 19.7 ps, still over the 8 ps budget.
+   near 55 mV against the slow cell edge. A 1 um input device driving a light second stage,
+   with a wider detector flip-flop, brought the three-sigma offset to 19.7 ps in a pd_offset
+   run at tt, still over the 8 ps budget, and the dll rows held at every corner. That rework
+   raised the whole circuit's power at tt from 0.89 to 1.12 mW in a short core run and has not
+   been through the whole-circuit bench, so this cut keeps the first detector.
 
 Wider flip-flop, late sampling
    Widening the detector flip-flop loaded its clock phases and moved the systematic offset to
@@ -116,3 +119,9 @@ Core run over the time limit
    Once powered, the whole circuit with all 19 hits in one transient ran past the bench's 30
    minutes and was stopped. The sweep now runs as three copies of the circuit from the same
    locked state, each with a third of the hits, side by side, and the bench may take 60 minutes.
+
+Logic never loaded in a clone
+   In a clone whose path had capital letters the core runs reported no hit at all. ngspice
+   lower-cases the file name of the d_cosim model, so Icarus could not open the logic and the
+   run went on with its outputs held low, with only a line in the log. Each core run now gets
+   its own copy of the logic under a lower-case name, and the bench fails on that log line.

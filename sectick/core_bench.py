@@ -6,6 +6,7 @@ decks with one line a hit.
 """
 
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -272,7 +273,7 @@ xcore ref_in hit_in rst_n ibias 0 0 0 0
 * logic through d_cosim, bridges at 1 ps, outputs through kit inverters on the logic supply
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
-.model sectick d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/sectick_logic.vvp"] delay=10p
+.model sectick d_cosim simulation="ivlng" sim_args=["sectick_logic.vvp"] delay=10p
 abridge_in [{" ".join(logic_in)}]
 + [{" ".join("d_" + name for name in logic_in)}] to_logic
 alogic [{" ".join("d_" + name for name in logic_in)}]
@@ -417,6 +418,14 @@ def main():
 
     schedules = [hit_schedule(part, phases[0], delays[0]) for part in PARTS]
     folders = [env["dir"] / f"core{index + 1}" for index in range(len(PARTS))]
+
+    # ngspice lower-cases the model's file name, so each run gets its own copy of the logic
+    logic = ROOT / "build" / "rtl" / "sectick_logic.vvp"
+    if not logic.is_file():
+        raise spice.SimulationError(f"{logic} is missing: run make rtl first")
+    for folder in folders:
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(logic, folder / "sectick_logic.vvp")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
         runs = [pool.submit(spice.run, core_deck(env, common_code, state, schedule), folder, "core", 60)

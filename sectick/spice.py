@@ -13,7 +13,8 @@ set num_threads=1
 set numdgt=10
 """
 
-ERROR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*doAnalyses: .*|.*timestep too small.*)$",
+ERROR = re.compile(r"^(?:.*\berror\b.*|.*\bfatal\b.*|.*doAnalyses: .*|.*timestep too small.*|"
+                   r".*unable to open.*)$",
                    re.IGNORECASE | re.MULTILINE)
 
 

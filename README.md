@@ -22,7 +22,42 @@ of Solid-State Circuits, 1999, Sections II and III.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations (nothing is drawn or extracted yet) in one
+`signoff run signoff/sectick.toml` on this design, except where a note says otherwise. Rows
+missed or not built yet stand in `signoff/pending`.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| dll_lock (cycles) | at most 100 | 56 | 63 | 44 | met |
+| dll_phase_error (ps) | at most 20 | 7.3 | 12.3 | 0.4 | met |
+| dll_wander (ps peak to peak) | at most 31.25 | 14.5 | 18.7 | 26.2 | met |
+| cell_mismatch (ps, sigma of 30) | at most 15 | 14.4 | | | met, tt only |
+| span_min (ps) | at most 306 | 166.9 | 248.2 | 114.5 | met |
+| span_max (ps) | at least 569 | 1160.2 | 2010.3 | 688.3 | met |
+| ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | met |
+| ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | met |
+| ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | met |
+| function_typ (LSB) | at most 1 | 0 | | | met (note 1) |
+| function (LSB) | at most 1 | 0 | 1 | 1 | met (note 1) |
+| power (mW) | at most 1.5 | 0.89 | | | met (note 2) |
+| copy_states (copies) | 0 | 0 | 0 | 0 | met (note 1) |
+| dead_time_pair (errors) | 0 | 0 | 0 | 0 | met (note 1) |
+| hit_cycle (hits) | 0 | 0 | 0 | 0 | met (note 1) |
+| detector_offset (ps, three sigma of 30) | at most 8 | 43.0 | | | missed, pending |
+| phase error plus detector offset (ps, goal) | at most 20 | 55.4 (worst) | | | missed, pending |
+| tap_inl, rms_error, model_agreement, dnl, tap_inl_drift | | | | | not built, pending |
+| logic_bench, logic_reset, flow rows | | | | | not built, pending |
+
+Notes:
+1. The whole-circuit figures come from that run's own core simulations. Its measurement stopped
+   on a misnamed supply current before printing, so the same raw and event files were read again
+   by the corrected measurement in `sectick/core_bench.py`. At tt every one of the 18 reported
+   codes equals the code of its bin centre. The measured CPU time of one core bench at tt is
+   about 53 CPU minutes for the three whole-circuit runs, which run side by side in about 15
+   minutes, plus about 5 minutes for the trim and the lock run.
+2. Power comes from a 32 ns run of the same whole-circuit deck at tt, averaged from 21 ns to
+   32 ns (locked, no hits, oscillator stopped). The synthesised logic is on its own supply and
+   is not included.
 
 ## Using it
 
