@@ -23,7 +23,8 @@ of Solid-State Circuits, 1999, Sections II and III.
 ## Results
 
 All figures are from schematic simulations (nothing is drawn or extracted yet) in one
-`signoff run signoff/sectick.toml` on this design, except where a note says otherwise. Rows
+`signoff run signoff/sectick.toml` at commit 6ab9f3d, except where a note says otherwise. The
+commits since then change the core bench's measurement and the documents, not the circuits. Rows
 missed or not built yet stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
@@ -52,9 +53,9 @@ Notes:
 1. The whole-circuit figures come from that run's own core simulations. Its measurement stopped
    on a misnamed supply current before printing, so the same raw and event files were read again
    by the corrected measurement in `sectick/core_bench.py`. At tt every one of the 18 reported
-   codes equals the code of its bin centre. The measured CPU time of one core bench at tt is
-   about 53 CPU minutes for the three whole-circuit runs, which run side by side in about 15
-   minutes, plus about 5 minutes for the trim and the lock run.
+   codes equals the code of its bin centre. One core bench at tt took about 17 minutes: 1 minute
+   for the trim runs, 5 for the lock run and 11 for the three whole-circuit runs, side by side
+   (about 33 CPU minutes for the three).
 2. Power comes from a 32 ns run of the same whole-circuit deck at tt, averaged from 21 ns to
    32 ns (locked, no hits, oscillator stopped). The synthesised logic is on its own supply and
    is not included.
