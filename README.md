@@ -53,12 +53,14 @@ Notes:
 1. The whole-circuit figures come from that run's own core simulations. Its measurement stopped
    on a misnamed supply current before printing, so the same raw and event files were read again
    by the corrected measurement in `sectick/core_bench.py`. At tt every one of the 18 reported
-   codes equals the code of its bin centre. One core bench at tt took about 17 minutes: 1 minute
-   for the trim runs, 5 for the lock run and 11 for the three whole-circuit runs, side by side
-   (about 33 CPU minutes for the three).
-2. Power comes from a 32 ns run of the same whole-circuit deck at tt, averaged from 21 ns to
-   32 ns (locked, no hits, oscillator stopped). The synthesised logic is on its own supply and
-   is not included.
+   codes equals the code of its bin centre. The corrected core bench was then run once at tt in
+   a fresh clone of commit ba7bff3 (`signoff sim signoff/sectick.toml core --corner tt`). It
+   printed code_error_lsb 0, power_mw 0.886, and 0 for copy_state_errors, pair_errors and
+   cycle_errors.
+2. Power is the core bench's own figure from that tt run, averaged from 21 ns to 32 ns (locked,
+   no hits, oscillator stopped). The synthesised logic is on its own supply and is not included.
+3. That tt core bench took 16.0 minutes: about 1 minute of trim runs, 5 for the lock run and 10
+   for the three whole-circuit runs, side by side (32.4 CPU minutes in all).
 
 ## Using it
 
