@@ -125,3 +125,9 @@ Logic never loaded in a clone
    lower-cases the file name of the d_cosim model, so Icarus could not open the logic and the
    run went on with its outputs held low, with only a line in the log. Each core run now gets
    its own copy of the logic under a lower-case name, and the bench fails on that log line.
+
+Wrong predicted codes in the hit report
+   The report's line of codes predicted from the measured bin edges placed copy 0 from time zero
+   instead of from tap 1's edge, so it printed codes shifted by 20 LSB. Only the report line was
+   wrong. It now starts from tap 1, and at tt it predicts every sweep code exactly (tap phases
+   and copy offsets of the tt core run in a fresh clone).

@@ -447,7 +447,7 @@ def main():
            for key in ("copy_state_errors", "pair_errors", "cycle_errors")},
     }
 
-    predicted = [codes.predicted_code((code + 0.5) * LSB * 1e12, [p * 1e12 for p in phases],
+    predicted = [codes.predicted_code((phases[0] + (code + 0.5) * LSB) * 1e12, [p * 1e12 for p in phases],
                                       [o * 1e12 for o in offsets])
                  for schedule in schedules for _, code, _ in schedule if code is not None]
     report = [f"corner {env['corner']}  common code {common_code}  copy-0 delay "
