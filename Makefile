@@ -6,7 +6,7 @@ BENCH ?= dll
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sweep bench test pytest signoff clean
+.PHONY: all sweep bench crossings test pytest signoff clean
 
 all: rtl
 
@@ -20,6 +20,17 @@ sweep: rtl
 # one bench at one corner while designing
 bench: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's short bench at the corner crossings, outside CI; the table goes to doc/
+CROSSING_BENCHES := dll rcline ring latch pd_offset
+CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high ss_passives_low ff_passives_high
+crossings: rtl
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
+	done; done
+	$(PYTHON) -m sectick.crossings build/crossings > doc/crossings.rst
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -37,13 +37,13 @@ def environment():
         raise SimulationError(f"not run by signoff: {missing} is unset") from None
 
 
-def run(deck_text, folder, name, minutes=40):
-    """Write deck_text as folder/name.sp, run ngspice in batch there, return the log text."""
+def run(folder, name, minutes=40):
+    """Run folder/name.sp in batch in its own folder and return the log text."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    if not deck.is_file():
+        raise SimulationError(f"{deck} is missing")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         try:
@@ -62,7 +62,7 @@ def run(deck_text, folder, name, minutes=40):
 def measures(log_text):
     """The 'name = value' lines that ngspice printed, as floats."""
     values = {}
-    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$",
+    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$",
                                   log_text, re.MULTILINE):
         values[name.lower()] = float(value)
     return values

@@ -32,7 +32,8 @@ xdl5 late4 vss vss vdd vdd late5 sky130_fd_sc_hd__inv_1
 xdl6 late5 vss vss vdd vdd arm_late sky130_fd_sc_hd__inv_1
 xclr arm_b arm_late vss vss vdd vdd over_clear_b sky130_fd_sc_hd__nand2_1
 
-* output driver into the line, 1:3 taper for a sharp edge
+* output driver into the line
+* first stage light on the gate's output; the second three times wider to drive the line driver's 1.7 um input
 xbn1 hit_b fired vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbp1 hit_b fired vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn2 hit hit_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -1,8 +1,16 @@
+import numpy as np
 import pytest
 
 from sectick import core_bench
-from sectick.core_bench import LSB, PAIR_GAP, PERIOD, REF_DELAY, bank_nodes, hit_schedule
+from sectick.core_bench import (
+    LOGIC_RELEASE, LSB, PAIR_GAP, PERIOD, REF_DELAY, bank_sources, flag_delay_setting, flag_margin,
+    hit_schedule, ideal_states, pick_rise, replay_source, true_cycle,
+)
 
+ENV = {"vdd": 1.8}
+
+
+# hit placement
 
 def test_hits_sit_at_ideal_bin_centres():
     plan = hit_schedule([0, 37], tap1_phase=1.3e-9, copy0_delay=0.8e-9)
@@ -29,17 +37,84 @@ def test_pair_second_hit_follows_inside_the_dead_time():
 
 
 def test_bank_code_bits_lsb_first_on_every_tap():
-    nodes = bank_nodes(0b00101).split()
-    assert len(nodes) == 7 * core_bench.BANK_BITS
-    assert nodes[:5] == ["vpwr", "0", "vpwr", "0", "0"]
-    assert nodes[30:] == nodes[:5]
-    assert set(bank_nodes(0).split()) == {"0"}
+    sources = bank_sources(ENV, 0b00101)
+    assert len(sources) == 7 * core_bench.BANK_BITS
+    assert [line.split()[-1] for line in sources[:5]] == ["1.8", "0", "1.8", "0", "0"]
+    assert sources[0].split()[1] == "b1_0" and sources[-1].split()[1] == "b7_4"
+    assert {line.split()[-1] for line in bank_sources(ENV, 0)} == {"0"}
 
 
 def test_parts_hold_the_whole_sweep_and_one_pair():
     flat = [code for part in core_bench.PARTS for code in part]
-    assert [code for code in flat if code in core_bench.SWEEP][:16] == core_bench.SWEEP
+    assert [code for code in flat if code in core_bench.SWEEP][:len(core_bench.SWEEP)] == core_bench.SWEEP
     assert flat.count(None) == 1
-    fine = {code % 8 for code in core_bench.SWEEP}
-    coarse = {code // 8 for code in core_bench.SWEEP}
-    assert fine == coarse == set(range(8))
+    fine = [code % 8 for code in core_bench.SWEEP]
+    coarse = [code // 8 for code in core_bench.SWEEP]
+    assert all(fine.count(f) >= 2 and coarse.count(k) >= 2 for f in range(8) for k in range(8))
+    assert {29, 30, 31, 61, 62, 63} <= set(core_bench.SWEEP)
+
+
+# states, cycles and the flag
+
+def test_ideal_states_known_answers():
+    assert ideal_states(0) == [0] * 8
+    assert ideal_states(11) == [1, 1, 1, 1, 1, 2, 2, 2]
+    assert ideal_states(63) == [7] + [0] * 7
+
+
+def test_chain_choice_follows_the_flag_delay():
+    # copy 0 in tap 1's cell: flag expected 4 + FLAG_DELAY LSB after the rising edge
+    assert pick_rise(0, 31) is True       # 35 LSB: far from the rising edge
+    assert pick_rise(0, 8) is False       # 12 LSB: too near it
+    assert pick_rise(40, 31) is False     # 5 * 8 + 4 + 31 = 75 = 11 LSB
+    assert pick_rise(16, 12) is True      # 32 LSB
+
+
+def test_true_cycle_counts_logic_edges_after_release():
+    rises = REF_DELAY + np.arange(0, 30) * PERIOD + 120e-12
+    assert LOGIC_RELEASE < rises[2]
+    assert true_cycle(rises, 8) == 7
+    assert true_cycle(rises, 13) == 12
+    assert true_cycle(rises[:5], 13) == 3
+
+
+def test_flag_margin_uses_the_chain_picked():
+    rises = np.array([1e-9, 5e-9, 9e-9])
+    falls = rises + 2e-9
+    assert flag_margin(5.25e-9, rises, falls, rising_chain=True) == pytest.approx(0.25e-9)
+    assert flag_margin(5.25e-9, rises, falls, rising_chain=False) == pytest.approx(1.75e-9)
+    assert flag_margin(6.5e-9, rises, falls, rising_chain=False) == pytest.approx(0.5e-9)
+    with pytest.raises(ValueError):
+        flag_margin(5e-9, np.array([]), falls, rising_chain=True)
+
+
+def test_flag_delay_read_from_the_logic_source(tmp_path):
+    source = tmp_path / "logic.sv"
+    source.write_text("module m #(\n    parameter int FLAG_DELAY = 31\n) ();\nendmodule\n")
+    assert flag_delay_setting(source) == 31
+    source.write_text("module m #(parameter int DELAY = 31) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        flag_delay_setting(source)
+    with pytest.raises(FileNotFoundError):
+        flag_delay_setting(tmp_path / "missing.sv")
+
+
+# the replayed edges
+
+def test_replay_puts_the_edge_mid_rail_at_its_time():
+    time = np.linspace(0, 10e-9, 2001)
+    value = np.where((time % 4e-9) > 2e-9, 1.8, 0.0)
+    value = np.convolve(value, np.ones(21) / 21, mode="same")
+    lines = replay_source("vtap", "tap_src", time, value, 1.8)
+    assert lines[0] == "vtap tap_src 0 pwl("
+    points = np.array([[float(x) for x in line[2:].split()] for line in lines[1:-1]])
+    assert np.all(np.diff(points[:, 0]) > 0)
+    crossing = np.interp(0.9, points[:, 1][5:-5], points[:, 0][5:-5])
+    assert crossing == pytest.approx(core_bench.REPLAY_AT, abs=10e-12)
+    assert lines[-1].endswith(")")
+
+
+def test_replay_fails_without_an_edge():
+    time = np.linspace(0, 4e-9, 101)
+    with pytest.raises(core_bench.spice.SimulationError):
+        replay_source("vtap", "tap_src", time, np.zeros_like(time), 1.8)

@@ -1,0 +1,57 @@
+core latch: where one hit latch decides between a recorded tap edge and a recorded copy edge
+
+* models, cells, and the two edges of this corner's lock and trim runs as sources with a skew
+.include core_latch.inc
+
+vpwr vpwr 0 {vdd}
+rtap tap_src tap 50
+rcopy copy_src copy 50
+
+* reference and its hold capacitor, as in the array
+xrtop vpwr vref sky130_fd_pr__res_generic_po w=0.5 l=205
+xrbot vref 0 sky130_fd_pr__res_generic_po w=0.5 l=820
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+xlatch tap copy vpwr q vref vpwr 0 hit_latch
+cq q 0 6f
+
+* The recorded tap edge crosses mid-rail at 1 ns; the decision is read at 2.4 ns.
+.tran 2p 2.5n
+
+.control
+* The copy's mid-rail crossing sits skew after the tap's. We bisect on skew for the point
+* where the latch starts to read the tap high. Vectors do not outlive a run, so the search
+* keeps its bounds in variables.
+alterparam skew = -150p
+reset
+run
+let half = v(vpwr)[0] / 2
+set half = "$&half"
+meas tran q_low find v(q) at=2.4n
+set read_low = "$&q_low"
+alterparam skew = 150p
+reset
+run
+meas tran q_high find v(q) at=2.4n
+set read_high = "$&q_high"
+echo "end_low_v = $read_low"
+echo "end_high_v = $read_high"
+set low = -150e-12
+set high = 150e-12
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam skew = $middle
+  reset
+  run
+  meas tran q_now find v(q) at=2.4n
+  if q_now > $half
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+let offset_ps = ($low + $high) / 2 * 1e12
+echo "decision_offset_ps = $&offset_ps"
+.endc
+.end
