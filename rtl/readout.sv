@@ -9,7 +9,7 @@
 `timescale 1ps / 1ps
 
 module readout #(
-    parameter int FLAG_DELAY = 18,   // hit phase zero to flag at the synchroniser, LSB
+    parameter int FLAG_DELAY = 31,   // hit phase zero to flag at the synchroniser, LSB
     parameter int CYCLE_BITS = 16,
     parameter int DEAD_LSB   = 256   // 4 reference cycles
 ) (

@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 module sectick_logic #(
-    parameter int FLAG_DELAY = 18
+    parameter int FLAG_DELAY = 31
 ) (
     input  logic [4:0]  control,   // clk, rst_n, locked, flag, overrun
     input  logic [31:0] q_high,    // q77 .. q40

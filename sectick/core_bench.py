@@ -44,6 +44,8 @@ PAIR_CODE = 20
 PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
 LAST_CODE = 43           # one more hit after the pair, to show the gate re-armed
 POWER_WINDOW = (21e-9, 32e-9)
+SETTLE_STOP = REF_DELAY + FIRST_HIT_CYCLE * PERIOD
+SETTLE_FROM = REF_DELAY + 3 * PERIOD
 
 # The hits run as four copies of the whole circuit from the same locked state, side by side,
 # because one run of all of them takes far longer than the four together.
@@ -164,24 +166,51 @@ def lock_dll(env):
     if state["locked"] < vdd / 2:
         raise spice.SimulationError("the DLL did not raise locked in its lock run")
 
-    # mid-rail phase of each tap against the reference over the last ten cycles
+    return state
+
+
+# whole circuit, locked and idle
+
+def tap_phases(time_axis, wave, vdd, after):
+    """Mid-rail phase of each tap and of the logic clock after the reference edges past a time."""
     reference = waves.crossings(time_axis, wave["v(ref_in)"], vdd / 2)
-    reference = reference[reference > snapshot - 10 * PERIOD]
-    phases = []
-    for tap in TAPS:
-        rises = waves.crossings(time_axis, wave[f"v({tap})"], vdd / 2)
+    reference = reference[reference > after]
+    if reference.size < 2:
+        raise spice.SimulationError("too few reference edges to time the taps")
+
+    def phase(name):
+        rises = waves.crossings(time_axis, wave[name], vdd / 2)
         rises = rises[rises > reference[0]]
         if rises.size == 0:
-            raise spice.SimulationError(f"lock run: {tap} never rose after lock")
-        ages = (rises - reference[0]) % PERIOD
-        angle = np.angle(np.mean(np.exp(2j * np.pi * ages / PERIOD)))
-        phases.append(float(angle / (2 * np.pi) * PERIOD) % PERIOD)
+            raise spice.SimulationError(f"{name} never rose after {after * 1e9:.0f} ns")
+        angle = np.angle(np.mean(np.exp(2j * np.pi * ((rises - reference[0]) % PERIOD) / PERIOD)))
+        return float(angle / (2 * np.pi) * PERIOD) % PERIOD
 
-    # the logic's clock against the reference, for the flag's timing
-    clock = waves.crossings(time_axis, wave["v(ref_out)"], vdd / 2)
-    clock = clock[clock > reference[0]]
-    clock_lag = float(np.median((clock[:8] - reference[0]) % PERIOD))
-    return state, phases, clock_lag, folder / "lock.raw"
+    return [phase(f"v(xcore.{tap})") for tap in TAPS], phase("v(ref_out)")
+
+
+def settle(env, common_code, state):
+    """The whole circuit from the locked state with no hit: tap phases, clock and idle power.
+
+    The taps are timed here and not in the lock run, because the latch array loads them less
+    than the lock run's gate loads do.
+    """
+    folder = env["dir"] / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(LOGIC, folder / "sectick_logic.vvp")
+    run_deck(env, "core_run", folder, run_lines(env, common_code, state, [], SETTLE_STOP), 30, True)
+    wave = waves.read_raw(folder / "core.raw")
+    time_axis = wave["time"]
+    phases, clock_lag = tap_phases(time_axis, wave, env["vdd"], SETTLE_FROM)
+
+    start, stop = POWER_WINDOW
+    inside = (time_axis >= start) & (time_axis <= stop)
+    supply = wave.get("i(vpwr)", wave.get("vpwr#branch"))
+    if supply is None:
+        raise ValueError(f"{folder}: no supply current saved")
+    current = -np.trapezoid(supply[inside], time_axis[inside]) / (stop - start)
+    tap = (time_axis, wave[f"v(xcore.{REPLAY_TAP})"])
+    return phases, clock_lag, current * env["vdd"] * 1e3, tap
 
 
 # where the latch decides
@@ -204,15 +233,15 @@ def replay_source(name, node, time_axis, value, vdd, skew=""):
     return lines
 
 
-def decision_offset(env, lock_raw, trim_raw):
-    """Copy mid-rail crossing less tap mid-rail crossing at which a latch reads the tap high."""
-    lock = waves.read_raw(lock_raw)
-    line = waves.read_raw(trim_raw)
+def decision_offset(env, tap, copy):
+    """Copy mid-rail crossing less tap mid-rail crossing at which a latch reads the tap high.
+
+    tap and copy are (time, value) records of one tap and one copy at the latch inputs.
+    """
     vdd = env["vdd"]
     lines = [".param skew=0"]
-    lines += replay_source("vtap", "tap_src", lock["time"], lock[f"v({REPLAY_TAP})"], vdd)
-    lines += replay_source("vcopy", "copy_src", line["time"], line[f"v({REPLAY_COPY})"], vdd,
-                           skew=" td={skew}")
+    lines += replay_source("vtap", "tap_src", *tap, vdd)
+    lines += replay_source("vcopy", "copy_src", *copy, vdd, skew=" td={skew}")
     log = run_deck(env, "core_latch", env["dir"] / "latch", lines)
     values = spice.measures(log)
     try:
@@ -249,14 +278,17 @@ def hit_schedule(sequence, tap1_phase, copy0_delay):
     return plan
 
 
-def run_lines(env, common_code, state, schedule):
-    stop = schedule[-1][2] + HIT_SPACING * PERIOD
+def run_lines(env, common_code, state, schedule, stop=None):
+    if stop is None:
+        stop = schedule[-1][2] + HIT_SPACING * PERIOD
     vdd = env["vdd"]
     points = ["0 0"]
     for _, _, crossing in schedule:
         start = crossing - 50e-12
         points += [f"{start:.6e} 0", f"{start + 100e-12:.6e} {vdd}",
                    f"{start + 2e-9:.6e} {vdd}", f"{start + 2.1e-9:.6e} 0"]
+    if not schedule:
+        points.append(f"{stop:.6e} 0")
     lines = timing_params() + [f".param run_stop={stop:.6e}"] + bank_sources(env, common_code)
     lines += ["vhit hit_src 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
     lines.append(f".ic v(xcore.vctrl)={state['vctrl']:.6f}")
@@ -354,8 +386,10 @@ def evaluate(env, schedule, folder, decision, flag_delay):
         measured.append(got)
 
         # the reported cycle against the logic's own count at the hit's cycle
+        # A code that wraps to the next cycle moves the cycle with it, so the two are compared
+        # together: only a whole period off counts.
         want_cycle = true_cycle(reference_rises, cycle)
-        if cycle_out != want_cycle:
+        if abs((cycle_out - want_cycle) * codes.CODES + got - code) >= codes.CODES // 2:
             cycle_errors += 1
 
         # the flag's arrival against the sampling edges of the chain the readout picks
@@ -389,16 +423,10 @@ def evaluate(env, schedule, folder, decision, flag_delay):
                      f"cycle out {cycle_out} (true {want_cycle})  flag margin "
                      f"{margins[-1] / LSB:.1f} LSB  copies off {mismatched}{note}")
 
-    start, stop = POWER_WINDOW
-    inside = (time_axis >= start) & (time_axis <= stop)
-    supply = wave.get("i(vpwr)", wave.get("vpwr#branch"))
-    if supply is None:
-        raise ValueError(f"{folder}: no supply current saved")
-    current = -np.trapezoid(supply[inside], time_axis[inside]) / (stop - start)
     return {
         "lines": lines, "expected": expected, "measured": measured, "missed": missed,
         "copy_state_errors": copy_state_errors, "pair_errors": pair_errors,
-        "cycle_errors": cycle_errors, "margins": margins, "flag_lags": flag_lags, "power_mw": current * vdd * 1e3,
+        "cycle_errors": cycle_errors, "margins": margins, "flag_lags": flag_lags,
     }
 
 
@@ -413,8 +441,10 @@ def main():
 
     common_code, delays, trim_raw = trim(env)
     offsets = [delay - delays[0] for delay in delays]
-    state, phases, clock_lag, lock_raw = lock_dll(env)
-    decision = decision_offset(env, lock_raw, trim_raw)
+    state = lock_dll(env)
+    phases, clock_lag, power_mw, tap = settle(env, common_code, state)
+    line = waves.read_raw(trim_raw)
+    decision = decision_offset(env, tap, (line["time"], line[f"v({REPLAY_COPY})"]))
 
     schedules = [hit_schedule(part, phases[0] + decision, delays[0]) for part in PARTS]
     folders = [env["dir"] / f"core{index + 1}" for index in range(len(PARTS))]
@@ -460,7 +490,7 @@ def main():
     (env["dir"] / "hits.txt").write_text("\n".join(report) + "\n")
 
     print(f"code_error_lsb = {worst}")
-    print(f"power_mw = {parts[0]['power_mw']:.4f}")
+    print(f"power_mw = {power_mw:.4f}")
     print(f"missed_hits = {missed}")
     for key, value in totals.items():
         print(f"{key} = {value}")

@@ -118,3 +118,33 @@ def test_replay_fails_without_an_edge():
     time = np.linspace(0, 4e-9, 101)
     with pytest.raises(core_bench.spice.SimulationError):
         replay_source("vtap", "tap_src", time, np.zeros_like(time), 1.8)
+
+
+# tap timing in the idle run
+
+def square(time, delay, vdd=1.8, edge=50e-12):
+    phase = (time - delay) % PERIOD
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - PERIOD / 2) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def test_tap_phases_known_answer():
+    time = np.arange(0, 40e-9, 5e-12)
+    wave = {"v(ref_in)": square(time, REF_DELAY - 25e-12), "v(ref_out)": square(time, REF_DELAY + 100e-12)}
+    delays = [1.3e-9 + 0.5e-9 * k for k in range(8)]
+    for k, delay in enumerate(delays):
+        wave[f"v(xcore.tap{k + 1})"] = square(time, REF_DELAY + delay - 25e-12)
+    phases, clock = core_bench.tap_phases(time, wave, 1.8, 12e-9)
+    assert phases[0] == pytest.approx(1.3e-9, abs=2e-12)
+    assert phases[7] == pytest.approx((1.3e-9 + 3.5e-9) % PERIOD, abs=2e-12)
+    assert clock == pytest.approx(125e-12, abs=2e-12)
+
+
+def test_tap_phases_fail_on_a_dead_tap():
+    time = np.arange(0, 40e-9, 5e-12)
+    wave = {"v(ref_in)": square(time, REF_DELAY), "v(ref_out)": square(time, REF_DELAY)}
+    for k in range(8):
+        wave[f"v(xcore.tap{k + 1})"] = np.zeros_like(time)
+    with pytest.raises(core_bench.spice.SimulationError):
+        core_bench.tap_phases(time, wave, 1.8, 12e-9)

@@ -4,14 +4,22 @@
 
 module tb_readout;
 
-    localparam int  FLAG_DELAY = 18;
+    localparam int  FLAG_DELAY = 31;
     localparam real PERIOD     = 4000.0;
     localparam real LSB        = PERIOD / 64.0;
-    localparam real TAP_PHASE  = 500.0;   // code 0 after the logic clock edge
     localparam real COPY_DELAY = 250.0;   // gate to latch states
+    localparam real SPAN       = 7 * LSB; // copy 0 to copy 7, calibrated
 
-    // The flag reaches the synchroniser FLAG_DELAY LSB after the phase origin, less half a bin.
-    localparam real FLAG_LAG = (FLAG_DELAY - 0.5) * LSB - TAP_PHASE;
+    // measured timing at tt, ss and ff: where tap 1 decides after the logic clock edge, and copy
+    // 7 to the flag at the synchroniser (the whole-circuit bench's tap1_after_clock_ps and
+    // copy_to_flag_ps)
+    localparam int CORNERS = 3;
+    string corner_name     [CORNERS] = '{"tt", "ss", "ff"};
+    real   tap_phase_at    [CORNERS] = '{1262.2, 1338.0, 1200.0};
+    real   copy_to_flag_at [CORNERS] = '{186.5, 279.0, 150.0};
+
+    real tap_phase    = tap_phase_at[0];
+    real copy_to_flag = copy_to_flag_at[0];
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -81,7 +89,7 @@ module tb_readout;
                     #(COPY_DELAY) q = pattern(c);
                 end
                 begin
-                    real t_flag = flag_time($realtime + FLAG_LAG + flag_error);
+                    real t_flag = flag_time($realtime + SPAN + copy_to_flag + flag_error);
                     #(t_flag - $realtime);
                     copy7 = 1'b1;
                     flag  = 1'b1;
@@ -123,7 +131,7 @@ module tb_readout;
     // hit in cycle "ahead" cycles from now, at the centre of bin c; returns its own cycle
     task automatic schedule_hit(int c, int ahead, real extra, output int own);
         own = edges + ahead;
-        slot_at[next_slot]   = last_edge + ahead * PERIOD + TAP_PHASE + (c + 0.5) * LSB + extra;
+        slot_at[next_slot]   = last_edge + ahead * PERIOD + tap_phase + (c + 0.5) * LSB + extra;
         slot_code[next_slot] = c;
         slot_busy[next_slot] = 1'b1;
         next_slot = (next_slot + 1) % SLOTS;
@@ -210,7 +218,13 @@ module tb_readout;
         expect_reports(1, 0, 37, own, "one hit");
 
         // cycle marker over all codes, with the flag delay off by up to 6 LSB and near-edge flags
-        sweep_codes("nominal");
+        for (int corner = 0; corner < CORNERS; corner++) begin
+            tap_phase    = tap_phase_at[corner];
+            copy_to_flag = copy_to_flag_at[corner];
+            sweep_codes(corner_name[corner]);
+        end
+        tap_phase    = tap_phase_at[0];
+        copy_to_flag = copy_to_flag_at[0];
         flag_error = 380.0;
         sweep_codes("late flag");
         flag_error = -380.0;
