@@ -1,33 +1,28 @@
-Sectick rc_line: first-to-last tap span at the shortest and the longest bank code
+Sectick rc_line: span at the shortest and longest codes, common trim code and copy spacings
 
 vdd vdd 0 {vdd}
 
 * hit, 100 ps edges from 50 ohm into the hit selector's output inverter
 vhit source 0 pulse({vdd} 0 0.5n 100p 100p 10n 20n)
 rhit source hit_in 50
-xhit_short hit_in 0 0 vdd vdd hit_short sky130_fd_sc_hd__inv_1
-xhit_long hit_in 0 0 vdd vdd hit_long sky130_fd_sc_hd__inv_1
+xhit hit_in 0 0 vdd vdd hit sky130_fd_sc_hd__inv_1
 
-* every bank off, every bank on
-xshort hit_short
-+ 0 0 0 0 0
-+ 0 0 0 0 0
-+ 0 0 0 0 0
-+ 0 0 0 0 0
-+ 0 0 0 0 0
-+ 0 0 0 0 0
-+ 0 0 0 0 0
-+ copy0_short copy1_short copy2_short copy3_short copy4_short copy5_short copy6_short copy7_short
-+ vdd 0 rc_line
-xlong hit_long
-+ vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd
-+ copy0_long copy1_long copy2_long copy3_long copy4_long copy5_long copy6_long copy7_long
+* common code, one source a bank bit shared by every tap
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+
+xline hit
++ b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4
++ copy0 copy1 copy2 copy3 copy4 copy5 copy6 copy7
 + vdd 0 rc_line
 
 * copy loads: nine latch clock inputs and the copy wire
@@ -63,31 +58,116 @@ xmpb8 vdd copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 cw_copy copy vss 25f
 .ends clock_loads
 
-xload0_short copy0_short vdd 0 clock_loads
-xload1_short copy1_short vdd 0 clock_loads
-xload2_short copy2_short vdd 0 clock_loads
-xload3_short copy3_short vdd 0 clock_loads
-xload4_short copy4_short vdd 0 clock_loads
-xload5_short copy5_short vdd 0 clock_loads
-xload6_short copy6_short vdd 0 clock_loads
-xload7_short copy7_short vdd 0 clock_loads
-xload0_long copy0_long vdd 0 clock_loads
-xload1_long copy1_long vdd 0 clock_loads
-xload2_long copy2_long vdd 0 clock_loads
-xload3_long copy3_long vdd 0 clock_loads
-xload4_long copy4_long vdd 0 clock_loads
-xload5_long copy5_long vdd 0 clock_loads
-xload6_long copy6_long vdd 0 clock_loads
-xload7_long copy7_long vdd 0 clock_loads
+xload0 copy0 vdd 0 clock_loads
+xload1 copy1 vdd 0 clock_loads
+xload2 copy2 vdd 0 clock_loads
+xload3 copy3 vdd 0 clock_loads
+xload4 copy4 vdd 0 clock_loads
+xload5 copy5 vdd 0 clock_loads
+xload6 copy6 vdd 0 clock_loads
+xload7 copy7 vdd 0 clock_loads
 
 .control
-save v(vdd) v(copy0_short) v(copy1_short) v(copy2_short) v(copy3_short) v(copy4_short) v(copy5_short) v(copy6_short) v(copy7_short) v(copy0_long) v(copy1_long) v(copy2_long) v(copy3_long) v(copy4_long) v(copy5_long) v(copy6_long) v(copy7_long)
-tran 10p 4n
-let half = 0.5*v(vdd)[0]
-meas tran span_short trig v(copy0_short) val=$&half rise=1 targ v(copy7_short) val=$&half rise=1
-meas tran span_long trig v(copy0_long) val=$&half rise=1 targ v(copy7_long) val=$&half rise=1
-let span_min_ps = span_short*1e12
-let span_max_ps = span_long*1e12
+save v(copy0) v(copy1) v(copy2) v(copy3) v(copy4) v(copy5) v(copy6) v(copy7)
+let half = 0.5*@vdd[dc]
+let ideal = 437.5e-12
+
+* Measures land in each transient's own plot, so carry them over in shell variables
+* and keep the search's vectors in the const plot.
+
+* shortest code
+let code = 0
+let level = 2*half*(floor(code/2^0) - 2*floor(code/2^1))
+alter vb0 dc = $&level
+let level = 2*half*(floor(code/2^1) - 2*floor(code/2^2))
+alter vb1 dc = $&level
+let level = 2*half*(floor(code/2^2) - 2*floor(code/2^3))
+alter vb2 dc = $&level
+let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
+alter vb3 dc = $&level
+let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
+alter vb4 dc = $&level
+tran 10p 5n
+meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+set found = "$&span"
+setplot const
+destroy all
+let span_min_ps = $found*1e12
+
+* longest code
+let code = 31
+let level = 2*half*(floor(code/2^0) - 2*floor(code/2^1))
+alter vb0 dc = $&level
+let level = 2*half*(floor(code/2^1) - 2*floor(code/2^2))
+alter vb1 dc = $&level
+let level = 2*half*(floor(code/2^2) - 2*floor(code/2^3))
+alter vb2 dc = $&level
+let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
+alter vb3 dc = $&level
+let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
+alter vb4 dc = $&level
+tran 10p 5n
+meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+set found = "$&span"
+setplot const
+destroy all
+let span_max_ps = $found*1e12
 print span_min_ps span_max_ps
+
+* trim: the largest common code whose span stays at or below the ideal 437.5 ps
+let low = 0
+let high = 31
+while high > low
+  let code = floor((low + high + 1)/2)
+  let level = 2*half*(floor(code/2^0) - 2*floor(code/2^1))
+  alter vb0 dc = $&level
+  let level = 2*half*(floor(code/2^1) - 2*floor(code/2^2))
+  alter vb1 dc = $&level
+  let level = 2*half*(floor(code/2^2) - 2*floor(code/2^3))
+  alter vb2 dc = $&level
+  let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
+  alter vb3 dc = $&level
+  let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
+  alter vb4 dc = $&level
+  tran 10p 5n
+  meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+  set found = "$&span"
+  setplot const
+  destroy all
+  if $found le ideal
+    let low = code
+  else
+    let high = code - 1
+  end
+end
+
+* copy spacings at the trim code
+let trim_code = low
+let level = 2*half*(floor(trim_code/2^0) - 2*floor(trim_code/2^1))
+alter vb0 dc = $&level
+let level = 2*half*(floor(trim_code/2^1) - 2*floor(trim_code/2^2))
+alter vb1 dc = $&level
+let level = 2*half*(floor(trim_code/2^2) - 2*floor(trim_code/2^3))
+alter vb2 dc = $&level
+let level = 2*half*(floor(trim_code/2^3) - 2*floor(trim_code/2^4))
+alter vb3 dc = $&level
+let level = 2*half*(floor(trim_code/2^4) - 2*floor(trim_code/2^5))
+alter vb4 dc = $&level
+tran 10p 5n
+meas tran spacing1 trig v(copy0) val=$&half rise=1 targ v(copy1) val=$&half rise=1
+meas tran spacing2 trig v(copy1) val=$&half rise=1 targ v(copy2) val=$&half rise=1
+meas tran spacing3 trig v(copy2) val=$&half rise=1 targ v(copy3) val=$&half rise=1
+meas tran spacing4 trig v(copy3) val=$&half rise=1 targ v(copy4) val=$&half rise=1
+meas tran spacing5 trig v(copy4) val=$&half rise=1 targ v(copy5) val=$&half rise=1
+meas tran spacing6 trig v(copy5) val=$&half rise=1 targ v(copy6) val=$&half rise=1
+meas tran spacing7 trig v(copy6) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+let spacing1_ps = spacing1*1e12
+let spacing2_ps = spacing2*1e12
+let spacing3_ps = spacing3*1e12
+let spacing4_ps = spacing4*1e12
+let spacing5_ps = spacing5*1e12
+let spacing6_ps = spacing6*1e12
+let spacing7_ps = spacing7*1e12
+print trim_code spacing1_ps spacing2_ps spacing3_ps spacing4_ps spacing5_ps spacing6_ps spacing7_ps
 .endc
 .end
