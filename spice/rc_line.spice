@@ -1,4 +1,4 @@
-* rc_line: hit driver, seven poly segments, switched MIM banks and tap buffers
+* rc_line: hit driver, launch resistor, seven poly segments, switched MIM banks and tap buffers
 .subckt rc_line hit
 + c1_0 c1_1 c1_2 c1_3 c1_4
 + c2_0 c2_1 c2_2 c2_3 c2_4
@@ -10,31 +10,50 @@
 + copy0 copy1 copy2 copy3 copy4 copy5 copy6 copy7
 + vdd vss
 
+* The line is one poly bar. Between two segment bodies lies 0.4 um of plain poly, the tap, whose
+* contacts sit on a side stub and carry only that tap's own charge, so no contact is in series
+* with a segment. The tap poly is in each segment's r, at the kit's poly sheet and narrowing.
+.param tap_poly = {0.4*sw_rp1/(1 - 1e6*(4*sw_polycd - poly_dw))}
+
 * hit driver, fanout about 3 a stage
-* The last stage drives about 1 pF of line at the longest code, so its
-* output resistance is kept well under the first segment's 300 ohm.
+* hit selector's inverter drives it
 xmdn1 drive1 hit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* twice the nfet, for equal edges
 xmdp1 drive1 hit vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* fanout 3
 xmdn2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* twice the nfet, for equal edges
 xmdp2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* fanout 3
 xmdn3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* twice the nfet, for equal edges
 xmdp3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmdn4 tap0 drive3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmdp4 tap0 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* about 100 ohm, well under the launch resistor
+xmdn4 launch drive3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* twice the nfet, for equal edges
+xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* launch resistor
+* It gives tap 0 an edge already shaped by poly, so every tap buffer sees much the same slew
+* and the buffers add no corner-dependent tilt; without it the first spacing ran 30 % long at
+* ss and 20 % short at ff. Its driver end is the line's only contact head: 15 licons.
+* about 1.6 kohm, 1.5 times the body of segment 7
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=32 r={rcp1/15}
 
 * segments
-* Lengths were fitted in simulation for equal 62.5 ps copy spacings at common
-* code 8 at tt. Elmore sizing (R_k in proportion to 1/(8-k)) leaves the first
-* spacings short, because the copies are timed at half supply after a buffer.
-xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=5.96
-xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=4.69
-xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=4.8
-xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=5.6
-xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=7.37
-xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=11.37
-xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=24.57
+* Lengths were fitted in simulation for the least tilt of spacing at each corner's own trim
+* code over tt, ss and ff together; bank k moves only the spacings up to k, so the far segments
+* are the long ones.
+* w=1, the narrowest with three licons across, keeps the poly load small
+xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=2.64 r={tap_poly}
+xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=3.23 r={tap_poly}
+xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=4.07 r={tap_poly}
+xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=5.35 r={tap_poly}
+xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=7.52 r={tap_poly}
+xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=11.9 r={tap_poly}
+xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=25.06 r={tap_poly}
 
-* banks, tap 0 a dummy held off
+* banks, tap 0 a dummy held off so that the launch resistor sees the same tap load
 xbank0 tap0 vss vss vss vss vss vss rc_line_bank
 xbank1 tap1 c1_0 c1_1 c1_2 c1_3 c1_4 vss rc_line_bank
 xbank2 tap2 c2_0 c2_1 c2_2 c2_3 c2_4 vss rc_line_bank
@@ -54,29 +73,34 @@ xbuffer5 tap5 copy5 vdd vss rc_line_buffer
 xbuffer6 tap6 copy6 vdd vss rc_line_buffer
 xbuffer7 tap7 copy7 vdd vss rc_line_buffer
 
-* wire, 3 fF of routing plus half of each adjacent segment's poly to substrate
-cw_tap0 tap0 vss 3.5f
+* wire, the same on every tap: the slices are alike, and a tap with more fixed load than
+* its neighbours tilts the spacings differently at each corner
+cw_tap0 tap0 vss 4f
 cw_tap1 tap1 vss 4f
 cw_tap2 tap2 vss 4f
 cw_tap3 tap3 vss 4f
-cw_tap4 tap4 vss 4.5f
-cw_tap5 tap5 vss 5f
-cw_tap6 tap6 vss 7f
-cw_tap7 tap7 vss 5.5f
+cw_tap4 tap4 vss 4f
+cw_tap5 tap5 vss 4f
+cw_tap6 tap6 vss 4f
+cw_tap7 tap7 vss 4f
 .ends rc_line
 
 * bank: bit i is 2^i separate 4 fF units and one switch 2^i x 0.42 um wide
-* Switch widths scale with the capacitance, so every bit has the same on-state
-* time constant (about 10 ps at tt) and the weights stay binary at every corner.
+* Switch widths scale with the capacitance, so every bit has the same on-state time constant
+* (about 10 ps at tt) and the weights stay binary at every corner. The 1.26 um unit is painted
+* within the kit's capm rules; Magic's generator stops at 2 um.
 .subckt rc_line_bank tap b0 b1 b2 b3 b4 vss
 
 * bit 0
+* 4 fF, the smallest unit that keeps the bank's step near 3 ps a spacing
 xc0_0 tap bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+* minimum width
 xm0 bottom0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
 xc1_0 tap bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc1_1 tap bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+* 2 times bit 0
 xm1 bottom1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 2
@@ -84,6 +108,7 @@ xc2_0 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc2_1 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc2_2 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc2_3 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+* 4 times bit 0
 xm2 bottom2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * bit 3
@@ -95,6 +120,7 @@ xc3_4 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc3_5 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc3_6 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc3_7 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+* 8 times bit 0
 xm3 bottom3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * bit 4
@@ -114,19 +140,26 @@ xc4_12 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc4_13 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc4_14 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc4_15 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+* 16 times bit 0
 xm4 bottom4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 .ends rc_line_bank
 
 * tap buffer, four stages tapering up by about 3
-* The first stage is minimum width because its gate adds to the fixed tap
-* capacitance that sets the shortest span.
 .subckt rc_line_buffer tap copy vdd vss
+* minimum, since its gate adds to the fixed tap load that sets the shortest span
 xmn1 stage1 tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the nfet
 xmp1 stage1 tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* fanout under 2, to keep the slow tap edge short
 xmn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* twice the nfet
 xmp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* fanout 3
 xmn3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the nfet
 xmp3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fanout 3 into nine latch clock inputs and the copy wire
 xmn4 copy stage3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* twice the nfet
 xmp4 copy stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends rc_line_buffer
