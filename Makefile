@@ -6,7 +6,7 @@ BENCH ?= dll
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sweep bench test pytest signoff clean
+.PHONY: all sweep bench test pytest signoff layout clean
 
 all: rtl
 
@@ -27,9 +27,23 @@ pytest:
 # every test, then the sign-off run
 test: pytest rtl-check signoff
 
-signoff: rtl
+signoff: rtl layout
 	cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# rc_line drawn by Magic into build/layout, and its picture for the docs
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/rc_line.gds doc/rc_line_layout.png
+
+build/layout/rc_line.gds: layout/rc_line.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rc_line.tcl < /dev/null
+
+doc/rc_line_layout.png: build/layout/rc_line.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/rc_line.gds $@
 
 clean:
 	rm -rf build

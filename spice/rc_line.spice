@@ -72,17 +72,6 @@ xbuffer4 tap4 copy4 vdd vss rc_line_buffer
 xbuffer5 tap5 copy5 vdd vss rc_line_buffer
 xbuffer6 tap6 copy6 vdd vss rc_line_buffer
 xbuffer7 tap7 copy7 vdd vss rc_line_buffer
-
-* wire, the same on every tap: the slices are alike, and a tap with more fixed load than
-* its neighbours tilts the spacings differently at each corner
-cw_tap0 tap0 vss 4f
-cw_tap1 tap1 vss 4f
-cw_tap2 tap2 vss 4f
-cw_tap3 tap3 vss 4f
-cw_tap4 tap4 vss 4f
-cw_tap5 tap5 vss 4f
-cw_tap6 tap6 vss 4f
-cw_tap7 tap7 vss 4f
 .ends rc_line
 
 * bank: bit i is 2^i separate 4 fF units and one switch 2^i x 0.42 um wide
