@@ -67,6 +67,9 @@ xload5 copy5 vdd 0 clock_loads
 xload6 copy6 vdd 0 clock_loads
 xload7 copy7 vdd 0 clock_loads
 
+* KLU: the extracted line carries thousands of wire resistors
+.options klu
+
 .control
 save v(copy0) v(copy1) v(copy2) v(copy3) v(copy4) v(copy5) v(copy6) v(copy7)
 let half = 0.5*@vdd[dc]
@@ -87,8 +90,9 @@ let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
 alter vb3 dc = $&level
 let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
 alter vb4 dc = $&level
-tran 10p 5n
+tran 10p 8n
 meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+unset found
 set found = "$&span"
 setplot const
 destroy all
@@ -106,18 +110,20 @@ let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
 alter vb3 dc = $&level
 let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
 alter vb4 dc = $&level
-tran 10p 5n
+tran 10p 8n
 meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+unset found
 set found = "$&span"
 setplot const
 destroy all
 let span_max_ps = $found*1e12
 print span_min_ps span_max_ps
 
-* trim: the largest common code whose span stays at or below the ideal 437.5 ps
+* trim: the largest common code whose span stays at or below the ideal 437.5 ps,
+* five halvings of 0 to 31
 let low = 0
 let high = 31
-while high > low
+repeat 5
   let code = floor((low + high + 1)/2)
   let level = 2*half*(floor(code/2^0) - 2*floor(code/2^1))
   alter vb0 dc = $&level
@@ -129,8 +135,9 @@ while high > low
   alter vb3 dc = $&level
   let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
   alter vb4 dc = $&level
-  tran 10p 5n
+  tran 10p 8n
   meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+  unset found
   set found = "$&span"
   setplot const
   destroy all
@@ -153,7 +160,7 @@ let level = 2*half*(floor(trim_code/2^3) - 2*floor(trim_code/2^4))
 alter vb3 dc = $&level
 let level = 2*half*(floor(trim_code/2^4) - 2*floor(trim_code/2^5))
 alter vb4 dc = $&level
-tran 10p 5n
+tran 10p 8n
 meas tran spacing1 trig v(copy0) val=$&half rise=1 targ v(copy1) val=$&half rise=1
 meas tran spacing2 trig v(copy1) val=$&half rise=1 targ v(copy2) val=$&half rise=1
 meas tran spacing3 trig v(copy2) val=$&half rise=1 targ v(copy3) val=$&half rise=1

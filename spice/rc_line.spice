@@ -36,9 +36,9 @@ xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 * launch resistor
 * It gives tap 0 an edge already shaped by poly, so every tap buffer sees much the same slew
 * and the buffers add no corner-dependent tilt; without it the first spacing ran 30 % long at
-* ss and 20 % short at ff. Its driver end is the line's only contact head: 15 licons.
+* ss and 20 % short at ff. Its driver end is the line's only contact head: 10 licons.
 * about 1.6 kohm, 1.5 times the body of segment 7
-xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=32 r={rcp1/15}
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=32 r={rcp1/10}
 
 * segments
 * Lengths were fitted in simulation for the least tilt of spacing at each corner's own trim
