@@ -41,6 +41,7 @@ test: pytest rtl-check signoff
 signoff: rtl layout
 	cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/rcline.toml
 
 # rc_line drawn by Magic into build/layout, and its picture for the docs
 PDK_ROOT ?= /opt/pdk

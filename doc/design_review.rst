@@ -132,3 +132,118 @@ cases. Each was checked by the shortest run that shows it.
        Its three-sigma offset is added to the dll bench's phase error and the sum is held to 20 ps.
      - Row detector_offset (pd_offset bench, 30 samples) and the goal
        phase_error_with_offset_ps.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed by reading its netlists and decks and by running its
+benches outside CI, with probes added where the latches and the detector look. Each finding names
+the run that showed it. Figures in the last column are from the runs named in the README's
+results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - Cell 4 timed between internal cell outputs read sigma 14.4 ps, but between the tap buffer
+       outputs that the latches sample it read 40.9 ps, because each small tap buffer turned
+       threshold mismatch on a starved edge into 24-26 ps of delay spread.
+     - The cell is two half-cells, each a starved inverter and a static inverter sized for
+       matching. Taps, detector buffers and the next half-cell hang on the static nodes.
+     - Row cell_mismatch, now timed between tap buffer outputs (dll_mismatch, 30 samples).
+   * - R2
+     - serious
+     - Detector offset with its buffers 43.0 ps at three sigma, from the same small input
+       devices on slow edges.
+     - The detector buffers see the cells' sharp static edges, and the detector flip-flop is
+       sized for matching.
+     - Row detector_offset (pd_offset, 30 samples) and the goal phase_error_with_offset_ps.
+   * - R3
+     - serious
+     - Slow-cold crossing (ss, 1.62 V, -40 C): short edge 3.78 ns and lock in 93 cycles, with
+       any added node load pushing the short edge past the period.
+     - More starving current at the short end, so that the short edge stays at most 3.6 ns and
+       lock within 80 cycles there.
+     - Own rows dll_lock_cold and dll_short_edge_cold (dll bench at ss, -40 C).
+   * - R4
+     - minor
+     - Fast-hot at high supply with vctrl at its long edge: cell 8 never rises, so the line
+       swallows the reference. Tap duty cycle was printed nowhere.
+     - The long edge is limited so that the line passes the reference at every control voltage
+       the pump can reach. The dll bench prints tap duty at lock and the long-edge swing.
+     - dll bench figures at the corners and in the crossings table.
+   * - R5
+     - serious
+     - The pd_offset bisection window of plus or minus 32 ps clipped any sample beyond it, so
+       sigma was understated.
+     - Window of plus or minus 250 ps, and a sample that ends at the window's edge fails the run.
+     - Row detector_offset.
+   * - R6
+     - serious
+     - The 1.26 um bank unit is under the 2 um minimum of Magic's MIM generator, so the bank
+       could not be drawn as simulated.
+     - See the RC line entries in the README and ``doc/failures.rst``.
+     - Rows span_min and span_max on the extracted line.
+   * - R7
+     - minor
+     - The function row read 1 LSB at ss and ff against a limit of 1 LSB.
+     - The core bench names the copy and the tap of every off code. The cause was the bench's
+       own hit placement: it timed the taps in a lock run whose gate loads made them about
+       40 ps later than in the whole circuit. The taps are now timed in an idle run of the
+       whole circuit from the same locked state.
+     - Rows function_typ and function, and the hit report of the core bench.
+   * - R8
+     - minor
+     - Core decks inside Python strings, size reasons in group comments, some blocks with no
+       wire estimates.
+     - Decks are plain files under benches/ with a generated include. Reasons beside the devices,
+       wire estimates in every schematic block.
+     - Read again at the next review.
+   * - R9
+     - serious
+     - FLAG_DELAY of 18 LSB against a flag that arrives 31 LSB plus the code after the reference
+       edge at tt and 33 at ss, so codes near 31 and 63 were reported a cycle late at ss.
+     - FLAG_DELAY set from the flag timing measured at every corner. The readout bench takes
+       the measured tap phase and copy-to-flag delay at tt, ss and ff, and the core bench has
+       codes 29 to 31 and 61 to 63.
+     - Own row flag_margin and row hit_cycle (core bench, every corner, against the true cycle),
+       and the readout's Icarus bench.
+   * - R10
+     - serious
+     - Segments fitted at tt alone tilted the spacings in opposite directions at ss and ff, so
+       the planned calibration could not reach the tap INL row.
+     - Segments refitted for the least tilt over three corners, and the rcline bench prints
+       every spacing at each corner's trim code. The calibration half comes with the
+       calibration engine.
+     - rcline figures at every corner; rows tap_inl and rms_error later.
+   * - R11
+     - serious
+     - The res_generic_po heads' contact resistance, in neither the model nor a device
+       extraction, took span_min at ss to 322.9 ps.
+     - See the RC line entries in the README and ``doc/failures.rst``.
+     - Row span_min at ss, extracted.
+   * - R12
+     - minor
+     - ``locked`` is set-only, so a later loss of lock stops neither readout nor calibration.
+     - A lock monitor that can clear, with the calibration engine.
+     - Later, with the logic bench's loss-of-lock case.
+   * - R13
+     - minor
+     - The core bench timed taps at 0.7 VDD, a level fitted at tt, at every corner.
+     - The core bench measures where one hit latch decides, at its own corner, by replaying the
+       run's own tap and copy edges into it.
+     - Rows copy_states and function at every corner.
+   * - R14
+     - minor
+     - The latch decides 10-13 ps away from the tap crossing that the bench took as the bin
+       edge, beyond the 8 ps allowed between model and transistors.
+     - The latch's own decision point, measured with its real input edges at each corner, is
+       part of every bin edge the core bench uses. The model takes it with the model.
+     - Row model_agreement later.

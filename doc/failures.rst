@@ -59,6 +59,34 @@ Slow copy edges
    A two-stage tap buffer gave copy edges of 118 to 165 ps, slower on the far taps where the line
    edge is slow. A four-stage tapered buffer gives 80 ps on every copy.
 
+Spacings tilted by the tap buffers
+   Fitted at tt alone, the spacings tilted in opposite directions at ss and ff (spacing 1 about
+   30 % long at ss and 20 % short at ff). A tap buffer's delay follows its input slew, and tap 0
+   had the driver's sharp edge while the far taps had poly-shaped ones. A 1.6 kohm launch
+   resistor between the driver and tap 0 now gives every tap a poly-shaped edge, and the
+   segments were refitted over tt, ss and ff together.
+
+Contact heads in the line's path
+   With three licons a head between segments, spacing 1 ran long at ss and short at ff, because
+   the contact resistance swings more over the corners than the poly body. The line is now one
+   poly bar, with each tap contacted on a side stub, so only the launch resistor's head (ten
+   licons) is in the line's path.
+
+Trim search stuck on one code
+   In the rcline bench an inline ``define`` function returned 0 in ngspice, so every code of
+   the search simulated the same line. The bit levels are now written with ``floor()`` terms.
+
+Empty switch fingers in the first layout
+   Tcl's ``expr`` divided integers (5/6 gave 0), so some switches were drawn with no fingers.
+   The script now divides in floating point.
+
+Extracted span_min over the limit (first attempt)
+   The first drawn line was DRC and LVS clean but its extracted span_min was 310.4 ps at tt and
+   403.8 ps at ss, against 306 ps, where the schematic gave 99.9 and 138.2 ps. Each bank was one
+   row about 100 um long, and its metal-2 bit buses carried 4 to 6 fF to ground and 12 to 15 fF
+   to the neighbouring bus. With the switches off that sits in series with each bit's MIM and
+   adds about 20 fF of fixed load on every tap.
+
 Hit oscillator
 --------------
 
