@@ -8,8 +8,16 @@ load rc_line -silent
 
 # geometry helpers, all in um
 
+# The left column of tiles is drawn mirrored about the bar: x goes through the frame (ox, sx).
+set ox 0
+set sx 1
+
 proc rect {type x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    global ox sx
+    set a [expr {$ox + $sx * $x0}]
+    set b [expr {$ox + $sx * $x1}]
+    if {$a > $b} {lassign [list $b $a] a b}
+    box [format %.3fum $a] [format %.3fum $y0] [format %.3fum $b] [format %.3fum $y1]
     paint $type
 }
 
@@ -127,163 +135,276 @@ proc chain {x y sizes} {
     return [expr {$x - 0.115}]
 }
 
-# MIM unit of 1.26 um: m3 bottom plate, capm, one contact, top plate finger up to y_top
-proc unit {x y y_top} {
-    rect m3 [expr {$x - 0.77}] [expr {$y - 0.77}] [expr {$x + 0.77}] [expr {$y + 0.77}]
+# MIM unit of 1.26 um centred on (x, y). Its m3 plate has a tab below the capm that holds the
+# bottom plate's via, 0.1 clear of the capm; capm.11 then sets a pitch of 2.8 by 3.2.
+proc plate {x y} {
+    rect m3 [expr {$x - 0.77}] [expr {$y - 1.17}] [expr {$x + 0.77}] [expr {$y + 0.77}]
+}
+
+proc mim {x y} {
     rect mimcap [expr {$x - 0.63}] [expr {$y - 0.63}] [expr {$x + 0.63}] [expr {$y + 0.63}]
     rect mimcc [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# real unit: top plate finger up to the tap strap above its row
+proc unit {x y y_top} {
+    mim $x $y
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] $y_top
 }
 
-# geometry of the line
-set body {32 2.64 3.23 4.07 5.35 7.52 11.9 25.06}
-set tap_poly 0.4
-set bar_x 0
-set head 1.2
-set slot 2.8
-set band 7.6
-set row_x 11.5
-set channel_x 4.0
-set band0 26.7
+# dummy unit: top plate tied down to its own bottom plate in the tab, so it floats shorted
+proc dummy {x y} {
+    plate $x $y
+    mim $x $y
+    rect m4 [expr {$x - 0.25}] [expr {$y - 1.15}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via $x [expr {$y - 0.9}] m3
+}
 
-# Bank slots from the left: an edge dummy, 32 slots mirrored about the centre, an edge dummy.
-# d is a dummy, t the tap slot left free for the bank's m3 riser.
-set half {x 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-set slots [concat d [lreverse [lreplace $half 0 0 0]] [lreplace $half 0 0 t] d]
+# vertical m2 track
+proc track {x y0 y1} {
+    rect m2 [expr {$x - 0.14}] [expr {min($y0, $y1)}] [expr {$x + 0.14}] [expr {max($y0, $y1)}]
+}
+
+# geometry of the line
+set body {24.8 2.15 2.55 3.16 4.06 5.57 8.58 17.9}
+set tap_poly 0.4
+set head 1.2
 
 # poly bar: head, launch resistor, then a tap and a segment by turns
 set s 0
-rect poly [expr {$bar_x - 0.5}] [expr {-$head}] [expr {$bar_x + 1.5}] 0
-rect pc [expr {$bar_x - 0.33}] [expr {-$head + 0.15}] [expr {$bar_x + 1.33}] -0.35
-rect li [expr {$bar_x - 0.41}] [expr {-$head + 0.07}] [expr {$bar_x + 1.41}] -0.27
-rect mcon [expr {$bar_x - 0.33}] [expr {-$head + 0.15}] [expr {$bar_x + 1.33}] -0.35
-rect m1 [expr {$bar_x - 0.45}] [expr {-$head + 0.05}] [expr {$bar_x + 1.45}] -0.2
+rect poly -0.5 [expr {-$head}] 1.5 0
+rect pc -0.33 [expr {-$head + 0.15}] 1.33 -0.35
+rect li -0.41 [expr {-$head + 0.07}] 1.41 -0.27
+rect mcon -0.33 [expr {-$head + 0.15}] 1.33 -0.35
+rect m1 -0.45 [expr {-$head + 0.05}] 1.45 -0.2
 set taps {}
 foreach length $body {
-    rect poly $bar_x $s [expr {$bar_x + 1}] [expr {$s + $length + $tap_poly}]
-    rect npres $bar_x $s [expr {$bar_x + 1}] [expr {$s + $length}]
+    rect poly 0 $s 1 [expr {$s + $length + $tap_poly}]
+    rect npres 0 $s 1 [expr {$s + $length}]
     set s [expr {$s + $length}]
     lappend taps [expr {$s + $tap_poly / 2.0}]
     set s [expr {$s + $tap_poly}]
 }
 
-# driver strip below the bar, its output up into the head
-set driver_y [expr {-$head - 9.0}]
+# Tiles: tap k on the right of the bar for even k, mirrored on the left for odd k, level k/2.
+# Each holds the bank array, its switches and the tap buffer.
+set tile_pitch 26.5
+set ax 7.2
+set ay 7.0
+set channel 3.4
+set strip_gy $gate_y
+
+# array cell centres, ring included: column j, row i
+proc cell_x {j} {global ax; expr {$ax + 1.4 + 2.8 * $j}}
+proc cell_y {base i} {global ay; expr {$base + $ay + 1.6 + 3.2 * $i}}
+
+# Each tap lands on the nearest of its tile's four straps: choose the base of the levels that
+# keeps the longest channel wire short.
+set best {}
+for {set step 0} {$step <= 200} {incr step} {
+    set base0 [expr {[lindex $taps 0] - 60 + 0.5 * $step}]
+    set worst 0
+    for {set k 0} {$k < 8} {incr k} {
+        set base [expr {$base0 + $tile_pitch * ($k / 2)}]
+        set near 1e9
+        for {set i 1} {$i <= 4} {incr i} {
+            set d [expr {abs([lindex $taps $k] - [cell_y $base $i] - 1.225)}]
+            set near [expr {min($near, $d)}]
+        }
+        set worst [expr {max($worst, $near)}]
+    }
+    if {$best eq "" || $worst < [lindex $best 1]} {set best [list $base0 $worst]}
+}
+set base0 [lindex $best 0]
+
+# Core of 4 by 8 units, bottom row first: bit 4 and bit 3 fill whole columns, bits 2, 1, 0
+# and one dummy (d) share the two centre columns, every bit point-symmetric about the centre.
+set core {
+    {4 3 4 2 2 4 3 4}
+    {4 3 4 1 d 4 3 4}
+    {4 3 4 0 1 4 3 4}
+    {4 3 4 2 2 4 3 4}
+}
+
+set power_x 0
+for {set k 0} {$k < 8} {incr k} {
+    set base [expr {$base0 + $tile_pitch * ($k / 2)}]
+    set level [expr {$k / 2}]
+    if {$k % 2} {set ox 1; set sx -1} else {set ox 0; set sx 1}
+    set ty [lindex $taps $k]
+    set gy [expr {$base + $strip_gy}]
+    for {set c 0} {$c < 8} {incr c} {set X($c) [cell_x [expr {$c + 1}]]}
+    for {set r 0} {$r < 4} {incr r} {set Y($r) [cell_y $base [expr {$r + 1}]]}
+
+    # ring of dummies
+    for {set j 0} {$j < 10} {incr j} {
+        dummy [cell_x $j] [cell_y $base 0]
+        dummy [cell_x $j] [cell_y $base 5]
+    }
+    for {set i 1} {$i < 5} {incr i} {
+        dummy [cell_x 0] [cell_y $base $i]
+        dummy [cell_x 9] [cell_y $base $i]
+    }
+
+    # core units, top plates up to the strap above their row
+    for {set r 0} {$r < 4} {incr r} {
+        set strap_top [expr {$Y($r) + 1.45}]
+        for {set c 0} {$c < 8} {incr c} {
+            set kind [lindex $core $r $c]
+            if {$kind eq "d"} {
+                dummy $X($c) $Y($r)
+            } else {
+                unit $X($c) $Y($r) $strap_top
+            }
+        }
+    }
+
+    # bottom plates: whole columns as one plate, the bit 2 pairs joined across, single units
+    foreach c {0 1 2 5 6 7} {
+        rect m3 [expr {$X($c) - 0.77}] [expr {$Y(0) - 1.17}] [expr {$X($c) + 0.77}] [expr {$Y(3) + 0.77}]
+        via $X($c) [expr {$Y(0) - 0.9}] m2
+    }
+    foreach r {0 3} {
+        rect m3 [expr {$X(3) - 0.77}] [expr {$Y($r) - 1.17}] [expr {$X(4) + 0.77}] [expr {$Y($r) + 0.77}]
+        via [expr {$X(3) + 1.4}] $Y($r) m2
+    }
+    plate $X(3) $Y(1)
+    plate $X(3) $Y(2)
+    plate $X(4) $Y(2)
+    via [expr {$X(3) + 0.3}] [expr {$Y(1) - 0.9}] m2
+    via [expr {$X(3) - 0.5}] [expr {$Y(2) - 0.9}] m2
+    via $X(4) [expr {$Y(2) - 0.9}] m2
+
+    # tap straps between core rows, a spine on the bar side, a drop to the buffer
+    for {set r 0} {$r < 4} {incr r} {
+        rect m4 [expr {$ax + 2.6}] [expr {$Y($r) + 1.0}] [expr {$X(7) + 0.25}] [expr {$Y($r) + 1.45}]
+    }
+    rect m4 [expr {$ax + 2.6}] [expr {$Y(0) + 1.0}] [expr {$ax + 3.0}] [expr {$Y(3) + 1.45}]
+    set drop [expr {$X(5) + 1.5}]
+    rect m4 [expr {$drop - 0.2}] [expr {$gy - 0.25}] [expr {$drop + 0.2}] [expr {$Y(0) + 1.45}]
+
+    # tap stub beside the bar, channel wire to the nearest strap
+    set near 0
+    for {set r 1} {$r < 4} {incr r} {
+        if {abs($ty - $Y($r) - 1.225) < abs($ty - $Y($near) - 1.225)} {set near $r}
+    }
+    set sy [expr {$Y($near) + 1.225}]
+    set track_x [expr {$channel + 0.9 * $level}]
+    rect poly 1 [expr {$ty - $tap_poly / 2.0}] 1.6 [expr {$ty + $tap_poly / 2.0}]
+    rect poly 1.6 [expr {$ty - 0.5}] 2.6 [expr {$ty + 0.5}]
+    rect pc 1.75 [expr {$ty - 0.34}] 2.45 [expr {$ty + 0.34}]
+    rect li 1.67 [expr {$ty - 0.42}] 2.53 [expr {$ty + 0.42}]
+    rect mcon 1.75 [expr {$ty - 0.34}] 2.45 [expr {$ty + 0.34}]
+    rect m1 1.7 [expr {$ty - 0.4}] [expr {$track_x + 0.2}] [expr {$ty + 0.4}]
+    via $track_x $ty m1
+    rect m2 [expr {$track_x - 0.23}] [expr {min($ty, $sy)}] [expr {$track_x + 0.23}] [expr {max($ty, $sy)}]
+    stack $track_x $sy m2 m4
+    rect m4 [expr {$track_x - 0.25}] [expr {$Y($near) + 1.0}] [expr {$ax + 3.0}] [expr {$Y($near) + 1.45}]
+
+    # switches under the centre columns, each drain straight below its track
+    set bus4 [expr {$base + 7.9}]
+    set bus1 [expr {$base + 9.0}]
+    set bus3 [expr {$base + 10.1}]
+    set switches [list \
+        3 [expr {$X(1) - 0.43}] 2 \
+        0 [expr {$X(3) - 0.93}] 1 \
+        2 [expr {$X(3) + 0.97}] 1 \
+        1 [expr {$X(4) - 0.43}] 2 \
+        4 [expr {$X(5) - 0.43}] 4]
+    foreach {b x nf} $switches {
+        set w [expr {0.42 * (1 << $b)}]
+        set last [stage $x $base $w 0 $nf]
+        for {set i 1} {$i <= $nf} {incr i 2} {
+            set c [expr {$x + $i * $pitch}]
+            set vy [expr {$gy - 0.6}]
+            rect m1 [expr {$c - 0.16}] [expr {$vy - 0.16}] [expr {$c + 0.16}] [expr {$vy + 0.16}]
+            rect via1 [expr {$c - 0.13}] [expr {$vy - 0.13}] [expr {$c + 0.13}] [expr {$vy + 0.13}]
+            rect m2 [expr {$c - 0.16}] [expr {$vy - 0.16}] [expr {$c + 0.16}] [expr {$vy + 0.16}]
+        }
+        if {$k == 0} {
+            rect m1 [expr {$x - 0.115}] [expr {$base + 0.2}] [expr {$x + 0.115}] $gy
+        } else {
+            pin c${k}_$b m1 [expr {$x - 0.115}] [expr {$gy - 0.185}] [expr {$x + 0.115}] [expr {$gy + 0.185}]
+        }
+    }
+    set drain [expr {$gy - 0.6}]
+
+    # bit tracks from the plates down to the buses and the switch drains
+    track $X(0) [expr {$Y(0) - 0.9}] $bus4
+    track $X(2) [expr {$Y(0) - 0.9}] $bus4
+    track $X(7) [expr {$Y(0) - 0.9}] $bus4
+    track $X(5) [expr {$Y(0) - 0.9}] $drain
+    track [expr {$X(5) + 0.86}] $bus4 $drain
+    track $X(6) [expr {$Y(0) - 0.9}] $bus3
+    track $X(1) [expr {$Y(0) - 0.9}] $drain
+    track [expr {$X(3) + 1.4}] $Y(3) $drain
+    track [expr {$X(3) + 0.3}] [expr {$Y(1) - 0.9}] $bus1
+    track $X(4) [expr {$Y(2) - 0.9}] $drain
+    track [expr {$X(3) - 0.5}] [expr {$Y(2) - 0.9}] $drain
+
+    # m1 buses joining the tracks of one bit
+    rect m1 [expr {$X(0) - 0.22}] [expr {$bus4 - 0.15}] [expr {$X(7) + 0.22}] [expr {$bus4 + 0.15}]
+    rect m1 [expr {$X(3) + 0.08}] [expr {$bus1 - 0.15}] [expr {$X(4) + 0.22}] [expr {$bus1 + 0.15}]
+    rect m1 [expr {$X(1) - 0.22}] [expr {$bus3 - 0.15}] [expr {$X(6) + 0.22}] [expr {$bus3 + 0.15}]
+    foreach x [list $X(0) $X(2) $X(5) [expr {$X(5) + 0.86}] $X(7)] {via $x $bus4 m1}
+    foreach x [list [expr {$X(3) + 0.3}] $X(4)] {via $x $bus1 m1}
+    foreach x [list $X(1) $X(6)] {via $x $bus3 m1}
+
+    # tap buffer, its input from the drop
+    set buffer_x [expr {$X(5) + 2.4}]
+    stack $drop $gy m1 m4
+    rect m1 $drop [expr {$gy - 0.145}] $buffer_x [expr {$gy + 0.145}]
+    set copy_x [chain $buffer_x $base {{0.42 0.84 1} {0.7 1.4 1} {2 4 2} {6 12 6}}]
+    pin copy$k m1 [expr {$copy_x - 0.4}] [expr {$gy - 0.145}] $copy_x [expr {$gy + 0.145}]
+    set rail_end [expr {$copy_x + 1.0}]
+    rails [expr {$X(1) - 1.2}] $rail_end $base
+    set power_x [expr {max($power_x, $rail_end + 1.5, $ax + 28.5)}]
+    set rail_ends($k) $rail_end
+}
+
+# supply straps on each side, joining every strip's rails
+set top [expr {$base0 + 3 * $tile_pitch + 7.0}]
+set driver_y [expr {min($base0, -$head) - 10.0}]
+foreach side {0 1} {
+    if {$side} {set ox 1; set sx -1} else {set ox 0; set sx 1}
+    foreach net {vss vdd} offset {0.24 6.54} strap {0 1.5} {
+        set x [expr {$power_x + $strap}]
+        rect m2 [expr {$x - 0.3}] [expr {$driver_y + $offset - 0.3}] [expr {$x + 0.3}] [expr {$top + $offset + 0.3}]
+        for {set k $side} {$k < 8} {incr k 2} {
+            set y [expr {$base0 + $tile_pitch * ($k / 2) + $offset}]
+            rect m1 $rail_ends($k) [expr {$y - 0.24}] [expr {$x + 0.3}] [expr {$y + 0.24}]
+            via $x $y m1
+        }
+        set y [expr {$driver_y + $offset}]
+        via $x $y m1
+        if {!$side} {label $net c m2}
+    }
+}
+set ox 0
+set sx 1
+
+# driver strip below everything, its output up into the head
 set driver_x 6.0
 set out [chain $driver_x $driver_y {{0.5 1.2 1} {1.5 3.5 2} {5 12 6} {16 40 20}}]
 rails [expr {$driver_x - 0.5}] [expr {$out + 0.5}] $driver_y
+foreach offset {0.24 6.54} strap {0 1.5} {
+    set y [expr {$driver_y + $offset}]
+    rect m1 [expr {1 - $power_x - $strap - 0.3}] [expr {$y - 0.24}] [expr {$power_x + $strap + 0.3}] [expr {$y + 0.24}]
+}
 pin hit m1 [expr {$driver_x - 0.6}] [expr {$driver_y + $gate_y - 0.145}] [expr {$driver_x + 0.115}] [expr {$driver_y + $gate_y + 0.145}]
 set gy [expr {$driver_y + $gate_y}]
 via $out $gy m1
 rect m2 [expr {$out - 0.2}] $gy [expr {$out + 0.2}] [expr {$driver_y + 8.5}]
-rect m2 [expr {$bar_x + 0.3}] [expr {$driver_y + 8.1}] [expr {$out + 0.2}] [expr {$driver_y + 8.5}]
-rect m2 [expr {$bar_x + 0.3}] [expr {$driver_y + 8.1}] [expr {$bar_x + 0.7}] [expr {-$head + 0.5}]
-via [expr {$bar_x + 0.5}] [expr {-$head + 0.45}] m1
-
-# slices, one for each tap
-set strip_y 5.5
-set logic_x [expr {$row_x + [llength $slots] * $slot + 2.0}]
-set power_x 0
-for {set k 0} {$k < 8} {incr k} {
-    set y [expr {$band0 + $k * $band}]
-    set ty [lindex $taps $k]
-
-    # tap stub and contacts beside the bar
-    rect poly [expr {$bar_x + 1}] [expr {$ty - $tap_poly / 2.0}] [expr {$bar_x + 1.6}] [expr {$ty + $tap_poly / 2.0}]
-    rect poly [expr {$bar_x + 1.6}] [expr {$ty - 0.5}] [expr {$bar_x + 2.6}] [expr {$ty + 0.5}]
-    rect pc [expr {$bar_x + 1.75}] [expr {$ty - 0.34}] [expr {$bar_x + 2.45}] [expr {$ty + 0.34}]
-    rect li [expr {$bar_x + 1.67}] [expr {$ty - 0.42}] [expr {$bar_x + 2.53}] [expr {$ty + 0.42}]
-    rect mcon [expr {$bar_x + 1.75}] [expr {$ty - 0.34}] [expr {$bar_x + 2.45}] [expr {$ty + 0.34}]
-    set track [expr {$channel_x + 0.8 * $k}]
-    rect m1 [expr {$bar_x + 1.7}] [expr {$ty - 0.4}] [expr {$track + 0.2}] [expr {$ty + 0.4}]
-
-    # channel: m2 from the tap's height to its band's strip, then up to m4
-    set sy [expr {$y + $strip_y}]
-    via $track $ty m1
-    rect m2 [expr {$track - 0.2}] [expr {min($ty, $sy)}] [expr {$track + 0.2}] [expr {max($ty, $sy)}]
-    stack $track $sy m2 m4
-    rect m4 [expr {$track - 0.25}] [expr {$sy - 0.3}] [expr {$logic_x + 12.0}] [expr {$sy + 0.3}]
-
-    # switches, bit 0 first, drains onto their buses
-    set x [expr {$logic_x + 0.6}]
-    set drains {}
-    foreach b {0 1 2 3 4} nf {1 1 1 2 4} {
-        set w [expr {0.42 * (1 << $b)}]
-        set last [stage $x $y $w 0 $nf]
-        set by [expr {$y + 0.9 + 0.42 * $b + 0.14}]
-        for {set i 1} {$i <= $nf} {incr i 2} {
-            set c [expr {$x + $i * $pitch}]
-            rect m1 [expr {$c - 0.16}] [expr {$by - 0.16}] [expr {$c + 0.16}] [expr {$by + 0.16}]
-            rect via1 [expr {$c - 0.13}] [expr {$by - 0.13}] [expr {$c + 0.13}] [expr {$by + 0.13}]
-        }
-        set gy [expr {$y + $gate_y}]
-        if {$k == 0} {
-            rect m1 [expr {$x - 0.115}] [expr {$y + 0.2}] [expr {$x + 0.115}] $gy
-        } else {
-            pin c${k}_$b m1 [expr {$x - 0.115}] [expr {$gy - 0.185}] [expr {$x + 0.115}] [expr {$gy + 0.185}]
-        }
-        set x [expr {$last + 2 * $pitch}]
-    }
-    set bus_end [expr {$last + 0.3}]
-
-    # tap buffer, its input from the strip
-    set stack_x [expr {$last + 1.1}]
-    set buffer_x [expr {$last + 2.0}]
-    stack $stack_x $gy m1 m4
-    rect m4 [expr {$stack_x - 0.25}] $gy [expr {$stack_x + 0.25}] [expr {$y + $strip_y}]
-    rect m1 $stack_x [expr {$gy - 0.145}] $buffer_x [expr {$gy + 0.145}]
-    set copy_x [chain $buffer_x $y {{0.42 0.84 1} {0.7 1.4 1} {2 4 2} {6 12 6}}]
-    pin copy$k m1 [expr {$copy_x - 0.4}] [expr {$gy - 0.145}] $copy_x [expr {$gy + 0.145}]
-    rails $logic_x [expr {$copy_x + 1.0}] $y
-    set power_x [expr {max($power_x, $copy_x + 2.0)}]
-
-    # bank row: bit buses on m2, units with m3 tabs down to their bus, top plates up to the strip
-    for {set b 0} {$b < 5} {incr b} {
-        set by [expr {$y + 0.9 + 0.42 * $b}]
-        rect m2 [expr {$row_x}] $by $bus_end [expr {$by + 0.28}]
-    }
-    set ux [expr {$row_x + $slot / 2.0}]
-    set uy [expr {$y + 3.97}]
-    foreach kind $slots {
-        if {$kind eq "t"} {
-        } elseif {$kind eq "d"} {
-            unit $ux $uy [expr {$uy + 0.25}]
-            rect m3 [expr {$ux - 0.77}] [expr {$uy + 0.77}] [expr {$ux + 0.77}] [expr {$uy + 1.3}]
-            rect m4 [expr {$ux - 0.25}] [expr {$uy + 0.25}] [expr {$ux + 0.25}] [expr {$uy + 1.3}]
-            via $ux [expr {$uy + 1.1}] m3
-        } else {
-            set b $kind
-            unit $ux $uy [expr {$y + $strip_y}]
-            set by [expr {$y + 0.9 + 0.42 * $b + 0.14}]
-            rect m3 [expr {$ux - 0.2}] [expr {$by - 0.2}] [expr {$ux + 0.2}] [expr {$uy - 0.7}]
-            rect via2 [expr {$ux - 0.14}] [expr {$by - 0.14}] [expr {$ux + 0.14}] [expr {$by + 0.14}]
-        }
-        set ux [expr {$ux + $slot}]
-    }
-}
-
-# supply straps joining every strip's rails, the driver's too
-set top [expr {$band0 + 7 * $band}]
-foreach net {vss vdd} offset {0.24 6.54} strap {0 1.5} {
-    set x [expr {$power_x + $strap}]
-    rect m2 [expr {$x - 0.3}] [expr {$driver_y + $offset - 0.3}] [expr {$x + 0.3}] [expr {$top + $offset + 0.3}]
-    for {set k 0} {$k < 8} {incr k} {
-        set y [expr {$band0 + $k * $band + $offset}]
-        rect m1 [expr {$x - 3.0}] [expr {$y - 0.24}] [expr {$x + 0.3}] [expr {$y + 0.24}]
-        via $x $y m1
-    }
-    set y [expr {$driver_y + $offset}]
-    rect m1 [expr {$out + 0.5}] [expr {$y - 0.24}] [expr {$x + 0.3}] [expr {$y + 0.24}]
-    via $x $y m1
-    label $net c m2
-}
+rect m2 0.3 [expr {$driver_y + 8.1}] [expr {$out + 0.2}] [expr {$driver_y + 8.5}]
+rect m2 0.3 [expr {$driver_y + 8.1}] 0.7 [expr {-$head + 0.5}]
+via 0.5 [expr {-$head + 0.45}] m1
 
 # Magic's own rules must pass before anything is written
 select top cell
 drc catchup
 set errors [drc list count total]
 if {$errors != 0} {
-    foreach {why boxes} [drc listall why] {puts stderr "drc: $why ([llength $boxes])"}
+    foreach {why boxes} [drc listall why] {puts stderr "drc: $why ([llength $boxes]) [lrange $boxes 0 3]"}
     error "$errors DRC errors"
 }
 
