@@ -51,18 +51,23 @@ set nbase 0.9
 set pbase 3.9
 set gate_y 3.125
 
+# Rail taps come in short blocks: a continuous contact strip only multiplies the nodes of an
+# "rc" extraction.
 proc rails {x0 x1 y} {
     rect psd [expr {$x0 - 0.2}] [expr {$y + 0.02}] [expr {$x1 + 0.2}] [expr {$y + 0.46}]
-    rect psc $x0 [expr {$y + 0.155}] $x1 [expr {$y + 0.325}]
-    rect li $x0 [expr {$y + 0.07}] $x1 [expr {$y + 0.41}]
-    rect mcon $x0 [expr {$y + 0.155}] $x1 [expr {$y + 0.325}]
     rect m1 [expr {$x0 - 0.2}] $y [expr {$x1 + 0.2}] [expr {$y + 0.48}]
     rect nwell [expr {$x0 - 0.6}] [expr {$y + 3.5}] [expr {$x1 + 0.6}] [expr {$y + 7.0}]
     rect nsd [expr {$x0 - 0.2}] [expr {$y + 6.32}] [expr {$x1 + 0.2}] [expr {$y + 6.76}]
-    rect nsc $x0 [expr {$y + 6.455}] $x1 [expr {$y + 6.625}]
-    rect li $x0 [expr {$y + 6.37}] $x1 [expr {$y + 6.71}]
-    rect mcon $x0 [expr {$y + 6.455}] $x1 [expr {$y + 6.625}]
     rect m1 [expr {$x0 - 0.2}] [expr {$y + 6.3}] [expr {$x1 + 0.2}] [expr {$y + 6.78}]
+    for {set t $x0} {$t + 0.6 <= $x1} {set t [expr {$t + 2.58}]} {
+        set u [expr {$t + 0.6}]
+        rect psc $t [expr {$y + 0.155}] $u [expr {$y + 0.325}]
+        rect li $t [expr {$y + 0.07}] $u [expr {$y + 0.41}]
+        rect mcon $t [expr {$y + 0.155}] $u [expr {$y + 0.325}]
+        rect nsc $t [expr {$y + 6.455}] $u [expr {$y + 6.625}]
+        rect li $t [expr {$y + 6.37}] $u [expr {$y + 6.71}]
+        rect mcon $t [expr {$y + 6.455}] $u [expr {$y + 6.625}]
+    }
 }
 
 # One stage of nf fingers, columns from x, source columns even. wp = 0 draws an nfet alone.
@@ -105,8 +110,14 @@ proc stage {x y wn wp nf} {
         rect ndc $l [expr {$ny0 + 0.06}] $r [expr {$ny1 - 0.06}]
         if {$wp > 0} {rect pdc $l [expr {$py0 + 0.06}] $r [expr {$py1 - 0.06}]}
         if {$i % 2 == 0} {
-            rect li $l [expr {$y + 0.07}] $r [expr {$ny1 + 0.02}]
-            if {$wp > 0} {rect li $l [expr {$py0 - 0.02}] $r [expr {$y + 6.71}]}
+            rect li $l [expr {$ny0 - 0.02}] $r [expr {$ny1 + 0.02}]
+            rect mcon $l [expr {$ny0 + 0.06}] $r [expr {$ny1 - 0.06}]
+            rect m1 [expr {$c - 0.115}] $y [expr {$c + 0.115}] [expr {$ny1 + 0.05}]
+            if {$wp > 0} {
+                rect li $l [expr {$py0 - 0.02}] $r [expr {$py1 + 0.02}]
+                rect mcon $l [expr {$py0 + 0.06}] $r [expr {$py1 - 0.06}]
+                rect m1 [expr {$c - 0.115}] [expr {$py0 - 0.05}] [expr {$c + 0.115}] [expr {$y + 6.78}]
+            }
         } else {
             rect li $l [expr {$ny0 - 0.02}] $r [expr {$ny1 + 0.02}]
             rect mcon $l [expr {$ny0 + 0.06}] $r [expr {$ny1 - 0.06}]
@@ -166,7 +177,7 @@ proc track {x y0 y1} {
 }
 
 # geometry of the line
-set body {24.8 2.15 2.55 3.16 4.06 5.57 8.58 17.9}
+set body {22.1 1.67 2.21 2.77 3.75 5.11 8.31 14.95}
 set tap_poly 0.4
 set head 1.2
 
@@ -362,26 +373,39 @@ for {set k 0} {$k < 8} {incr k} {
     set rail_ends($k) $rail_end
 }
 
-# supply straps on each side, joining every strip's rails
-set top [expr {$base0 + 3 * $tile_pitch + 7.0}]
+# Supply straps on each side, joining every strip's rails, and wide m3 crossings above and below
+# the tiles. The left column must see the same supply as the right, or its buffers run late.
+set top [expr {$base0 + 4 * $tile_pitch + 2.5}]
 set driver_y [expr {min($base0, -$head) - 10.0}]
+set cross_y [list [expr {$driver_y - 2.0}] [expr {$top}]]
 foreach side {0 1} {
     if {$side} {set ox 1; set sx -1} else {set ox 0; set sx 1}
-    foreach net {vss vdd} offset {0.24 6.54} strap {0 1.5} {
+    foreach net {vss vdd} offset {0.24 6.54} strap {0 1.8} step {0 2.8} {
         set x [expr {$power_x + $strap}]
-        rect m2 [expr {$x - 0.3}] [expr {$driver_y + $offset - 0.3}] [expr {$x + 0.3}] [expr {$top + $offset + 0.3}]
+        set y0 [expr {[lindex $cross_y 0] - $step - 1.0}]
+        set y1 [expr {[lindex $cross_y 1] + $step + 1.0}]
+        rect m2 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $y1
         for {set k $side} {$k < 8} {incr k 2} {
             set y [expr {$base0 + $tile_pitch * ($k / 2) + $offset}]
             rect m1 $rail_ends($k) [expr {$y - 0.24}] [expr {$x + 0.3}] [expr {$y + 0.24}]
             via $x $y m1
         }
-        set y [expr {$driver_y + $offset}]
-        via $x $y m1
+        via $x [expr {$driver_y + $offset}] m1
+        foreach y [list [expr {$y0 + 1.0}] [expr {$y1 - 1.0}]] {
+            foreach dx {-0.4 0 0.4} dy {-0.5 0 0.5} {
+                via [expr {$x + $dx}] [expr {$y + $dy}] m2
+            }
+        }
         if {!$side} {label $net c m2}
     }
 }
 set ox 0
 set sx 1
+foreach strap {0 1.8} step {0 2.8} {
+    foreach y [list [expr {[lindex $cross_y 0] - $step}] [expr {[lindex $cross_y 1] + $step}]] {
+        rect m3 [expr {1 - $power_x - $strap - 0.6}] [expr {$y - 1.0}] [expr {$power_x + $strap + 0.6}] [expr {$y + 1.0}]
+    }
+}
 
 # driver strip below everything, its output up into the head
 set driver_x 6.0

@@ -37,21 +37,21 @@ xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 * It gives tap 0 an edge already shaped by poly, so every tap buffer sees much the same slew
 * and the buffers add no corner-dependent tilt; without it the first spacing ran 30 % long at
 * ss and 20 % short at ff. Its driver end is the line's only contact head: 10 licons.
-* about 1.15 kohm, 1.3 times segment 7
-xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=24.8 r={rcp1/10}
+* about 1.1 kohm, 1.4 times segment 7
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=22.1 r={rcp1/10}
 
 * segments
 * Lengths were fitted on the extracted line for the least tilt of spacing at each corner's own
 * trim code over tt, ss and ff together; bank k moves only the spacings up to k, so the far
 * segments are the long ones.
 * w=1, the narrowest with three licons across, keeps the poly load small
-xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=2.15 r={tap_poly}
-xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=2.55 r={tap_poly}
-xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=3.16 r={tap_poly}
-xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=4.06 r={tap_poly}
-xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=5.57 r={tap_poly}
-xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=8.58 r={tap_poly}
-xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=17.9 r={tap_poly}
+xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=1.67 r={tap_poly}
+xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=2.21 r={tap_poly}
+xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=2.77 r={tap_poly}
+xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=3.75 r={tap_poly}
+xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=5.11 r={tap_poly}
+xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=8.31 r={tap_poly}
+xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=14.95 r={tap_poly}
 
 * banks, tap 0 a dummy held off so that the launch resistor sees the same tap load
 xbank0 tap0 vss vss vss vss vss vss rc_line_bank
