@@ -29,8 +29,10 @@ TAPS = [f"tap{k}" for k in range(1, 9)]
 COPIES = [f"copy{j}" for j in range(8)]
 LATCHES = [f"q{j}{k}" for j in range(8) for k in range(8)]
 
-# the reference edge of cycle m crosses mid-rail at REF_DELAY + m * PERIOD in every deck
-REF_DELAY = 1e-9
+# The reference edge of cycle m crosses mid-rail at REF_DELAY + m * PERIOD in every deck. A core
+# run starts from the lock run's state at a multiple of the period, and 2 ns puts that instant
+# between the flag clock's edges (pd_ref inverted), where the flags' flip-flops are settled.
+REF_DELAY = 2e-9
 DLL_CYCLES = 100
 DLL_RESET_RELEASE = 18e-9
 LOGIC_RELEASE = REF_DELAY + 1.5 * PERIOD
@@ -54,8 +56,9 @@ PARTS = [SWEEP[0:6], SWEEP[6:12], SWEEP[12:18], SWEEP[18:] + [PAIR_CODE, None, L
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12
 
-# kit flip-flop storage nodes: Q, its inverse and the slave node that Q follows
-FLOP_NODES = ["a_1283_21#", "a_1108_47#"]
+# kit flip-flop storage nodes: the slave pair that Q follows and the master pair, so that a
+# flag keeps its state whichever clock phase the core run starts in
+FLOP_NODES = ["a_1283_21#", "a_1108_47#", "a_543_47#", "a_761_289#"]
 DLL_FLAGS = ["steer", "middle", "track", "lock1", "locked"]
 FLAG_INSTANCE = {"steer": "xsteer", "middle": "xmiddle", "track": "xtrack", "lock1": "xlock1",
                  "locked": "xlock2"}
@@ -165,6 +168,10 @@ def lock_dll(env):
             state[name] = float(np.interp(snapshot, time_axis, wave[f"v({name})"]))
     if state["locked"] < vdd / 2:
         raise spice.SimulationError("the DLL did not raise locked in its lock run")
+    for name, value in state.items():
+        if name != "vctrl" and 0.1 * vdd < value < 0.9 * vdd:
+            raise spice.SimulationError(f"lock run: {name} is mid-swing ({value:.2f} V) where "
+                                        f"the core runs take their state")
 
     return state
 
