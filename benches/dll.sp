@@ -51,10 +51,11 @@ xload8 tap8 0 latch_inputs
 vhold vhold 0 0.9
 rhold vctrl vhold 1e12
 
-* pump current check: a second pump and mirror, vctrl held by vpump
-ibias2 vdd ibias2 10u
-ribias2 vdd ibias2 10meg
-xbias2 ibias2 ipump2 ifloor2 iosc2 vdd 0 bias_mirror
+* pump current check: a second pump and mirror on their own supply, vctrl held by vpump
+vdd2 vdd2 0 {vdd}
+ibias2 vdd2 ibias2 10u
+ribias2 vdd2 ibias2 10meg
+xbias2 ibias2 ipump2 ifloor2 iosc2 vdd2 0 bias_mirror
 cfloor2 ifloor2 0 100f
 cosc2 iosc2 0 100f
 vup2 up2_src 0 0
@@ -63,11 +64,12 @@ rup2 up2_src up2 1k
 rdown2 down2_src down2 1k
 vgear2 gear2 0 {vdd}
 vrst2 rst2 0 {vdd}
-xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd 0 charge_pump
+xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd2 0 charge_pump
 vpump vpump 0 0.9
 
 .control
-save v(vdd) v(xline.c0) v(xline.c8) v(vctrl) v(gear) v(locked) i(vpump)
+save v(vdd) v(xline.c0) v(xline.c8) v(vctrl) v(gear) v(locked) i(vpump) i(vdd)
++ v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 
 * The 30 ps step limit matters: at 100 ps the line delay reads some 20 ps long
 * and scatters by +-10 ps from edge to edge.
@@ -119,7 +121,63 @@ set vfull = "$&vfull"
 let vtop = v(vdd)[0] - 0.5
 set vtop = "$&vtop"
 
-* delay range, vctrl held at each compliance edge
+* supply current of the DLL at lock, clock buffer and tap loads included
+meas tran idll avg i(vdd) from=580n to=620n
+let pdll = -idll*v(vdd)[0]*1e3
+echo "dll_power_mw = $&pdll"
+
+* tap duty at lock, high time over the period at vdd/2, one cycle a tap
+let duty = vector(8)
+meas tran r1 when v(tap1)=$vh rise=1 td=600n
+meas tran f1 when v(tap1)=$vh fall=1 td=$&r1
+let duty[0] = (f1 - r1)/period
+meas tran r2 when v(tap2)=$vh rise=1 td=600n
+meas tran f2 when v(tap2)=$vh fall=1 td=$&r2
+let duty[1] = (f2 - r2)/period
+meas tran r3 when v(tap3)=$vh rise=1 td=600n
+meas tran f3 when v(tap3)=$vh fall=1 td=$&r3
+let duty[2] = (f3 - r3)/period
+meas tran r4 when v(tap4)=$vh rise=1 td=600n
+meas tran f4 when v(tap4)=$vh fall=1 td=$&r4
+let duty[3] = (f4 - r4)/period
+meas tran r5 when v(tap5)=$vh rise=1 td=600n
+meas tran f5 when v(tap5)=$vh fall=1 td=$&r5
+let duty[4] = (f5 - r5)/period
+meas tran r6 when v(tap6)=$vh rise=1 td=600n
+meas tran f6 when v(tap6)=$vh fall=1 td=$&r6
+let duty[5] = (f6 - r6)/period
+meas tran r7 when v(tap7)=$vh rise=1 td=600n
+meas tran f7 when v(tap7)=$vh fall=1 td=$&r7
+let duty[6] = (f7 - r7)/period
+meas tran r8 when v(tap8)=$vh rise=1 td=600n
+meas tran f8 when v(tap8)=$vh fall=1 td=$&r8
+let duty[7] = (f8 - r8)/period
+let dmin = minimum(duty)
+let dmax = maximum(duty)
+echo "tap_duty_min = $&dmin"
+echo "tap_duty_max = $&dmax"
+
+* tracking step: the mean vctrl move a cycle over the last 40 edges, sampled
+* 1 ns after each reference edge, times the delay slope found below
+let vstep = vector(nlast)
+let k = 0
+while k < nlast
+  let ta = tin[first + k] + 1n
+  let tb = ta + period
+  meas tran va find v(vctrl) at=$&ta
+  meas tran vb find v(vctrl) at=$&tb
+  let vstep[k] = abs(vb - va)
+  let k = k + 1
+end
+let dv_track = mean(vstep)
+set dvtrack = "$&dv_track"
+let vless = vctrl_lock - 10m
+set vless = "$&vless"
+let vmore = vctrl_lock + 10m
+set vmore = "$&vmore"
+
+* delay range, vctrl held at each compliance edge; every tap must still swing
+* at the long edge
 alter rhold = 10
 alter vhold dc = 0.5
 tran 30p 40n
@@ -127,12 +185,46 @@ meas tran tlo0 when v(xline.c0)=$vh rise=6
 meas tran tlo8 when v(xline.c8)=$vh rise=6
 let dlong = (tlo8 - tlo0)*1e9
 echo "delay_long_ns = $&dlong"
+let swing = vector(8)
+meas tran s1 pp v(tap1) from=24n to=40n
+meas tran s2 pp v(tap2) from=24n to=40n
+meas tran s3 pp v(tap3) from=24n to=40n
+meas tran s4 pp v(tap4) from=24n to=40n
+meas tran s5 pp v(tap5) from=24n to=40n
+meas tran s6 pp v(tap6) from=24n to=40n
+meas tran s7 pp v(tap7) from=24n to=40n
+meas tran s8 pp v(tap8) from=24n to=40n
+let swing[0] = s1
+let swing[1] = s2
+let swing[2] = s3
+let swing[3] = s4
+let swing[4] = s5
+let swing[5] = s6
+let swing[6] = s7
+let swing[7] = s8
+let smin = minimum(swing)
+echo "long_swing_min_v = $&smin"
 alter vhold dc = $vtop
 tran 30p 40n
 meas tran thi0 when v(xline.c0)=$vh rise=6
 meas tran thi8 when v(xline.c8)=$vh rise=6
 let dshort = (thi8 - thi0)*1e9
 echo "delay_short_ns = $&dshort"
+
+* delay slope at the lock point, 10 mV either side
+alter vhold dc = $vless
+tran 30p 30n
+meas tran tm0 when v(xline.c0)=$vh rise=5
+meas tran tm8 when v(xline.c8)=$vh rise=5
+let dless = tm8 - tm0
+set dless = "$&dless"
+alter vhold dc = $vmore
+tran 30p 30n
+meas tran tp0 when v(xline.c0)=$vh rise=5
+meas tran tp8 when v(xline.c8)=$vh rise=5
+let slope = abs($dless - (tp8 - tp0))/20e-3
+let step_ps = slope*$dvtrack*1e12
+echo "track_step_ps = $&step_ps"
 
 * pump currents, tracking gear, vctrl at its locked value
 alter vpump dc = $vlock

@@ -1,4 +1,4 @@
-dll_mismatch: cell delays of the open line at its 500 ps control point
+dll_mismatch: cell delays of the open line at its 500 ps control point, between tap buffer outputs
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -52,13 +52,14 @@ xload8 tap8 0 latch_inputs
 
 .control
 save v(vdd) v(xline.c0) v(xline.c1) v(xline.c2) v(xline.c3) v(xline.c4) v(xline.c5) v(xline.c6) v(xline.c7) v(xline.c8)
++ v(xline.tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 
 * secant search for the control voltage that gives a 500 ps mean cell
-let vc = vector(6)
-let dc = vector(6)
+let vc = vector(9)
+let dc = vector(9)
 let vc[0] = 0.8
 let i = 0
-while i < 6
+while i < 8
   let vnow = vc[i]
   alter vctl dc = $&vnow
   tran 30p 22n
@@ -77,8 +78,7 @@ while i < 6
   let i = i + 1
 end
 
-* rising edge of each cell, cell k from c(k-1) to c(k)
-let cells = vector(8)
+* rising edges at each cell output and at each tap buffer output
 meas tran t0 when v(xline.c0)=$&vhalf rise=4
 meas tran t1 when v(xline.c1)=$&vhalf rise=4
 meas tran t2 when v(xline.c2)=$&vhalf rise=4
@@ -88,35 +88,84 @@ meas tran t5 when v(xline.c5)=$&vhalf rise=4
 meas tran t6 when v(xline.c6)=$&vhalf rise=4
 meas tran t7 when v(xline.c7)=$&vhalf rise=4
 meas tran t8 when v(xline.c8)=$&vhalf rise=4
-let cells[0] = t1 - t0
-let cells[1] = t2 - t1
-let cells[2] = t3 - t2
-let cells[3] = t4 - t3
-let cells[4] = t5 - t4
-let cells[5] = t6 - t5
-let cells[6] = t7 - t6
-let cells[7] = t8 - t7
-let scaled = cells*500/mean(cells)
-let c1 = scaled[0]
-let c2 = scaled[1]
-let c3 = scaled[2]
-let c4 = scaled[3]
-let c5 = scaled[4]
-let c6 = scaled[5]
-let c7 = scaled[6]
-let c8 = scaled[7]
+meas tran u0 when v(xline.tap0)=$&vhalf rise=4
+meas tran u1 when v(tap1)=$&vhalf rise=4
+meas tran u2 when v(tap2)=$&vhalf rise=4
+meas tran u3 when v(tap3)=$&vhalf rise=4
+meas tran u4 when v(tap4)=$&vhalf rise=4
+meas tran u5 when v(tap5)=$&vhalf rise=4
+meas tran u6 when v(tap6)=$&vhalf rise=4
+meas tran u7 when v(tap7)=$&vhalf rise=4
+meas tran u8 when v(tap8)=$&vhalf rise=4
+
+* cell k from output k-1 to output k, both views scaled to a 500 ps mean
+let inner = vector(8)
+let inner[0] = t1 - t0
+let inner[1] = t2 - t1
+let inner[2] = t3 - t2
+let inner[3] = t4 - t3
+let inner[4] = t5 - t4
+let inner[5] = t6 - t5
+let inner[6] = t7 - t6
+let inner[7] = t8 - t7
+let inner = inner*500/mean(inner)
+let taps = vector(8)
+let taps[0] = u1 - u0
+let taps[1] = u2 - u1
+let taps[2] = u3 - u2
+let taps[3] = u4 - u3
+let taps[4] = u5 - u4
+let taps[5] = u6 - u5
+let taps[6] = u7 - u6
+let taps[7] = u8 - u7
+let taps = taps*500/mean(taps)
 let vfinal = vnow
 echo "vctrl_500ps = $&vfinal"
-echo "cell1_delay_ps = $&c1"
-echo "cell2_delay_ps = $&c2"
-echo "cell3_delay_ps = $&c3"
-echo "cell4_delay_ps = $&c4"
-echo "cell5_delay_ps = $&c5"
-echo "cell6_delay_ps = $&c6"
-echo "cell7_delay_ps = $&c7"
-echo "cell8_delay_ps = $&c8"
+let a1 = taps[0]
+let b1 = inner[0]
+let a2 = taps[1]
+let b2 = inner[1]
+let a3 = taps[2]
+let b3 = inner[2]
+let a4 = taps[3]
+let b4 = inner[3]
+let a5 = taps[4]
+let b5 = inner[4]
+let a6 = taps[5]
+let b6 = inner[5]
+let a7 = taps[6]
+let b7 = inner[6]
+let a8 = taps[7]
+let b8 = inner[7]
+echo "cell1_delay_ps = $&a1"
+echo "cell2_delay_ps = $&a2"
+echo "cell3_delay_ps = $&a3"
+echo "cell4_delay_ps = $&a4"
+echo "cell5_delay_ps = $&a5"
+echo "cell6_delay_ps = $&a6"
+echo "cell7_delay_ps = $&a7"
+echo "cell8_delay_ps = $&a8"
+echo "cell1_inner_ps = $&b1"
+echo "cell2_inner_ps = $&b2"
+echo "cell3_inner_ps = $&b3"
+echo "cell4_inner_ps = $&b4"
+echo "cell5_inner_ps = $&b5"
+echo "cell6_inner_ps = $&b6"
+echo "cell7_inner_ps = $&b7"
+echo "cell8_inner_ps = $&b8"
 
-* the judged figure is one cell a sample, cell 4, whose neighbours are both real cells
-echo "cell_delay_ps = $&c4"
+* tap buffer delay and the 10-90 % edge at cell output 4, which the detector buffers see
+let buffer = (u4 - t4)*1e12
+echo "tap4_buffer_ps = $&buffer"
+let v10 = v(vdd)[0]*0.1
+let v90 = v(vdd)[0]*0.9
+meas tran e10 when v(xline.c4)=$&v10 rise=4
+meas tran e90 when v(xline.c4)=$&v90 rise=4
+let edge = (e90 - e10)*1e12
+echo "cell_edge_ps = $&edge"
+
+* the judged figure is one cell a sample, cell 4, whose neighbours are both real
+* cells, timed where the latches see it
+echo "cell_delay_ps = $&a4"
 .endc
 .end
