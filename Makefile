@@ -38,7 +38,7 @@ pytest:
 # every test, then the sign-off run
 test: pytest rtl-check signoff
 
-signoff: rtl layout
+signoff: rtl build/layout/rc_line.gds
 	cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/rcline.toml

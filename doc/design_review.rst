@@ -155,30 +155,33 @@ results table.
      - Cell 4 timed between internal cell outputs read sigma 14.4 ps, but between the tap buffer
        outputs that the latches sample it read 40.9 ps, because each small tap buffer turned
        threshold mismatch on a starved edge into 24-26 ps of delay spread.
-     - The cell is two half-cells, each a starved inverter and a static inverter sized for
-       matching. Taps, detector buffers and the next half-cell hang on the static nodes.
-     - Row cell_mismatch, now timed between tap buffer outputs (dll_mismatch, 30 samples).
+     - Row cell_mismatch is now timed between tap buffer outputs. A line of inverting
+       half-cells, each sharpened by a static inverter sized for matching, met it (9.64 ps) but
+       its loop did not settle, so it was not merged. The row stays open with that attempt.
+     - Row cell_mismatch (dll_mismatch, 30 samples), in ``signoff/pending``.
    * - R2
      - serious
      - Detector offset with its buffers 43.0 ps at three sigma, from the same small input
        devices on slow edges.
-     - The detector buffers see the cells' sharp static edges, and the detector flip-flop is
-       sized for matching.
-     - Row detector_offset (pd_offset, 30 samples) and the goal phase_error_with_offset_ps.
+     - A flip-flop sized for matching reached 24.8 ps with sharp edges, and was not merged with
+       the line it was drawn for. The row stays open.
+     - Row detector_offset (pd_offset, 30 samples) and the goal phase_error_with_offset_ps,
+       in ``signoff/pending``.
    * - R3
      - serious
      - Slow-cold crossing (ss, 1.62 V, -40 C): short edge 3.78 ns and lock in 93 cycles, with
        any added node load pushing the short edge past the period.
-     - More starving current at the short end, so that the short edge stays at most 3.6 ns and
-       lock within 80 cycles there.
-     - Own rows dll_lock_cold and dll_short_edge_cold (dll bench at ss, -40 C).
+     - Own rows at the crossing. The unmerged half-cell line reached a 3.37 ns short edge
+       there with a stronger control leg.
+     - Own rows dll_short_edge_cold and dll_lock_cold (dll bench at ss, -40 C), in
+       ``signoff/pending`` while the present line misses them.
    * - R4
      - minor
      - Fast-hot at high supply with vctrl at its long edge: cell 8 never rises, so the line
        swallows the reference. Tap duty cycle was printed nowhere.
-     - The long edge is limited so that the line passes the reference at every control voltage
-       the pump can reach. The dll bench prints tap duty at lock and the long-edge swing.
-     - dll bench figures at the corners and in the crossings table.
+     - The dll bench prints tap duty at lock and the smallest tap swing at the long edge.
+     - Own rows tap_duty and long_edge_swing (dll bench, every corner) and the crossings
+       table.
    * - R5
      - serious
      - The pd_offset bisection window of plus or minus 32 ps clipped any sample beyond it, so
@@ -189,8 +192,10 @@ results table.
      - serious
      - The 1.26 um bank unit is under the 2 um minimum of Magic's MIM generator, so the bank
        could not be drawn as simulated.
-     - See the RC line entries in the README and ``doc/failures.rst``.
-     - Rows span_min and span_max on the extracted line.
+     - The units are painted within the kit's capm rules, in compact common-centroid tiles
+       with a ring of dummies.
+     - Rows span_min and span_max on the extracted line (``rcline.toml`` and the models
+       configuration).
    * - R7
      - minor
      - The function row read 1 LSB at ss and ff against a limit of 1 LSB.
@@ -227,8 +232,10 @@ results table.
      - serious
      - The res_generic_po heads' contact resistance, in neither the model nor a device
        extraction, took span_min at ss to 322.9 ps.
-     - See the RC line entries in the README and ``doc/failures.rst``.
-     - Row span_min at ss, extracted.
+     - The line is one poly bar with each tap contacted on a side stub, so only the launch
+       resistor's ten-licon head is in the line's path. The line is simulated from Magic's
+       resistance and capacitance extraction, which carries the licons and the tap poly.
+     - Row span_min at ss, extracted with resistance.
    * - R12
      - minor
      - ``locked`` is set-only, so a later loss of lock stops neither readout nor calibration.

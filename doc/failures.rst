@@ -38,9 +38,56 @@ Detector offset of 39 ps at three sigma
    raised the whole circuit's power at tt from 0.89 to 1.12 mW in a short core run and has not
    been through the whole-circuit bench, so this cut keeps the first detector.
 
+Cell mismatch at the tap buffers (first attempt at the limit)
+   Timed between the tap buffer outputs that the latches sample, cell 4 of the present line
+   spreads far more than between its internal outputs, because each small tap buffer turns
+   threshold mismatch on the starved node's slow edge into delay (sigma 24 to 26 ps a buffer).
+   A redesign was drawn on a branch of its own: each cell of two inverting half-cells, each a
+   starved inverter (nfet 3/1 and pfet 6/0.75 starving devices, 1 um and 2 um switches), a
+   sharpening inverter (2/0.15 and 1/0.15) and a driving inverter, with the tap and detector
+   buffers on the sharp node. In a 30-sample dll_mismatch run at tt it gave sigma 9.64 ps at the
+   taps (cell alone 9.0 ps, tap buffer alone 2.0 ps, cell output edge 86 ps 10-90 %). Its loop
+   did not settle: the dll bench at tt gave lock in 148 cycles and 50.5 ps of wander, and at
+   the slow-cold crossing 144 cycles and 71.3 ps, although the short edge there came to
+   3.37 ns. A faster bias and a smaller detector output stage did not change the wander, so
+   the cause is not found. The redesign was not merged, and the present line stays.
+
+Customary half-cell lost pulses
+   A half-cell of one starved and one static inverter starves every rising edge by the nfets
+   alone. Rise and fall then differ by 15 to 33 % over the corners, the duty cycle drifts along
+   the line and cell 7 stopped at the long edge at tt. Inverting half-cells, each edge starved
+   once by each polarity, kept the duty within 1 %.
+
+Sharpening inverter too long
+   At L = 0.3 um the sharpening inverter lagged its slow input by about 100 ps and tripped near
+   0.45 V, where the starving nfet enters triode. L = 0.15 um fixed it.
+
+dll bench step size
+   With 30 ps steps the line delay moves in 15 to 30 ps jumps as vctrl sweeps smoothly on the
+   sharper half-cells. ``.options trtol=1`` removes it, but a tt dll run then takes more than
+   30 minutes, so it is not used.
+
 Wider flip-flop, late sampling
    Widening the detector flip-flop loaded its clock phases and moved the systematic offset to
    +27 ps. A 7/5 um first clock inverter with the master gate back at 1/2 um gave -0.2 ps.
+
+Offset window too narrow
+   The pd_offset bench bisected over plus or minus 32 ps, so a sample outside the window read
+   as its edge and the spread was understated. It now searches plus or minus 250 ps at 0.49 ps,
+   checks that both ends decide opposite ways, and prints no figure for a sample that ends
+   within 1.5 steps of an edge.
+
+Detector flip-flop for matching (first attempt at the offset row)
+   A flip-flop with equal 2/2 um data and clock first stages, a 1 um master gate and a weak
+   keeper switched by a late clock phase gave, with the first line's buffers and 100 ps input
+   edges, a three-sigma offset of 24.8 ps over 30 samples at tt, and its own share alone was
+   about 10 ps. Its systematic offset was within 3.2 ps at every corner and crossing, against
+   4 to 12 ps for the first flip-flop, but it draws 88.8 uA against 44.7 uA. On the way, its
+   master gate first raced its own data stage (data had to lead by 32 ps) until two clock
+   stages were added, and a keeper switched by the closing phase moved the offset by 4 to
+   12 ps between corners. Near the flip point the master node is left near its trip point,
+   so the offset is very non-linear in the clock-stage thresholds. It was drawn for the sharp
+   edges of the redesigned line, which was not merged, so it was not merged either.
 
 A larger pd buffer input broke lock
    A 2/2 um buffer input met the offset budget on its own, but the extra 4 fF on every cell
@@ -87,6 +134,27 @@ Extracted span_min over the limit (first attempt)
    to the neighbouring bus. With the switches off that sits in series with each bit's MIM and
    adds about 20 fF of fixed load on every tap.
 
+Odd copies late in the resistance extraction
+   In the first compact layout the odd copies arrived about 20 ps late in the "rc"
+   extraction. The mirrored tiles on the bar's left drew their supply through 0.48 um metal-1
+   lines shared with the driver, and the buffer sources hung on local-interconnect columns; a
+   rerun with ideal supplies confirmed it. Wide supply crossings above and below the tiles and
+   metal-1 source straps took it to about 1.5 ps, which the segment fit absorbs.
+
+A capacitance-only extraction drops the tap poly
+   A "c" extraction writes each resistor with w and l alone, so the 0.4 um of tap poly between
+   segment bodies, which the schematic carries as an added r, is lost, and spacing 1 reads up
+   to 7 ps short. The line is therefore simulated from the "rc" extraction, and the segments
+   were refitted on it.
+
+Extracted span_min, second attempt
+   Each bank became a compact 4 x 8 common-centroid tile with a ring of dummies, short bit
+   tracks and the switches under them. Coupling between bit buses fell from 12 to 15 fF to
+   under 2.8 fF, and the ratio of longest to shortest span from 4.33 to 5.02. The off-bank
+   load at tap 1 hardly moved (23.1 fF), because it is mostly the switch drain junctions. With
+   the segments refitted on the "rc" extraction, span_min is 187.6, 243.4 and 146.9 ps at tt,
+   ss and ff, and span_max 941.8, 1455.8 and 619.3 ps.
+
 Hit oscillator
 --------------
 
@@ -130,6 +198,40 @@ A flag subcircuit the netlist never got
 
 Core bench
 ----------
+
+Hits placed from a lock run with heavier taps
+   The tt run on hit phases at bin centres read codes 29, 61, 62 and 63 one high. The copy
+   states matched the run's own tap crossings, so the latches were right and the bench's
+   placement was off: it timed the taps in the lock run, whose gate loads held each tap about
+   40 ps later than the latch array does in the whole circuit. The taps are now timed in an
+   idle run of the whole circuit from the same locked state, and the latch's decision point
+   (31 ps after a tap's mid-rail crossing at tt in that run) is measured by replaying that
+   run's tap edge and the trim run's copy edge into one hit latch.
+
+Flag delay of 18 LSB
+   With the readout's FLAG_DELAY at 18 LSB the flag of a code-31 hit arrived 1.8 LSB from the
+   rising chain's sampling edge at tt. The flag arrives 30.7 LSB plus the code after the
+   reference edge there (tap 1 decides 1262 ps after the logic clock, copy 7 to flag 187 ps),
+   so FLAG_DELAY is now 31, and the bench prints the smallest margin as its own row.
+
+Lock flag lost at the start of a core run
+   With a line whose detector path was shorter, the core runs started with the flag clock high,
+   where the flags' kit flip-flops pass their master to the output. Only the slave nodes were
+   set by ``.ic``, so the master's arbitrary state came through and cleared ``locked`` 8 ns
+   into the run, and no hit was reported until much later. The master nodes are now set too,
+   and the reference is placed so that a run starts between flag clock edges.
+
+Flag left set at ss
+   In the whole circuit at ss on the extracted line, the first hit's flag was set at 39.5 ns
+   and reported at 54.1 ns, but stayed set until 74.8 ns, so the next hit reads as an overrun
+   and the reports after it come a cycle off. At tt every hit converts. The clear pulse and the
+   flag latch's own state were not saved in that run, so the cause is not found yet; the rows
+   stand in the pending list.
+
+Whole-circuit runs out of memory
+   On the extracted line each whole-circuit run holds about 2 GB. With three corners of four
+   runs side by side and other benches, the machine's 24 GB ran out and one ss run was killed.
+   The bench now runs two at a time.
 
 Run time of the lock step
    The first lock run loaded the DLL taps with the whole latch array and a 10 ps step limit, and

@@ -53,6 +53,14 @@ SETTLE_FROM = REF_DELAY + 3 * PERIOD
 # because one run of all of them takes far longer than the four together.
 PARTS = [SWEEP[0:6], SWEEP[6:12], SWEEP[12:18], SWEEP[18:] + [PAIR_CODE, None, LAST_CODE]]
 
+# Each whole-circuit run on the extracted line holds about 2 GB, so two run at once; with three
+# corners side by side that stays inside a 24 GB machine.
+RUNS_AT_ONCE = 2
+
+# A report comes up to about five and a half cycles after its hit at ss, so a hit's report is
+# looked for until two cycles past the next hit, which can't report that soon itself.
+REPORT_SLACK = 2
+
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12
 
@@ -287,7 +295,7 @@ def hit_schedule(sequence, tap1_phase, copy0_delay):
 
 def run_lines(env, common_code, state, schedule, stop=None):
     if stop is None:
-        stop = schedule[-1][2] + HIT_SPACING * PERIOD
+        stop = schedule[-1][2] + (HIT_SPACING + REPORT_SLACK) * PERIOD
     vdd = env["vdd"]
     points = ["0 0"]
     for _, _, crossing in schedule:
@@ -363,10 +371,14 @@ def evaluate(env, schedule, folder, decision, flag_delay):
     expected, measured = [], []
     missed = copy_state_errors = pair_errors = cycle_errors = 0
     margins, flag_lags = [], []
+    real = [crossing for _, code, crossing in schedule if code is not None]
+
+    def window(crossing):
+        later = [other for other in real if other > crossing]
+        return later[0] + REPORT_SLACK * PERIOD if later else np.inf
+
     for index, (cycle, code, crossing) in enumerate(schedule):
-        window_end = crossing + HIT_SPACING * PERIOD - 0.5e-9
-        if code is None:
-            window_end = schedule[index - 1][2] + HIT_SPACING * PERIOD - 0.5e-9
+        window_end = window(crossing if code is not None else schedule[index - 1][2])
         reports = [when for when in valid_rises if crossing < when < window_end]
         if code is None:
             # the pair: one report in all, for the first hit, and an overrun shown
@@ -459,9 +471,9 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(LOGIC, folder / "sectick_logic.vvp")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         runs = [pool.submit(run_deck, env, "core_run", folder,
-                            run_lines(env, common_code, state, schedule), 60, True)
+                            run_lines(env, common_code, state, schedule), 100, True)
                 for schedule, folder in zip(schedules, folders)]
         for run in runs:
             run.result()

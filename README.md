@@ -22,70 +22,87 @@ of Solid-State Circuits, 1999, Sections II and III.
 
 ## Results
 
-All figures are from schematic simulations (nothing is drawn or extracted yet) in one
-`signoff run signoff/sectick.toml` at commit 6ab9f3d, except where a note says otherwise. The
-commits since then change the core bench's measurement and the documents, not the circuits. Rows
-missed or not built yet stand in `signoff/pending`.
+The figures below come from `signoff sim signoff/sectick.toml BENCH --corner C` runs of this
+commit's circuits, one bench and corner at a time. The RC line is drawn (`layout/rc_line.tcl`)
+and every rc_line figure, in the whole circuit too, is simulated on Magic's resistance and
+capacitance extraction of it; every other block is its schematic. Rows missed or not built yet
+stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind each miss.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| dll_lock (cycles) | at most 100 | 56 | 63 | 44 | met |
-| dll_phase_error (ps) | at most 20 | 7.3 | 12.3 | 0.4 | met |
-| dll_wander (ps peak to peak) | at most 31.25 | 14.5 | 18.7 | 26.2 | met |
-| cell_mismatch (ps, sigma of 30) | at most 15 | 14.4 | | | met, tt only |
-| span_min (ps) | at most 306 | 166.9 | 248.2 | 114.5 | met |
-| span_max (ps) | at least 569 | 1160.2 | 2010.3 | 688.3 | met |
-| ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | met |
-| ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | met |
-| ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | met |
-| function_typ (LSB) | at most 1 | 0 | | | met (note 1) |
-| function (LSB) | at most 1 | 0 | 1 | 1 | met (note 1) |
-| power (mW) | at most 1.5 | 0.89 | | | met (note 2) |
-| copy_states (copies) | 0 | 0 | 0 | 0 | met (note 1) |
-| dead_time_pair (errors) | 0 | 0 | 0 | 0 | met (note 1) |
-| hit_cycle (hits) | 0 | 0 | 0 | 0 | met (note 1) |
-| detector_offset (ps, three sigma of 30) | at most 8 | 43.0 | | | missed, pending |
-| phase error plus detector offset (ps, goal) | at most 20 | 55.4 (worst) | | | missed, pending |
-| tap_inl, rms_error, model_agreement, dnl, tap_inl_drift | | | | | not built, pending |
-| logic_bench, logic_reset, flow rows | | | | | not built, pending |
+| row | limit | tt | ss | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| dll_lock (cycles) | at most 100 | 56 | 63 | 44 | schematic | met |
+| dll_phase_error (ps) | at most 20 | 7.3 | 12.3 | 0.4 | schematic | met |
+| dll_wander (ps peak to peak) | at most 31.25 | 14.5 | 18.7 | 26.2 | schematic | met |
+| dll_lock_cold (cycles, ss at -40 C) | at most 80 | | 93 | | schematic | missed, pending |
+| dll_short_edge_cold (ns, ss at -40 C) | at most 3.6 | | 3.78 | | schematic | missed, pending |
+| long_edge_swing (V) | at least 1.45 | 1.82 | 1.65 | 2.01 | schematic | met |
+| long_edge_swing_hot (V, ff at 105 C) | at least 1.45 | | | 0.00 | schematic | missed, pending |
+| tap_duty_low, tap_duty_high | 0.25 to 0.75 | 0.52-0.60 | 0.51-0.55 | 0.52-0.62 | schematic | met |
+| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 40.9 (review run) | | | schematic | missed, pending |
+| detector_offset (ps, three sigma of 30) | at most 8 | 43.0 (old search) | | | schematic | missed, pending |
+| span_min (ps) | at most 306 | 187.6 | 243.4 | 146.9 | extracted | met |
+| span_max (ps) | at least 569 | 941.8 | 1455.8 | 619.3 | extracted | met |
+| ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met (ss, ff: first circuit's run, oscillator unchanged) |
+| ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | schematic | met |
+| ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | schematic | met |
+| function_typ (LSB) | at most 1 | 1 | | | extracted line | met |
+| function (LSB) | at most 1 | 1 | fails | see note | extracted line | missed at ss, pending |
+| power (mW) | at most 1.5 | 0.88 | | | extracted line | met |
+| copy_states (copies) | 0 | 0 | 0 (three runs of four) | see note | extracted line | met |
+| dead_time_pair, hit_cycle (errors) | 0 | 0, 0 | fail | see note | extracted line | missed at ss, pending |
+| flag_margin (LSB) | at least 4 | 16.3 | 1.3 | see note | extracted line | missed at ss, pending |
+| tap_inl, rms_error, model_agreement, dnl, tap_inl_drift | | | | | | not built, pending |
+| logic_bench, logic_reset, flow rows | | | | | | not built, pending |
 
-Notes:
-1. The whole-circuit figures come from that run's own core simulations. Its measurement stopped
-   on a misnamed supply current before printing, so the same raw and event files were read again
-   by the corrected measurement in `sectick/core_bench.py`. At tt every one of the 18 reported
-   codes equals the code of its bin centre. The corrected core bench was then run once at tt in
-   a fresh clone of commit ba7bff3 (`signoff sim signoff/sectick.toml core --corner tt`). It
-   printed code_error_lsb 0, power_mw 0.886, and 0 for copy_state_errors, pair_errors and
-   cycle_errors.
-2. Power is the core bench's own figure from that tt run, averaged from 21 ns to 32 ns (locked,
-   no hits, oscillator stopped). The synthesised logic is on its own supply and is not included.
-3. That tt core bench took 16.0 minutes: about 1 minute of trim runs, 5 for the lock run and 10
-   for the three whole-circuit runs, side by side (32.4 CPU minutes in all).
+The whole-circuit figures at tt come from `signoff sim signoff/sectick.toml core --corner tt`
+(84 CPU minutes on a loaded machine). At ss three of its four runs finished before a fourth was
+stopped for lack of memory, and their hit reports were read again with the bench's present
+report windows; the ff figures come from this landing's CI run. At tt the latch decides 27.1 ps
+after a tap's mid-rail crossing, tap 1 decides 1242 ps after the logic clock and copy 7 reaches
+the flag 195 ps later, so the flag arrives 30.8 LSB plus the code after the reference edge,
+against FLAG_DELAY = 31.
+
+Other figures of the same runs: the DLL draws 0.76 mW at tt in the dll bench (clock buffer and
+tap loads included), its tracking step is 1.5 ps at tt, and the detector alone draws 44.6 uA at
+250 MHz with a systematic offset of 4.2 ps at tt (pd_offset, no mismatch). The line's copy
+spacings at each corner's trim code lie within 57.7 to 63.4 ps (rcline, extracted). The drawn
+line is 10,211 um2 and is clean in both DRC decks and matches its schematic in LVS
+(`signoff run signoff/rcline.toml`).
+
+![rc_line layout](doc/rc_line_layout.png)
 
 ## Using it
 
 The sign-off is `signoff`, a tool this project needs on the machine (with ngspice, Icarus
-Verilog and the sky130A PDK under `$PDK_ROOT`). Its last line is its verdict, and only
+Verilog, Magic and the sky130A PDK under `$PDK_ROOT`). Its last line is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in
 `signoff/pending` with its reason.
 
-Two commands do everything:
-
 | command | what it does |
 |---|---|
-| `make sweep` | the whole circuit at tt: trims the line, locks the DLL and converts a sweep of hits, then prints each hit's code |
-| `make test` | the Python tests, the Icarus logic benches and `signoff run signoff/sectick.toml` (what `.ci/run` calls) |
+| `make test` | the Python tests, the Icarus logic benches, the layout, then `signoff run` on `signoff/sectick.toml` and `signoff/rcline.toml` (what `.ci/run` calls; it prints the CPU time spent) |
+| `make layout` | draws rc_line with Magic into `build/layout/rc_line.gds` and renders `doc/rc_line_layout.png` |
+| `make sweep` | the whole circuit at tt: trims the line, locks the DLL and converts the hits, then prints each hit's report |
+| `make bench BENCH=dll CORNER=ss` | one bench at one corner while designing |
+| `make crossings` | each block's short bench at the corner crossings, outside CI, into `doc/crossings.rst` |
 
-`make bench BENCH=dll CORNER=ss` runs one bench at one corner while designing.
+The whole-circuit bench (`sectick/core_bench.py`) runs the plain decks `benches/core_*.sp`,
+each with an include that it writes for the run. It trims the common bank code on the line
+alone, locks the DLL alone, runs the whole circuit idle from that locked state to time the
+taps at the latches and the supply power, finds where a hit latch decides by replaying that
+run's tap edge and the trim run's copy edge into one latch, and then converts 23 hits in four
+runs of the whole circuit side by side. `hits.txt` in its run folder names the copy and tap
+behind every code that is off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits; `sectick_core.spice` connects them |
-| `benches/` | ngspice decks for the sign-off benches |
-| `sectick/` | Python: code arithmetic, waveform readers and the whole-circuit command bench |
+| `benches/` | ngspice decks of the sign-off benches and of the whole-circuit bench, and the crossings configuration |
+| `layout/` | the Magic script that draws rc_line and the script that renders its picture |
+| `sectick/` | Python: code arithmetic, waveform readers, the whole-circuit bench and the crossings table |
 | `rtl/` | encoder, readout and the top that ngspice runs through d_cosim, with Icarus benches |
-| `signoff/` | the configuration, the locked rows and the pending list |
+| `signoff/` | the configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their cases and the planted faults |
-| `doc/` | the design review table and the design failures met |
+| `doc/` | the design review table, the design failures met, the crossings and the layout picture |
