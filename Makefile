@@ -13,12 +13,12 @@ all: rtl
 include rtl/rtl.mk
 
 # whole circuit at tt, printing the codes of the hit sweep
-sweep: rtl
-	$(SIGNOFF) sim $(CONFIG) core --corner tt
-	cat build/signoff/sectick.sim.core/spec/core/tt/hits.txt
+sweep: rtl build/layout/rc_line.gds
+	$(SIGNOFF) sim $(CONFIG) core --corner tt --out build/sim/core
+	cat build/sim/core/spec/core/tt/hits.txt
 
 # one bench at one corner while designing
-bench: rtl
+bench: rtl build/layout/rc_line.gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's short bench at the corner crossings, outside CI; the table goes to doc/
