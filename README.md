@@ -38,8 +38,8 @@ stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind e
 | long_edge_swing (V) | at least 1.45 | 1.82 | 1.65 | 2.01 | schematic | met |
 | long_edge_swing_hot (V, ff at 105 C) | at least 1.45 | | | 0.00 | schematic | missed, pending |
 | tap_duty_low, tap_duty_high | 0.25 to 0.75 | 0.52-0.60 | 0.51-0.55 | 0.52-0.62 | schematic | met |
-| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 40.9 (review run) | | | schematic | missed, pending |
-| detector_offset (ps, three sigma of 30) | at most 8 | 43.0 (old search) | | | schematic | missed, pending |
+| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 39.1 | | | schematic | missed, pending |
+| detector_offset (ps, three sigma of 30) | at most 8 | 38.9 | | | schematic | missed, pending |
 | span_min (ps) | at most 306 | 187.6 | 243.4 | 146.9 | extracted | met |
 | span_max (ps) | at least 569 | 941.8 | 1455.8 | 619.3 | extracted | met |
 | ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met (ss, ff: first circuit's run, oscillator unchanged) |
@@ -61,6 +61,9 @@ report windows; the ff figures come from this landing's CI run. At tt the latch 
 after a tap's mid-rail crossing, tap 1 decides 1242 ps after the logic clock and copy 7 reaches
 the flag 195 ps later, so the flag arrives 30.8 LSB plus the code after the reference edge,
 against FLAG_DELAY = 31.
+
+cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
+`.ci/run` of this landing.
 
 Other figures of the same runs: the DLL draws 0.76 mW at tt in the dll bench (clock buffer and
 tap loads included), its tracking step is 1.5 ps at tt, and the detector alone draws 44.6 uA at
