@@ -3,7 +3,7 @@
 // clock edge, and the chain whose first stage sampled far from the flag's rise (picked from copy
 // 0's leading tap) marks the decision.
 // At that edge we take the snapshot of the 64 latch states, clear the flag and pulse arm low for
-// half a cycle to re-arm the hit gate. The next edge reports the code with the hit's own
+// one cycle to re-arm the hit gate. The next edge reports the code with the hit's own
 // reference cycle, or drops the hit as an overrun if it lies within the dead time of the last one.
 
 `timescale 1ps / 1ps
@@ -45,7 +45,7 @@ module readout #(
     logic                  use_rise;
     logic                  report;
 
-    logic hold_p, hold_n;
+    logic hold_p;
     logic unlocked_n;
 
     logic [STAMP_BITS-1:0] last_stamp;
@@ -173,18 +173,17 @@ module readout #(
         end
     end
 
-    // Arm is low and clear high from the decision edge to the next falling edge.
+    // Arm is low and clear high for one whole cycle from the decision edge. Arm low resets the
+    // hit gate, and the flag's clock, copy 7, falls only after the gate, the line driver and the
+    // line: 1.67 to 2.30 ns after the edge from ff to ss in the whole-circuit runs. The flag
+    // resets about 0.2 ns after that, so clear must outlast half a cycle; ending it at the next
+    // rising edge leaves the flag low before either chain samples it after the blanking.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            hold_n     <= 1'b0;
-            unlocked_n <= 1'b1;
-        end else begin
-            hold_n     <= hold_p;
-            unlocked_n <= (state == UNLOCKED);
-        end
+        if (!rst_n) unlocked_n <= 1'b1;
+        else        unlocked_n <= (state == UNLOCKED);
     end
 
-    assign arm   = !(hold_p && !hold_n);
-    assign clear = unlocked_n || (hold_p && !hold_n);
+    assign arm   = !hold_p;
+    assign clear = unlocked_n || hold_p;
 
 endmodule

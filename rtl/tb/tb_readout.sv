@@ -10,16 +10,21 @@ module tb_readout;
     localparam real COPY_DELAY = 250.0;   // gate to latch states
     localparam real SPAN       = 7 * LSB; // copy 0 to copy 7, calibrated
 
-    // measured timing at tt, ss and ff: where tap 1 decides after the logic clock edge, and copy
-    // 7 to the flag at the synchroniser (the whole-circuit bench's tap1_after_clock_ps and
-    // copy_to_flag_ps)
+    // Measured timing at tt, ss and ff, from the whole-circuit core bench's runs on the extracted
+    // line: where tap 1 decides after the logic clock edge (tap1_after_clock_ps), copy 7 to the
+    // flag at the synchroniser (copy_to_flag_ps), and the clock edge that drops arm to copy 7
+    // falling, read off the same runs' waveforms.
     localparam int CORNERS = 3;
     string corner_name     [CORNERS] = '{"tt", "ss", "ff"};
-    real   tap_phase_at    [CORNERS] = '{1262.2, 1338.0, 1200.0};
-    real   copy_to_flag_at [CORNERS] = '{186.5, 279.0, 150.0};
+    real   tap_phase_at    [CORNERS] = '{1242.4, 1304.1, 1199.2};
+    real   copy_to_flag_at [CORNERS] = '{194.6, 290.8, 134.5};
+    real   copy7_fall_at   [CORNERS] = '{1930.0, 2300.0, 1670.0};
+    // the flag latch resets about 210 ps after copy 7 falls with clear high
+    localparam real FLAG_RESET = 210.0;
 
     real tap_phase    = tap_phase_at[0];
     real copy_to_flag = copy_to_flag_at[0];
+    real copy7_fall   = copy7_fall_at[0];
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -103,12 +108,18 @@ module tb_readout;
     always @(negedge arm) begin
         overrun = 1'b0;
         fired   = 1'b0;
-        #800 copy7 = 1'b0;
+        #(copy7_fall) copy7 = 1'b0;
     end
 
     always @(arm) if (!arm) fired = 1'b0;
 
-    always @(clear or copy7) if (clear && !copy7) flag = 1'b0;
+    // The flag resets only if clear is still high once its clock, copy 7, has fallen and the
+    // latch has had time to flip.
+    always @(posedge clear or negedge copy7)
+        if (clear && !copy7) begin
+            #(FLAG_RESET);
+            if (clear && !copy7) flag = 1'b0;
+        end
 
     // Pending hits wait in slots, one process each, since forked threads here must not share a
     // task's automatic variables.
@@ -221,10 +232,12 @@ module tb_readout;
         for (int corner = 0; corner < CORNERS; corner++) begin
             tap_phase    = tap_phase_at[corner];
             copy_to_flag = copy_to_flag_at[corner];
+            copy7_fall   = copy7_fall_at[corner];
             sweep_codes(corner_name[corner]);
         end
         tap_phase    = tap_phase_at[0];
         copy_to_flag = copy_to_flag_at[0];
+        copy7_fall   = copy7_fall_at[0];
         flag_error = 380.0;
         sweep_codes("late flag");
         flag_error = -380.0;
