@@ -12,10 +12,10 @@ all: rtl
 
 include rtl/rtl.mk
 
-# whole circuit at tt, printing the codes of the hit sweep
+# whole circuit with the full hit sweep at one corner (CI runs the short set), printing its codes
 sweep: rtl build/layout/rc_line.gds
-	$(SIGNOFF) sim $(CONFIG) core --corner tt --out build/sim/core
-	cat build/sim/core/spec/core/tt/hits.txt
+	SECTICK_CORE_HITS=full $(SIGNOFF) sim $(CONFIG) core --corner $(CORNER) --out build/sim/sweep_$(CORNER)
+	cat build/sim/sweep_$(CORNER)/spec/core/$(CORNER)/hits.txt
 
 # one bench at one corner while designing
 bench: rtl build/layout/rc_line.gds
@@ -24,7 +24,7 @@ bench: rtl build/layout/rc_line.gds
 # each block's short bench at the corner crossings, outside CI; the table goes to doc/
 CROSSING_BENCHES := dll rcline ring latch pd_offset
 CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high ss_passives_low ff_passives_high
-crossings: rtl
+crossings: rtl build/layout/rc_line.gds
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \

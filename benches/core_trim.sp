@@ -6,9 +6,9 @@ core trim: hit selector, line and latch clocks at one common bank code
 vpwr vpwr 0 {vdd}
 
 * hit from 50 ohm, 100 ps edge; the gate is armed first
-vhit hit_src 0 pwl(0 0 2n 0 2.1n {vdd})
+vhit hit_src 0 pwl(0 0 0.8n 0 0.9n {vdd})
 rhit hit_src hit_in 50
-varm arm_src 0 pwl(0 0 1n 0 1.1n {vdd})
+varm arm_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rarm arm_src arm 1k
 
 xselect hit_in 0 0 arm hit overrun vpwr 0 hit_select
@@ -75,7 +75,7 @@ cw_copy6 copy6 0 12f
 cw_copy7 copy7 0 12f
 
 .options klu
-.tran 5p 6n
+.tran 10p 5.2n
 
 .control
 set filetype=binary

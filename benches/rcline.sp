@@ -90,7 +90,7 @@ let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
 alter vb3 dc = $&level
 let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
 alter vb4 dc = $&level
-tran 10p 8n
+tran 10p 5.5n
 meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
 unset found
 set found = "$&span"
@@ -110,7 +110,7 @@ let level = 2*half*(floor(code/2^3) - 2*floor(code/2^4))
 alter vb3 dc = $&level
 let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
 alter vb4 dc = $&level
-tran 10p 8n
+tran 10p 5.5n
 meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
 unset found
 set found = "$&span"
@@ -135,7 +135,7 @@ repeat 5
   alter vb3 dc = $&level
   let level = 2*half*(floor(code/2^4) - 2*floor(code/2^5))
   alter vb4 dc = $&level
-  tran 10p 8n
+  tran 10p 5.5n
   meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
   unset found
   set found = "$&span"
@@ -160,7 +160,7 @@ let level = 2*half*(floor(trim_code/2^3) - 2*floor(trim_code/2^4))
 alter vb3 dc = $&level
 let level = 2*half*(floor(trim_code/2^4) - 2*floor(trim_code/2^5))
 alter vb4 dc = $&level
-tran 10p 8n
+tran 10p 5.5n
 meas tran spacing1 trig v(copy0) val=$&half rise=1 targ v(copy1) val=$&half rise=1
 meas tran spacing2 trig v(copy1) val=$&half rise=1 targ v(copy2) val=$&half rise=1
 meas tran spacing3 trig v(copy2) val=$&half rise=1 targ v(copy3) val=$&half rise=1

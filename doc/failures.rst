@@ -223,10 +223,15 @@ Lock flag lost at the start of a core run
 
 Flag left set at ss
    In the whole circuit at ss on the extracted line, the first hit's flag was set at 39.5 ns
-   and reported at 54.1 ns, but stayed set until 74.8 ns, so the next hit reads as an overrun
-   and the reports after it come a cycle off. At tt every hit converts. The clear pulse and the
-   flag latch's own state were not saved in that run, so the cause is not found yet; the rows
-   stand in the pending list.
+   and reported at 54.1 ns, but stayed set until 74.8 ns, so the next hit read as an overrun
+   and the reports after it came a cycle off. The readout held clear high and arm low from the
+   decision edge to the next falling edge, 2 ns. Arm low resets the hit gate, and the flag's
+   clock (copy 7) falls only after the gate, the line driver and the line, which the saved
+   waveforms of the same runs put 1.93, 2.30 and 1.67 ns after the decision edge at tt, ss and
+   ff. The flag latch resets some 0.2 ns after its clock falls, so clear ended too early at ss
+   and only just in time at tt (flag low 2.14 ns after the edge). Clear and arm now last a whole
+   cycle, and tb_readout models copy 7 falling at the measured time of each corner; with the
+   half-cycle pulse it fails.
 
 Whole-circuit runs out of memory
    On the extracted line each whole-circuit run holds about 2 GB. With three corners of four

@@ -5,6 +5,7 @@ run gets a copy of its deck and a generated include with that run's numbers. It 
 code_error_lsb, power_mw and the checks of the hit path, and writes hits.txt beside its runs.
 """
 
+import os
 import re
 import resource
 import shutil
@@ -35,31 +36,39 @@ LATCHES = [f"q{j}{k}" for j in range(8) for k in range(8)]
 REF_DELAY = 2e-9
 DLL_CYCLES = 100
 DLL_RESET_RELEASE = 18e-9
-LOGIC_RELEASE = REF_DELAY + 1.5 * PERIOD
 
-# Sweep codes put every copy-0 state (K0) and every fine count (f) at least twice. Codes 29 to
-# 31 and 61 to 63 put the flag latest in its cycle, where a wrong chain choice shows.
-SWEEP = [0, 9, 18, 27, 36, 45, 54, 63, 4, 13, 22, 31, 32, 41, 50, 59, 29, 30, 61, 62]
-FIRST_HIT_CYCLE = 8
+# The logic leaves reset between a rising and a falling clock edge. It sees locked two edges
+# later and blanks two more, so it is armed and idle from cycle 5 on.
+LOGIC_RELEASE = REF_DELAY + 0.25 * PERIOD
+FIRST_HIT_CYCLE = 5
 HIT_SPACING = 5          # cycles; the readout's dead time is 4
 PAIR_CODE = 20
 PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
 LAST_CODE = 43           # one more hit after the pair, to show the gate re-armed
-POWER_WINDOW = (21e-9, 32e-9)
+
+# idle whole circuit: taps timed and power taken over the last cycles before the first hit
 SETTLE_STOP = REF_DELAY + FIRST_HIT_CYCLE * PERIOD
-SETTLE_FROM = REF_DELAY + 3 * PERIOD
+SETTLE_FROM = REF_DELAY + 2.5 * PERIOD
+POWER_WINDOW = (REF_DELAY + 2.5 * PERIOD, REF_DELAY + 4.5 * PERIOD)
 
-# The hits run as four copies of the whole circuit from the same locked state, side by side,
-# because one run of all of them takes far longer than the four together.
-PARTS = [SWEEP[0:6], SWEEP[6:12], SWEEP[12:18], SWEEP[18:] + [PAIR_CODE, None, LAST_CODE]]
+# A whole-circuit run on the extracted line costs about 9 CPU seconds a nanosecond at tt, so CI
+# converts a short set at each corner: the latest codes of both halves of the cycle, where the
+# flag comes last and a wrong chain choice shows, code 0, and the pair. The full sweep puts every
+# copy-0 state (K0) and every fine count (f) in at least once, with codes 29 to 31 and 61 to 63;
+# `make sweep` runs it (SECTICK_CORE_HITS=full) and its results are kept in the docs.
+SHORT_PARTS = [[0, 31, 61, 63, PAIR_CODE, None, LAST_CODE]]
+SWEEP = [0, 9, 18, 29, 30, 31, 35, 44, 53, 61, 62, 63]
+FULL_PARTS = [SWEEP[:6] + [PAIR_CODE, None, LAST_CODE], SWEEP[6:]]
+HIT_SETS = {"short": SHORT_PARTS, "full": FULL_PARTS}
 
-# Each whole-circuit run on the extracted line holds about 2 GB, so two run at once; with three
-# corners side by side that stays inside a 24 GB machine.
+# Each whole-circuit run holds about 2 GB, so two run at once at most.
 RUNS_AT_ONCE = 2
 
 # A report comes up to about five and a half cycles after its hit at ss, so a hit's report is
-# looked for until two cycles past the next hit, which can't report that soon itself.
+# looked for until two cycles past the next hit, which can't report that soon itself, and a run
+# ends six and a half cycles after its last hit.
 REPORT_SLACK = 2
+RUN_TAIL = 6.5 * PERIOD
 
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12
@@ -79,6 +88,14 @@ REPLAY_AFTER = 1.2e-9
 REPLAY_AT = 1e-9
 REPLAY_TAP = "tap4"
 REPLAY_COPY = "copy3"
+
+
+def hit_parts(environ=os.environ):
+    """The runs of hits for this call: the short CI set unless SECTICK_CORE_HITS says full."""
+    name = environ.get("SECTICK_CORE_HITS", "short")
+    if name not in HIT_SETS:
+        raise ValueError(f"SECTICK_CORE_HITS={name!r}: not one of {', '.join(HIT_SETS)}")
+    return HIT_SETS[name]
 
 
 def flag_delay_setting(source=LOGIC_SOURCE):
@@ -295,7 +312,7 @@ def hit_schedule(sequence, tap1_phase, copy0_delay):
 
 def run_lines(env, common_code, state, schedule, stop=None):
     if stop is None:
-        stop = schedule[-1][2] + (HIT_SPACING + REPORT_SLACK) * PERIOD
+        stop = schedule[-1][2] + RUN_TAIL
     vdd = env["vdd"]
     points = ["0 0"]
     for _, _, crossing in schedule:
@@ -457,6 +474,7 @@ def main():
     if not LOGIC.is_file():
         raise spice.SimulationError(f"{LOGIC} is missing: run make rtl first")
     flag_delay = flag_delay_setting()
+    parts = hit_parts()
 
     common_code, delays, trim_raw = trim(env)
     offsets = [delay - delays[0] for delay in delays]
@@ -465,8 +483,8 @@ def main():
     line = waves.read_raw(trim_raw)
     decision = decision_offset(env, tap, (line["time"], line[f"v({REPLAY_COPY})"]))
 
-    schedules = [hit_schedule(part, phases[0] + decision, delays[0]) for part in PARTS]
-    folders = [env["dir"] / f"core{index + 1}" for index in range(len(PARTS))]
+    schedules = [hit_schedule(part, phases[0] + decision, delays[0]) for part in parts]
+    folders = [env["dir"] / f"core{index + 1}" for index in range(len(parts))]
     for folder in folders:
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(LOGIC, folder / "sectick_logic.vvp")
@@ -478,17 +496,17 @@ def main():
         for run in runs:
             run.result()
     core_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    parts = [evaluate(env, schedule, folder, decision, flag_delay)
-             for schedule, folder in zip(schedules, folders)]
+    results = [evaluate(env, schedule, folder, decision, flag_delay)
+               for schedule, folder in zip(schedules, folders)]
 
-    expected = [code for part in parts for code in part["expected"]]
-    measured = [code for part in parts for code in part["measured"]]
-    missed = sum(part["missed"] for part in parts)
-    margins = [margin for part in parts for margin in part["margins"]]
-    flag_lags = [lag for part in parts for lag in part["flag_lags"]]
+    expected = [code for part in results for code in part["expected"]]
+    measured = [code for part in results for code in part["measured"]]
+    missed = sum(part["missed"] for part in results)
+    margins = [margin for part in results for margin in part["margins"]]
+    flag_lags = [lag for part in results for lag in part["flag_lags"]]
     error = codes.code_error(expected, measured) if expected else None
     worst = codes.CODES // 2 if missed or error is None else error.worst_lsb
-    totals = {key: sum(part[key] for part in parts)
+    totals = {key: sum(part[key] for part in results)
               for key in ("copy_state_errors", "pair_errors", "cycle_errors")}
 
     edges_ps = [(phase + decision) * 1e12 for phase in phases]
@@ -504,7 +522,7 @@ def main():
               "copy offsets ps: " + " ".join(f"{o * 1e12:.1f}" for o in offsets),
               "codes the measured bin edges predict: " + " ".join(map(str, predicted)),
               f"fitted offset {None if error is None else error.offset}"]
-    for index, part in enumerate(parts):
+    for index, part in enumerate(results):
         report += [f"run {index + 1}"] + part["lines"]
     (env["dir"] / "hits.txt").write_text("\n".join(report) + "\n")
 

@@ -44,14 +44,38 @@ def test_bank_code_bits_lsb_first_on_every_tap():
     assert {line.split()[-1] for line in bank_sources(ENV, 0)} == {"0"}
 
 
-def test_parts_hold_the_whole_sweep_and_one_pair():
-    flat = [code for part in core_bench.PARTS for code in part]
-    assert [code for code in flat if code in core_bench.SWEEP][:len(core_bench.SWEEP)] == core_bench.SWEEP
+def test_full_sweep_holds_every_state_and_the_late_codes():
+    flat = [code for part in core_bench.FULL_PARTS for code in part]
+    assert [code for code in flat if code in core_bench.SWEEP] == core_bench.SWEEP
     assert flat.count(None) == 1
-    fine = [code % 8 for code in core_bench.SWEEP]
-    coarse = [code // 8 for code in core_bench.SWEEP]
-    assert all(fine.count(f) >= 2 and coarse.count(k) >= 2 for f in range(8) for k in range(8))
+    assert {code % 8 for code in core_bench.SWEEP} == set(range(8))
+    assert {code // 8 for code in core_bench.SWEEP} == set(range(8))
     assert {29, 30, 31, 61, 62, 63} <= set(core_bench.SWEEP)
+
+
+def test_every_set_follows_its_pair_with_one_more_hit():
+    for parts in core_bench.HIT_SETS.values():
+        for part in parts:
+            if None in part:
+                where = part.index(None)
+                assert part[where - 1] == core_bench.PAIR_CODE
+                assert part[where + 1] == core_bench.LAST_CODE
+
+
+def test_hit_set_from_the_environment():
+    assert core_bench.hit_parts({}) is core_bench.SHORT_PARTS
+    assert core_bench.hit_parts({"SECTICK_CORE_HITS": "full"}) is core_bench.FULL_PARTS
+    with pytest.raises(ValueError):
+        core_bench.hit_parts({"SECTICK_CORE_HITS": "fll"})
+
+
+def test_logic_is_idle_before_the_first_hit():
+    # two edges to see locked, two to blank, one to be idle
+    first_edge_after_release = REF_DELAY + np.ceil((LOGIC_RELEASE - REF_DELAY) / PERIOD) * PERIOD
+    idle_from = first_edge_after_release + 4 * PERIOD
+    assert REF_DELAY + core_bench.FIRST_HIT_CYCLE * PERIOD >= idle_from
+    assert core_bench.SETTLE_FROM < core_bench.SETTLE_STOP
+    assert core_bench.POWER_WINDOW[1] <= core_bench.SETTLE_STOP
 
 
 # states, cycles and the flag
@@ -72,10 +96,10 @@ def test_chain_choice_follows_the_flag_delay():
 
 def test_true_cycle_counts_logic_edges_after_release():
     rises = REF_DELAY + np.arange(0, 30) * PERIOD + 120e-12
-    assert LOGIC_RELEASE < rises[2]
-    assert true_cycle(rises, 8) == 7
-    assert true_cycle(rises, 13) == 12
-    assert true_cycle(rises[:5], 13) == 3
+    assert rises[0] < LOGIC_RELEASE < rises[1]
+    assert true_cycle(rises, 8) == 8
+    assert true_cycle(rises, 13) == 13
+    assert true_cycle(rises[:5], 13) == 4
 
 
 def test_flag_margin_uses_the_chain_picked():

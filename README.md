@@ -46,21 +46,23 @@ stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind e
 | ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | schematic | met |
 | ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | schematic | met |
 | function_typ (LSB) | at most 1 | 1 | | | extracted line | met |
-| function (LSB) | at most 1 | 1 | fails | see note | extracted line | missed at ss, pending |
-| power (mW) | at most 1.5 | 0.88 | | | extracted line | met |
-| copy_states (copies) | 0 | 0 | 0 (three runs of four) | see note | extracted line | met |
-| dead_time_pair, hit_cycle (errors) | 0 | 0, 0 | fail | see note | extracted line | missed at ss, pending |
-| flag_margin (LSB) | at least 4 | 16.3 | 1.3 | see note | extracted line | missed at ss, pending |
+| function (LSB) | at most 1 | 1 | 1 | 1 | extracted line | met |
+| power (mW) | at most 1.5 | 0.89 | | | extracted line | met |
+| copy_states (copies) | 0 | 0 | 0 | 0 | extracted line | met |
+| dead_time_pair, hit_cycle (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted line | met |
+| flag_margin (LSB) | at least 4 | 18.2 | 20.5 | 16.4 | extracted line | met |
 | tap_inl, rms_error, model_agreement, dnl, tap_inl_drift | | | | | | not built, pending |
 | logic_bench, logic_reset, flow rows | | | | | | not built, pending |
 
-The whole-circuit figures at tt come from `signoff sim signoff/sectick.toml core --corner tt`
-(84 CPU minutes on a loaded machine). At ss three of its four runs finished before a fourth was
-stopped for lack of memory, and their hit reports were read again with the bench's present
-report windows; the ff figures come from this landing's CI run. At tt the latch decides 27.1 ps
-after a tap's mid-rail crossing, tap 1 decides 1242 ps after the logic clock and copy 7 reaches
-the flag 195 ps later, so the flag arrives 30.8 LSB plus the code after the reference edge,
-against FLAG_DELAY = 31.
+The whole-circuit figures come from `signoff sim signoff/sectick.toml core --corner C` at tt, ss
+and ff with the short hit set that CI runs (codes 0, 31, 61 and 63, a pair inside the dead time
+and one hit after it). The bench took 33, 30 and 41 minutes, of which the whole-circuit run was
+22, 19 and 28 CPU minutes. Every hit is reported in its own cycle, and each code that is one
+LSB off has a copy within 6 ps of a tap's decision point, from the uneven fine bins of a common
+bank code (span 430, 415 and 425 ps against 437.5 ps). At tt the latch decides 26.8 ps after a
+tap's mid-rail crossing, tap 1 decides 1239 ps after the logic clock and copy 7 reaches the flag
+195 ps later, so the flag arrives 30.7 LSB plus the code after the reference edge, against
+FLAG_DELAY = 31 (ss 1302 and 290 ps, ff 1195 and 135 ps).
 
 cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
 `.ci/run` of this landing.
@@ -85,7 +87,7 @@ Verilog, Magic and the sky130A PDK under `$PDK_ROOT`). Its last line is its verd
 |---|---|
 | `make test` | the Python tests, the Icarus logic benches, the layout, then `signoff run` on `signoff/sectick.toml` and `signoff/rcline.toml` (what `.ci/run` calls; it prints the CPU time spent) |
 | `make layout` | draws rc_line with Magic into `build/layout/rc_line.gds` and renders `doc/rc_line_layout.png` |
-| `make sweep` | the whole circuit at tt: trims the line, locks the DLL and converts the hits, then prints each hit's report |
+| `make sweep CORNER=tt` | the whole circuit with the full hit sweep (12 codes, the pair and one more hit) at one corner, then each hit's report |
 | `make bench BENCH=dll CORNER=ss` | one bench at one corner while designing |
 | `make crossings` | each block's short bench at the corner crossings, outside CI, into `doc/crossings.rst` |
 
@@ -93,9 +95,10 @@ The whole-circuit bench (`sectick/core_bench.py`) runs the plain decks `benches/
 each with an include that it writes for the run. It trims the common bank code on the line
 alone, locks the DLL alone, runs the whole circuit idle from that locked state to time the
 taps at the latches and the supply power, finds where a hit latch decides by replaying that
-run's tap edge and the trim run's copy edge into one latch, and then converts 23 hits in four
-runs of the whole circuit side by side. `hits.txt` in its run folder names the copy and tap
-behind every code that is off.
+run's tap edge and the trim run's copy edge into one latch, and then converts the hits. A
+whole-circuit run costs about 9 CPU seconds a nanosecond on the extracted line, so CI converts a
+short set at each corner and `make sweep` the full one. `hits.txt` in its run folder names the
+copy and tap behind every code that is off.
 
 ## Layout of the repository
 
