@@ -58,7 +58,7 @@ The whole-circuit figures come from `signoff sim signoff/sectick.toml core --cor
 and ff with the short hit set that CI runs (codes 0, 31, 61 and 63, a pair inside the dead time
 and one hit after it). The bench took 33, 30 and 41 minutes, of which the whole-circuit run was
 22, 19 and 28 CPU minutes. Every hit is reported in its own cycle, and each code that is one
-LSB off has a copy within 6 ps of a tap's decision point, from the uneven fine bins of a common
+LSB off (codes 20 and 43 at every corner) has a copy within 12 ps of a tap's decision point, from the uneven fine bins of a common
 bank code (span 430, 415 and 425 ps against 437.5 ps). At tt the latch decides 26.8 ps after a
 tap's mid-rail crossing, tap 1 decides 1239 ps after the logic clock and copy 7 reaches the flag
 195 ps later, so the flag arrives 30.7 LSB plus the code after the reference edge, against
