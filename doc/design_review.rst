@@ -202,7 +202,10 @@ results table.
      - The core bench names the copy and the tap of every off code. The cause was the bench's
        own hit placement: it timed the taps in a lock run whose gate loads made them about
        40 ps later than in the whole circuit. The taps are now timed in an idle run of the
-       whole circuit from the same locked state.
+       whole circuit from the same locked state. The one-LSB codes left (20 and 43 of the
+       short set at every corner) each have a copy within 12 ps of a tap's decision point,
+       because one common bank code leaves the fine bins uneven (spans of 415 to 430 ps
+       against 437.5 ps). The per-tap trim of the calibration removes that.
      - Rows function_typ and function, and the hit report of the core bench.
    * - R8
      - minor
