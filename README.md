@@ -64,6 +64,12 @@ tap's mid-rail crossing, tap 1 decides 1239 ps after the logic clock and copy 7 
 195 ps later, so the flag arrives 30.7 LSB plus the code after the reference edge, against
 FLAG_DELAY = 31 (ss 1302 and 290 ps, ff 1195 and 135 ps).
 
+The full sweep at ss (`make sweep CORNER=ss`: codes 0, 9, 18, 29 to 31, 35, 44, 53 and 61 to 63,
+the pair and one more hit, in two whole-circuit runs) reported every hit in its own cycle, the
+pair as one report and an overrun, and a smallest flag margin of 18.5 LSB. Eight of its twelve
+codes read one LSB low, each with a copy within 15 ps of a tap's decision point, and the others
+exactly.
+
 cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
 `.ci/run` of this landing.
 
