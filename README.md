@@ -66,9 +66,9 @@ FLAG_DELAY = 31 (ss 1302 and 290 ps, ff 1195 and 135 ps).
 
 The full sweep at ss (`make sweep CORNER=ss`: codes 0, 9, 18, 29 to 31, 35, 44, 53 and 61 to 63,
 the pair and one more hit, in two whole-circuit runs) reported every hit in its own cycle, the
-pair as one report and an overrun, and a smallest flag margin of 18.5 LSB. Eight of its twelve
-codes read one LSB low, each with a copy within 15 ps of a tap's decision point, and the others
-exactly.
+pair as one report and an overrun, and a smallest flag margin of 18.5 LSB. Nine of its fourteen
+converted hits read one LSB low, each with a copy within 15 ps of a tap's decision point, and the
+other five exactly.
 
 cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
 `.ci/run` of this landing.
