@@ -157,14 +157,17 @@ results table.
        threshold mismatch on a starved edge into 24-26 ps of delay spread.
      - Row cell_mismatch is now timed between tap buffer outputs. A line of inverting
        half-cells, each sharpened by a static inverter sized for matching, met it (9.64 ps) but
-       its loop did not settle, so it was not merged. The row stays open with that attempt.
+       its loop did not settle. A second attempt with a faster bias and a replica acquisition
+       current met it again (9.65 ps) and settled at tt and ss, but wandered 48.7 ps at ff, so
+       it was not merged either. The row stays open with both attempts.
      - Row cell_mismatch (dll_mismatch, 30 samples), in ``signoff/pending``.
    * - R2
      - serious
      - Detector offset with its buffers 43.0 ps at three sigma, from the same small input
        devices on slow edges.
-     - A flip-flop sized for matching reached 24.8 ps with sharp edges, and was not merged with
-       the line it was drawn for. The row stays open.
+     - A flip-flop sized for matching reached 24.8 ps with sharp edges. A rising-edge arbiter
+       with a decision latch, with pd buffers equal to the tap buffers, met it at 6.26 ps on
+       the half-cell line's edges. Neither was merged without that line, so the row stays open.
      - Row detector_offset (pd_offset, 30 samples) and the goal phase_error_with_offset_ps,
        in ``signoff/pending``.
    * - R3

@@ -94,6 +94,73 @@ A larger pd buffer input broke lock
    output pushed the short edge to 3.91 ns at tt and 4.45 ns at ss, so reset left the line only
    100 ps short of a period and the loop ran to the long end. It was not kept.
 
+Half-cell loop slewing, not wandering (second attempt at the matching line)
+   The 50 ps of wander that kept the half-cell line off main was mostly the loop still moving.
+   In a 400 ns run at tt the delay kept rising for six edges after the first "late", to
+   +1.22 ns, the middle gear walked it back over 28 cycles and undershot to -250 ps, and the
+   tracking current was still removing about 3 ps a cycle at the end, so the last 40 edges sat
+   on a ramp. The lag came from delay_bias: its vbp diode carried half the cell current and vbn
+   followed as a second pole, so the line reached only 23, 55, 72 and 81 % of a vctrl step
+   after one to four edges. The diodes now carry the cell current and 90 % of a step arrives
+   within three cycles. The acquisition current comes from a quarter-size copy of the control
+   leg, because near lock the line's delay gain is over ten times its gain near the short
+   edge, and the reset diode's switch sits at its source, where it has gate drive at the
+   slow-cold crossing (reset settled at 1.19 V before, 0.88 V now).
+
+Simulator steps in the dll bench
+   With vctrl ramped slowly, the half-cell line's edge-to-edge delay spread by 5.3 ps (sd) at a
+   20 ps step, 1.9 ps at reltol 1e-4 and 1.2 ps at a 10 ps step: the simulated delay stalls and
+   then jumps 15 to 20 ps, and the loop chases the jumps. On that branch the dll bench runs the
+   locked part at reltol 1e-4 and reads lock and wander from vctrl and the measured delay gain.
+
+Tracking step at ff (second attempt, open)
+   With those changes the half-cell line met cell_mismatch (9.65 ps sigma over 30 samples at
+   tt, tap buffer 1.53 ps), locked in 76, 66 and 86 cycles at tt, ss and ff with 7.1, 10.0 and
+   2.0 ps of phase error, met the short edge at the slow-cold crossing (3.43 ns) and kept a
+   2.02 V swing at the fast-hot crossing. But its wander at ff read 48.7 ps against 31.25 ps,
+   because the delay gain at lock runs from 11.4 ps/mV at ss to 25.8 ps/mV at ff, so one fixed
+   tracking current steps the line by 1.5 to 6.2 ps a cycle. At the slow-cold crossing the loop
+   was still moving 40 cycles after the lock flag (phase error 27.4 ps, wander 35.1 ps). A
+   tracking current taken from the replica raised the ff current too (0.69 against 0.58 uA)
+   and no mix of fixed and replica current met both ff and the slow-cold crossing. The next
+   step is a flatter control curve near lock, such as a degenerated control device. The first
+   line meets the wander row at ff (26.2 ps), so this line was not merged. Each dll run of it
+   took 14 to 19 CPU minutes, about three times the line alone, from the detector.
+
+Idle line in the offset bench
+   The pd_offset bench holds the whole line still beside the two pd buffers, and that idle line
+   takes about 60 % of each run. The second detector attempt (a rising-edge arbiter with a
+   decision latch, on branch pd2) came with a bench that takes pd_buffer from the line's file
+   and leaves the line out, runs the bisection alone and reads each decision 1.9 ns after the
+   edges, about 30 s a sample against 152 s. The entries below are from that attempt.
+
+Latch straight on the arbiter
+   With a NAND latch directly on the arbiter outputs, the flip point moved with the latch's own
+   state (-0.75 against -2.5 ps at tt), because a gate's input load changes with its state.
+   Inverters now sit between the arbiter and the latch.
+
+Unequal detector input loads
+   The inverter on ref drove the six flag flip-flops and the one on fb drove none, which gave
+   about -1.6 ps of systematic offset. Both inputs now drive equal two-inverter chains.
+
+Slow kit latch at slow-cold
+   At ss, 1.62 V and -40 C the kit NOR latch took about 400 ps to set, through two
+   high-threshold pfets in series, and an early read gave -2.2 ps. The decision latch is now
+   built of standard-threshold gates and read 1.9 ns after the edges.
+
+Wider arbiter pfets
+   Wider reset and cross pfets (1.5 and 2 um) almost halved the arbiter's reset time, but the
+   offset sigma rose from 3.11 to 3.56 ps over 30 samples at tt, so they were put back.
+
+Detector offset from the pd buffers (second attempt at the offset row)
+   The rising-edge arbiter with its decision latch alone spread by 0.99 ps sigma over 30
+   samples at tt, but with the pd buffers the three-sigma figure read 8.84 ps against 8 ps,
+   because the buffers' 1/0.5 um output pair gave the pair 2.80 ps of skew sigma. With the tap
+   buffer's 3/1.5 um output pair the same 30 samples read 6.26 ps (skew sigma 2.16 ps,
+   detector share 0.53 ps).
+   The arbiter and these buffers were drawn for the half-cell line's sharp edges, and that
+   line was not merged, so neither was.
+
 RC line
 -------
 
