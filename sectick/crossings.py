@@ -35,9 +35,10 @@ def read_run(text):
     Returns (figures, rows): figures {name: value} from the 'BENCH CORNER: a=1, b=2..3' line
     (a range as a (low, high) pair) and
     rows [(row, verdict, value, unit, limit, view)], where view is "schematic" where the row
-    says so and "extracted" otherwise. Text with neither fails.
+    says so and "extracted" otherwise. A 'BENCH CORNER: ...' line with no figure in it comes
+    last as a note row. Text with neither figures nor rows fails.
     """
-    figures, rows = {}, []
+    figures, rows, notes = {}, [], []
     for line in text.splitlines():
         line = line.strip()
         row = ROW.match(line)
@@ -55,11 +56,14 @@ def read_run(text):
         if match and not line.startswith("row "):
             pairs = PAIR.findall(match.group(3))
             if not pairs:
-                raise ValueError(f"no figures in {line!r}")
+                # what signoff says of a figure it could not take, kept beside the rows
+                notes.append(match.group(3))
+                continue
             for name, value, high in pairs:
                 figures[name] = (float(value), float(high)) if high else float(value)
     if not figures and not rows:
         raise ValueError("no figures and no rows: the run printed nothing to read")
+    rows += [("(note)", f"note: {note}", float("nan"), "", "", "") for note in notes]
     return figures, rows
 
 

@@ -25,6 +25,18 @@ def test_a_figure_printed_twice_reads_as_its_range():
         read_run("rcline slow_cold: span=1..2..3\n")
 
 
+def test_a_figure_signoff_could_not_take_is_a_note():
+    text = ("dll fast_hot_high: lock_cycles=44, wander_pp_ps=20\n"
+            "dll fast_hot_high: the measure tlo8 found nothing, and other figures rest on it\n"
+            "row dll_lock, met on the schematic: 44 cycles (at most 100) at fast_hot_high\n")
+    figures, rows = read_run(text)
+    assert figures["lock_cycles"] == 44
+    assert rows[0][0] == "dll_lock"
+    assert rows[-1][0] == "(note)" and "tlo8 found nothing" in rows[-1][1]
+    with pytest.raises(ValueError):
+        read_run("dll fast_hot_high: the measure tlo8 found nothing\n")
+
+
 def test_a_missed_row_keeps_its_worst_value():
     text = ("row ring_high, missed on the schematic: 55.7 MHz (at least 60) at slow_cold; "
             "2 values from 55.7 to 61, 1 outside\n")
