@@ -38,8 +38,8 @@ stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind e
 | long_edge_swing (V) | at least 1.45 | 1.82 | 1.65 | 2.01 | schematic | met |
 | long_edge_swing_hot (V, ff at 105 C) | at least 1.45 | | | 0.00 | schematic | missed, pending |
 | tap_duty_low, tap_duty_high | 0.25 to 0.75 | 0.52-0.60 | 0.51-0.55 | 0.52-0.62 | schematic | met |
-| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 39.1 | | | schematic | missed, pending |
-| detector_offset (ps, three sigma of 30) | at most 8 | 38.9 | | | schematic | missed, pending |
+| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 39.8 | | | schematic | missed, pending |
+| detector_offset (ps, three sigma of 30) | at most 8 | 43.4 | | | schematic | missed, pending |
 | span_min (ps) | at most 306 | 187.6 | 243.4 | 146.9 | extracted | met |
 | span_max (ps) | at least 569 | 941.8 | 1455.8 | 619.3 | extracted | met |
 | ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met (ss, ff: first circuit's run, oscillator unchanged) |
@@ -71,7 +71,11 @@ converted hits read one LSB low, each with a copy within 15 ps of a tap's decisi
 other five exactly.
 
 cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
-`.ci/run` of this landing.
+`.ci/run` of this landing, which ended SIGNOFF OPEN for sectick (every failed row pending) and
+SIGNOFF PASS for rcline, and took 292 CPU minutes in 65 minutes. That is over the 200 CPU
+minutes CI may take. The whole-circuit bench is about 104 of them, the 30 pd_offset samples of
+the first detector about 105 (a bench without the idle line takes 30 s a sample with the
+second detector, which is not merged), and the five dll runs of the first line most of the rest.
 
 Other figures of the same runs: the DLL draws 0.76 mW at tt in the dll bench (clock buffer and
 tap loads included), its tracking step is 1.5 ps at tt, and the detector alone draws 44.6 uA at
