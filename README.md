@@ -73,9 +73,10 @@ other five exactly.
 cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
 `.ci/run` of this landing, which ended SIGNOFF OPEN for sectick (every failed row pending) and
 SIGNOFF PASS for rcline, and took 292 CPU minutes in 65 minutes. That is over the 200 CPU
-minutes CI may take. The whole-circuit bench is about 104 of them, the 30 pd_offset samples of
-the first detector about 105 (a bench without the idle line takes 30 s a sample with the
-second detector, which is not merged), and the five dll runs of the first line most of the rest.
+minutes CI may take. In this session's separate runs the whole-circuit bench took 33, 30 and
+41 minutes at tt, ss and ff, a pd_offset sample of the first detector about 3.5 minutes (30 s
+with the second detector's bench, which is not merged) and a dll run of the first line 12 to 17
+minutes, so these three benches take most of it.
 
 Other figures of the same runs: the DLL draws 0.76 mW at tt in the dll bench (clock buffer and
 tap loads included), its tracking step is 1.5 ps at tt, and the detector alone draws 44.6 uA at
