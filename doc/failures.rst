@@ -321,6 +321,8 @@ Core run over the time limit
    Once powered, the whole circuit with all 19 hits in one transient ran past the bench's 30
    minutes and was stopped. The sweep now runs as three copies of the circuit from the same
    locked state, each with a third of the hits, side by side, and the bench may take 60 minutes.
+   On the extracted line that cost about 85 CPU minutes a corner, so CI now converts a short
+   set of hits in one run at each corner and ``make sweep`` runs the full set.
 
 Logic never loaded in a clone
    In a clone whose path had capital letters the core runs reported no hit at all. ngspice
