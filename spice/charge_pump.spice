@@ -50,11 +50,21 @@ xndac vctrl ncas ndac vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * reset level, a scaled copy of the delay_bias control device at its limit
 * current, so reset sits at the short-delay end of the V-to-I range
+* transmission gate, wide so that 30 uA drops a few mV
 xrsw vctrl rst_b vreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrswp vctrl rst_n vreset vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdiode vreset vreset vrs vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* xnctrl at 30/50 of its width, so 30 uA gives the current density of the 50 uA limit
+xrdiode vreset vreset vrs vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38
+* 3.6 kohm, about the 0.1 V that xnlimit needs at its limit
 xrres vrs vss sky130_fd_pr__res_generic_po w=1 l=75
 
 * loop capacitor, about 9.8 pF
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* wire estimates, cascode and reference gates across the pump, reset node
+cwpcas pcas vss 5f
+cwncas ncas vss 5f
+cwnref nref vss 5f
+cwipump ipump vss 10f
+cwvreset vreset vss 3f
 .ends charge_pump

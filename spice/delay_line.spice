@@ -1,39 +1,62 @@
 * delay_line: dummy cell, cells 1 to 8, dummy load, tap and detector buffers
 
-* starved inverter
-* Starving devices: nfet 1.35 x 1.04 = 1.4 um2, pfet 4.5 x 0.96 = 4.3 um2.
-* Long and narrow, so that at the 14 uA lock current they sit at gm/I near 7/V;
-* the kit's mismatch gave 3.1 % cell sigma at gm/I of 10/V with the same areas.
-.subckt starved_inverter in out vbn vbp vdd vss
-xpstarve np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.96 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xpswitch out in np vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnswitch out in nn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xnstarve nn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=1.04 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-.ends starved_inverter
+* half cell: starved inverter, sharpening inverter, driving inverter
+* A cell is two half cells, so a rising edge is starved once by the nfet and once
+* by the pfet and the duty cycle holds along the line. No gate of small area sees
+* the starved node: only the sharpening inverter, sized for matching, does.
+.subckt half_cell in out vbn vbp vdd vss
 
-* delay cell, two starved inverters
+* starved inverter, switches on the output side
+* 4.5 um2, 28 uA at lock at tt; long for matching, W/L 8 for the 70 uA of the short edge at ss, 1.62 V, -40 C
+xpstarve np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.3 um2, switch in triode; wide for matching against the 100 ps input edge and a small drop at ss
+xpswitch slow in np vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.15 um2, switch in triode; 1 um wide, since at 0.42 um its threshold sigma was 44 mV
+xnswitch slow in nn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 um2, 28 uA at lock at tt; 2.5 mV threshold sigma, about 2 ps of cell delay
+xnstarve nn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* sharpening inverter on the starved node
+* 0.3 um2 and 0.15 um2, trip point sigma about 10 mV, 2 ps against the starved ramp;
+* short L for gain, so that the output leaves the trip point quickly
+xpsharp sharp slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsharp sharp slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* driving inverter, sees a sharp edge
+* sized for the cell output, next switches plus tap and detector buffer inputs, about 14 fF
+xpdrive out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xndrive out sharp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* wire estimates
+cslow slow vss 1f
+csharp sharp vss 0.5f
+.ends half_cell
+
+* delay cell, two half cells
 .subckt delay_cell in out vbn vbp vdd vss
-xfirst in mid vbn vbp vdd vss starved_inverter
-xsecond mid out vbn vbp vdd vss starved_inverter
+xfirst in mid vbn vbp vdd vss half_cell
+xsecond mid out vbn vbp vdd vss half_cell
 cwire mid vss 1f
 .ends delay_cell
 
-* tap buffer, unstarved, drives eight latch inputs and the tap wire
-* The input stage is small so that the cell output sees little load.
+* tap buffer, drives eight latch inputs and the tap wire
 .subckt tap_buffer in out vdd vss
-xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input pair sees the cell's 80 ps edge; 1 um nfet keeps its delay sigma near 2 ps
+xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output pair for about 25 fF of latch gates and wire
 xpout out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends tap_buffer
 
 * detector buffer, one of the matched pair for pd_ref and pd_fb
-* Same input stage as the tap buffer, so every cell output carries the same load.
 .subckt pd_buffer in out vdd vss
-xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpout out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* input pair equal to the tap buffer's, so every cell output carries the same load
+xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output pair for the detector's clock and data inputs, about 10 fF
+xpout out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends pd_buffer
 
 .subckt delay_line in vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 pd_ref pd_fb vdd vss
@@ -73,10 +96,10 @@ xpdload5 c5 pdload5 vdd vss pd_buffer
 xpdload6 c6 pdload6 vdd vss pd_buffer
 xpdload7 c7 pdload7 vdd vss pd_buffer
 
-* dummy load after cell 8
-xload c8 c9 vbn vbp vdd vss delay_cell
+* dummy load after cell 8, one half cell
+xload c8 c9 vbn vbp vdd vss half_cell
 
-* wire estimate on each cell output
+* wire estimates, each cell output and the bias lines along the row
 cw0 c0 vss 2f
 cw1 c1 vss 2f
 cw2 c2 vss 2f
@@ -87,4 +110,6 @@ cw6 c6 vss 2f
 cw7 c7 vss 2f
 cw8 c8 vss 2f
 cw9 c9 vss 2f
+cwbn vbn vss 20f
+cwbp vbp vss 20f
 .ends delay_line
