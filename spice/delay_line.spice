@@ -7,27 +7,32 @@
 .subckt half_cell in out vbn vbp vdd vss
 
 * starved inverter, switches on the output side
-* 4.5 um2, 28 uA at lock at tt; long for matching, W/L 8 for the 70 uA of the short edge at ss, 1.62 V, -40 C
+* 4.5 um2, 25 uA at lock at tt; long for matching, W/L 8 for the 70 uA of the short edge at ss, 1.62 V, -40 C
 xpstarve np vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 0.3 um2, switch in triode; wide for matching against the 100 ps input edge and a small drop at ss
 xpswitch slow in np vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.15 um2, switch in triode; 1 um wide, since at 0.42 um its threshold sigma was 44 mV
 xnswitch slow in nn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3 um2, 28 uA at lock at tt; 2.5 mV threshold sigma, about 2 ps of cell delay
+* 3 um2, 25 uA at lock at tt; 2.5 mV threshold sigma, about 2 ps of cell delay
 xnstarve nn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * sharpening inverter on the starved node
-* 0.3 um2 and 0.15 um2, trip point sigma about 10 mV, 2 ps against the starved ramp;
-* short L for gain, so that the output leaves the trip point quickly
+* Short L for gain, so that the output leaves the trip point quickly. At L = 0.3 um
+* it tripped near 0.45 V, where the starving nfet is in triode.
+* 0.3 um2, with xnsharp a trip point sigma of about 10 mV, 2 ps against the starved ramp
 xpsharp sharp slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.15 um2, half of xpsharp for a mid-rail trip point
 xnsharp sharp slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driving inverter, sees a sharp edge
-* sized for the cell output, next switches plus tap and detector buffer inputs, about 14 fF
+* for the cell output, next switches plus tap and detector buffer inputs, about 14 fF
 xpdrive out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half of xpdrive, equal rise and fall
 xndrive out sharp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire estimates
+* wire estimates, a half cell about 8 um long
+cwnp np vss 0.3f
+cwnn nn vss 0.3f
 cslow slow vss 1f
 csharp sharp vss 0.5f
 .ends half_cell
@@ -36,17 +41,24 @@ csharp sharp vss 0.5f
 .subckt delay_cell in out vbn vbp vdd vss
 xfirst in mid vbn vbp vdd vss half_cell
 xsecond mid out vbn vbp vdd vss half_cell
+* wire estimate between the half cells
 cwire mid vss 1f
 .ends delay_cell
 
 * tap buffer, drives eight latch inputs and the tap wire
 .subckt tap_buffer in out vdd vss
-* input pair sees the cell's 80 ps edge; 1 um nfet keeps its delay sigma near 2 ps
+* input pair sees the cell's 80 ps edge
+* 0.3 um2, twice xnin for a mid-rail threshold
 xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um keeps the buffer's delay sigma near 2 ps
 xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output pair for about 25 fF of latch gates and wire
+* fanout of about 3 from the input pair
 xpout out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half of xpout, equal rise and fall
 xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wire estimate between the stages
+cwmid mid vss 0.5f
 .ends tap_buffer
 
 * detector buffer, one of the matched pair for pd_ref and pd_fb
