@@ -10,7 +10,7 @@ vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rref ref_src ref_in 50
 
 * control voltage from the bench through a resistor
-vctl vctl_src 0 0.8
+vctl vctl_src 0 0.62
 rctl vctl_src vctrl 10k
 cctl vctrl 0 1p
 
@@ -30,15 +30,9 @@ cgear gear 0 5f
 clocked locked 0 5f
 
 * tap loads, eight latch inputs and 10 fF of wire each
+* The gates are one device with m=8, since only their capacitance matters here.
 .subckt latch_inputs tap vss
-xg1 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg3 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg4 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg5 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg6 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg7 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg8 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire tap vss 10f
 .ends latch_inputs
 xload1 tap1 0 latch_inputs
@@ -54,49 +48,55 @@ xload8 tap8 0 latch_inputs
 save v(vdd) v(xline.c0) v(xline.c1) v(xline.c2) v(xline.c3) v(xline.c4) v(xline.c5) v(xline.c6) v(xline.c7) v(xline.c8)
 + v(xline.tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 
-* secant search for the control voltage that gives a 500 ps mean cell
-let vc = vector(9)
-let dc = vector(9)
-let vc[0] = 0.8
+* secant search for the control voltage that gives a 500 ps mean cell, to
+* within 10 ps, since the delays are scaled to a 500 ps mean below
+let vc = vector(6)
+let dc = vector(6)
+let vc[0] = 0.62
 let i = 0
-while i < 8
+while i < 5
   let vnow = vc[i]
+  set vfinal = "$&vnow"
   alter vctl dc = $&vnow
-  tran 30p 22n
+  tran 30p 15n
   let vhalf = v(vdd)[0]/2
-  meas tran ta when v(xline.c0)=$&vhalf rise=4
-  meas tran tb when v(xline.c8)=$&vhalf rise=4
+  meas tran ta when v(xline.c0)=$&vhalf rise=3
+  meas tran tb when v(xline.c8)=$&vhalf rise=3
   let dc[i] = (tb - ta)/8
-  if abs(dc[i] - 500p) < 2p
+  if abs(dc[i] - 500p) < 10p
     break
   end
   if i = 0
-    let vc[1] = vc[0] + (dc[0] - 500p)/0.8e-9
+    let vc[1] = vc[0] + (dc[0] - 500p)/2.4e-9
   else
     let vc[i+1] = vc[i] - (dc[i] - 500p)*(vc[i] - vc[i-1])/(dc[i] - dc[i-1])
   end
   let i = i + 1
 end
 
+* timing run at a 10 ps step; at 30 ps the simulator moves single edges by a few ps
+tran 10p 15n
+let vhalf = v(vdd)[0]/2
+
 * rising edges at each cell output and at each tap buffer output
-meas tran t0 when v(xline.c0)=$&vhalf rise=4
-meas tran t1 when v(xline.c1)=$&vhalf rise=4
-meas tran t2 when v(xline.c2)=$&vhalf rise=4
-meas tran t3 when v(xline.c3)=$&vhalf rise=4
-meas tran t4 when v(xline.c4)=$&vhalf rise=4
-meas tran t5 when v(xline.c5)=$&vhalf rise=4
-meas tran t6 when v(xline.c6)=$&vhalf rise=4
-meas tran t7 when v(xline.c7)=$&vhalf rise=4
-meas tran t8 when v(xline.c8)=$&vhalf rise=4
-meas tran u0 when v(xline.tap0)=$&vhalf rise=4
-meas tran u1 when v(tap1)=$&vhalf rise=4
-meas tran u2 when v(tap2)=$&vhalf rise=4
-meas tran u3 when v(tap3)=$&vhalf rise=4
-meas tran u4 when v(tap4)=$&vhalf rise=4
-meas tran u5 when v(tap5)=$&vhalf rise=4
-meas tran u6 when v(tap6)=$&vhalf rise=4
-meas tran u7 when v(tap7)=$&vhalf rise=4
-meas tran u8 when v(tap8)=$&vhalf rise=4
+meas tran t0 when v(xline.c0)=$&vhalf rise=3
+meas tran t1 when v(xline.c1)=$&vhalf rise=3
+meas tran t2 when v(xline.c2)=$&vhalf rise=3
+meas tran t3 when v(xline.c3)=$&vhalf rise=3
+meas tran t4 when v(xline.c4)=$&vhalf rise=3
+meas tran t5 when v(xline.c5)=$&vhalf rise=3
+meas tran t6 when v(xline.c6)=$&vhalf rise=3
+meas tran t7 when v(xline.c7)=$&vhalf rise=3
+meas tran t8 when v(xline.c8)=$&vhalf rise=3
+meas tran u0 when v(xline.tap0)=$&vhalf rise=3
+meas tran u1 when v(tap1)=$&vhalf rise=3
+meas tran u2 when v(tap2)=$&vhalf rise=3
+meas tran u3 when v(tap3)=$&vhalf rise=3
+meas tran u4 when v(tap4)=$&vhalf rise=3
+meas tran u5 when v(tap5)=$&vhalf rise=3
+meas tran u6 when v(tap6)=$&vhalf rise=3
+meas tran u7 when v(tap7)=$&vhalf rise=3
+meas tran u8 when v(tap8)=$&vhalf rise=3
 
 * cell k from output k-1 to output k, both views scaled to a 500 ps mean
 let inner = vector(8)
@@ -119,8 +119,7 @@ let taps[5] = u6 - u5
 let taps[6] = u7 - u6
 let taps[7] = u8 - u7
 let taps = taps*500/mean(taps)
-let vfinal = vnow
-echo "vctrl_500ps = $&vfinal"
+echo "vctrl_500ps = $vfinal"
 let a1 = taps[0]
 let b1 = inner[0]
 let a2 = taps[1]
@@ -159,8 +158,8 @@ let buffer = (u4 - t4)*1e12
 echo "tap4_buffer_ps = $&buffer"
 let v10 = v(vdd)[0]*0.1
 let v90 = v(vdd)[0]*0.9
-meas tran e10 when v(xline.c4)=$&v10 rise=4
-meas tran e90 when v(xline.c4)=$&v90 rise=4
+meas tran e10 when v(xline.c4)=$&v10 rise=3
+meas tran e90 when v(xline.c4)=$&v90 rise=3
 let edge = (e90 - e10)*1e12
 echo "cell_edge_ps = $&edge"
 

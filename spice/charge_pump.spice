@@ -22,10 +22,11 @@ xncasb ncas ipump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xncasd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * acquisition current from a replica of the delay_bias control leg
-* The line's delay gain near lock is about ten times its gain near the short
+* The line's delay gain near lock is over ten times its gain near the short
 * edge, so a fixed acquisition current either crawls from reset or overshoots
-* lock by a nanosecond. Half the control leg's current keeps the step in delay
-* roughly even from reset to lock at every corner.
+* lock by a nanosecond. Half the control leg's current keeps the step between
+* about 40 and 100 ps a cycle from 2.4 ns to lock at tt, and the replica
+* follows the control leg over the corners.
 * a quarter of xnctrl
 xnrep prep vctrl nreps vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * a quarter of xnlimit, the same current density from the pump's own nref
