@@ -5,16 +5,17 @@ vdd vdd 0 {vdd}
 vpd vdd_pd 0 {vdd}
 
 * cell-like edges into the matched buffers
-* The delay cell ends in a starved inverter, so its output is stood in for by a
-* 250 ps ramp through 2 kohm into 5 fF, the slow edge the buffers see in the line.
-.param ramp = 250p
+* The delay cell ends in a static inverter, so its output is stood in for by a
+* 100 ps ramp (0 to 100 %) through 1 kohm. The 8 fF is the rest of the cell output
+* node: next cell input, tap buffer input and wire.
+.param ramp = 100p
 .param period = 4n
 vrefs ref_src 0 pulse(0 {vdd} 1n {ramp} {ramp} {period/2 - ramp} {period})
-rrefs ref_src ref_cell 2k
-cref ref_cell 0 5f
+rrefs ref_src ref_cell 1k
+cref ref_cell 0 8f
 vfbs fb_src 0 pulse(0 {vdd} 1n {ramp} {ramp} {period/2 - ramp} {period})
-rfbs fb_src fb_cell 2k
-cfb fb_cell 0 5f
+rfbs fb_src fb_cell 1k
+cfb fb_cell 0 8f
 
 * The line is here only because the matched buffers are defined in its file;
 * it is held still, starving devices fully on and input low.
