@@ -1,122 +1,75 @@
-* phase_detector: balanced flip-flop pair, start-up and gear flags, lock flag
+* phase_detector: rising-edge arbiter, decision latch, start-up and gear flags, lock flag
 
-* early/late flip-flop, samples d on the rising edge of clk
-* The data and the clock each pass one equal inverter, so a rising d and a
-* rising clk reach the master through matched stages. The master gate closes
-* two clock stages later, which is about the time the master node takes to
-* pass the trip point, so the decision flips near equal arrival.
-.subckt pd_flop d clk q qb vdd vss
+* One half of the arbiter. Its output falls when its own input rises while the other
+* half's output is still high, and it stays low until both inputs are low again, so a
+* falling input never hands the decision over to the other side.
+.subckt pd_arbiter_half own other out opposite vdd vss
 
-* data and clock first stages, equal
-* pulls dn back up on falling d, off the decision; as wide as the nfet for a mid-rail threshold
-xpd1 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* falls dn on rising d: 2 um for 11 mV threshold sigma
-xnd1 dn d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as xpd1, equal input load on pd_ref and pd_fb
-xpck1 c1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as xnd1
-xnck1 c1 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* decision path
+* sets the flip point: 4 um for about 7 mV of threshold sigma on the buffer's edge
+xndecide out own x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled pull-down, fully on until the other side wins; as wide as xndecide so that it does not limit it
+xncross x opposite vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled pull-up, 1 um to restore out quickly once the other side has won
+xpcross out opposite vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clock phases, two stages of delay to the master gate
-* rises c2, sets the delay to ckb
-xpck2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* falling c2 is off the decision
-xnck2 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* rising ckb is off the decision
-xpck3 ckb c2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* falls ckb fast through the master gate threshold
-xnck3 ckb c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rises ck, closes the master pfet and opens the feedback
-xpck4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* falling ck is off the decision
-xnck4 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* hold while the other input is still high
+* minimum, off during a decision and then only holds a low node
+xnhold out other y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, in series with xnhold
+xnheld y held x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* late phase for the master feedback pfet
-* light, only the feedback and nothing timed
-xpck5 ckd ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* light
-xnck5 ckd ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reset once both inputs are low
+* 1 um, weak against xndecide so that it hardly moves the flip point, and resets out within 0.3 ns
+xpreset z own vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, keeps the reset off while the other input is high
+xpother out other z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, bypasses xpother while out is high
+xpheld out held z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* master, open while clk is low
-* passes falling dn, decision device: 1 um keeps the load on dn low
-xnmg dn ckb m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* restores m high while open
-xpmg dn ck m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* trip point of the master: 2 um x 0.3 um for 11 mV sigma
-xpmi mb m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* trip point of the master: 2 um x 0.3 um for 6 mV sigma
-xnmi mb m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak keeper, long so that it cannot fight the data as the gate closes
-xpmk mk mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak keeper, long
-xnmk mk mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* feedback switch, minimum
-xnmf mk ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* feedback switch, minimum, on the late phase so that the keeper joins after the
-* master gate is shut; with ckb here the keeper shifted the offset by several ps
-xpmf mk ckd m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* held is high while out is low
+* minimum, drives two minimum gates and nothing timed
+xpinv held out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, as xpinv
+xninv held out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* slave, open while clk is high
-* minimum for a latch off the decision
-xnsg mb ck s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum for a latch off the decision
-xpsg mb ckb s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives the slave keeper and q
-xpsi sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives the slave keeper and q
-xnsi sb s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* keeper, minimum
-xpsk sk sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper, minimum
-xnsk sk sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* feedback switch, minimum
-xnsf sk ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* feedback switch, minimum
-xpsf sk ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* outputs, s holds the sampled data
-* drives the pump and flag gates
-xpq q sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives the pump and flag gates
-xnq q sb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* same as q, equal load on s and sb
-xpqb qb s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as q
-xnqb qb s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire estimates, a compact cell about 12 um across
-cwdn dn vss 0.5f
-cwc1 c1 vss 0.3f
-cwc2 c2 vss 0.3f
-cwckb ckb vss 1f
-cwck ck vss 1f
-cwckd ckd vss 0.5f
-cwm m vss 0.5f
-cwmb mb vss 0.5f
-cwmk mk vss 0.3f
-cws s vss 0.5f
-cwsb sb vss 0.5f
-cwsk sk vss 0.3f
-.ends pd_flop
+* wire estimates, a half about 6 um across
+cwx x vss 0.3f
+cwy y vss 0.2f
+cwz z vss 0.2f
+cwheld held vss 0.3f
+.ends pd_arbiter_half
 
 .subckt phase_detector ref fb rst_n up down gear locked vdd vss
 
-* early/late decision, q high when fb rises before ref
-xearly fb ref early late vdd vss pd_flop
+* arbiter, ref_first_b falls when ref rises first and fb_first_b when fb does
+xarbref ref fb ref_first_b fb_first_b vdd vss pd_arbiter_half
+xarbfb fb ref fb_first_b ref_first_b vdd vss pd_arbiter_half
 
-* mirror flip-flop, gives ref and fb the same load
-xmirror ref fb mirror_q mirror_qb vdd vss pd_flop
+* decision latch, early when fb rose first
+* The arbiter outputs see an inverter each, never the latch itself, because a latch
+* gate loads its input by an amount that depends on the latch state.
+xreffirst ref_first_b vss vss vdd vdd ref_first sky130_fd_sc_hd__inv_1
+xfbfirst fb_first_b vss vss vdd vdd fb_first sky130_fd_sc_hd__inv_1
+xearly ref_first late vss vss vdd vdd early sky130_fd_sc_hd__nor2_1
+xlate fb_first early vss vss vdd vdd late sky130_fd_sc_hd__nor2_1
 
 * flag clock on the falling edge of ref, half a cycle after each decision
-xflagclk ref vss vss vdd vdd flag_clk sky130_fd_sc_hd__inv_1
+* ref and fb each drive one inverter into one inverter, so the flag clock's heavy load
+* stays off the inputs and both inputs see the same load.
+xrefload ref vss vss vdd vdd ref_load sky130_fd_sc_hd__inv_1
+xrefbuffer ref_load vss vss vdd vdd ref_buffered sky130_fd_sc_hd__inv_1
+xflagclk ref_buffered vss vss vdd vdd flag_clk sky130_fd_sc_hd__inv_1
 xfbload fb vss vss vdd vdd fb_load sky130_fd_sc_hd__inv_1
+xfbbuffer fb_load vss vss vdd vdd fb_buffered sky130_fd_sc_hd__inv_1
+xfbdummy fb_buffered vss vss vdd vdd fb_dummy sky130_fd_sc_hd__inv_1
 
 * steer flag, set by the first early
 xsteerb steer vss vss vdd vdd steer_b sky130_fd_sc_hd__inv_1
 xsteerd steer_b late vss vss vdd vdd steer_d sky130_fd_sc_hd__nand2_1
 xsteer flag_clk steer_d rst_n vss vss vdd vdd steer sky130_fd_sc_hd__dfrtp_1
 
-* pump direction follows the early/late flip-flop directly
+* pump direction follows the decision latch directly
 * Until steer is set the pump runs toward longer delay.
 xdown steer late vss vss vdd vdd down sky130_fd_sc_hd__nand2_1
 xup early steer_b vss vss vdd vdd up sky130_fd_sc_hd__nor2_1
@@ -152,13 +105,33 @@ xlock2 flag_clk lock1 rst_n vss vss vdd vdd locked sky130_fd_sc_hd__dfrtp_1
 * The routes from the two buffers are drawn alike, so ref and fb carry equal wire.
 cwref ref vss 2f
 cwfb fb vss 2f
+cwreffirst ref_first_b vss 1f
+cwfbfirst fb_first_b vss 1f
+cwrefload ref_load vss 0.5f
+cwfbload fb_load vss 0.5f
+cwrefbuffered ref_buffered vss 0.5f
+cwfbbuffered fb_buffered vss 0.5f
+cwreffirstn ref_first vss 0.5f
+cwfbfirstn fb_first vss 0.5f
 cwearly early vss 1.5f
 cwlate late vss 1.5f
 cwflagclk flag_clk vss 3f
 cwsteer steer vss 1f
+cwsteerb steer_b vss 0.5f
+cwsteerd steer_d vss 0.5f
 cwmiddle middle vss 1f
+cwmiddleb middle_b vss 0.5f
+cwmiddled middle_d vss 0.5f
 cwtrack track vss 1f
+cwtrackb track_b vss 1f
+cwtracke track_e vss 0.5f
+cwtrackd track_d vss 0.5f
+cwringa ring_a vss 1f
+cwringb ring_b vss 0.5f
+cwringbn ring_b_n vss 1f
 cwslot slot_b vss 1f
+cwholdb hold_b vss 0.5f
+cwlock1 lock1 vss 0.5f
 cwup up vss 2f
 cwdown down vss 2f
 cwgear gear vss 2f
