@@ -4,22 +4,23 @@ pd_offset: fb-to-ref timing at which the early/late decision flips
 vdd vdd 0 {vdd}
 vpd vdd_pd 0 {vdd}
 
+* The matched buffers come from the line's own file. The line itself is left out,
+* since it held still here and took most of the run time.
+.include ../spice/delay_line.spice
+
 * cell-like edges into the matched buffers
 * The delay cell ends in a static inverter, so its output is stood in for by a
 * 100 ps ramp (0 to 100 %) through 1 kohm. The 8 fF is the rest of the cell output
 * node: next cell input, tap buffer input and wire.
 .param ramp = 100p
 .param period = 4n
-vrefs ref_src 0 pulse(0 {vdd} 1n {ramp} {ramp} {period/2 - ramp} {period})
+.param edge = 0.5n
+vrefs ref_src 0 pulse(0 {vdd} {edge} {ramp} {ramp} {period/2 - ramp} {period})
 rrefs ref_src ref_cell 1k
 cref ref_cell 0 8f
-vfbs fb_src 0 pulse(0 {vdd} 1n {ramp} {ramp} {period/2 - ramp} {period})
+vfbs fb_src 0 pulse(0 {vdd} {edge} {ramp} {ramp} {period/2 - ramp} {period})
 rfbs fb_src fb_cell 1k
 cfb fb_cell 0 8f
-
-* The line is here only because the matched buffers are defined in its file;
-* it is held still, starving devices fully on and input low.
-xline 0 vdd 0 t1 t2 t3 t4 t5 t6 t7 t8 line_ref line_fb vdd 0 delay_line
 
 * matched buffers and the detector
 xbref ref_cell pd_ref vdd 0 pd_buffer
@@ -33,15 +34,14 @@ cgear gear 0 5f
 clocked locked 0 5f
 
 .control
-save v(vdd) v(xpd.early) i(vpd)
+save v(vdd) v(pd_ref) v(pd_fb) v(xpd.early) i(vpd)
 
-* Decision after one reference edge. The search runs with a 4 ns period, so the only
-* edges are the rising ones at 1 ns. The early flip-flop reads high when fb leads.
+* Decision after one rising edge of each input. The early flip-flop reads high when
+* fb leads. A run stops 0.9 ns after the edges, well before they fall at 2.5 ns.
 let wmin = -250p
 let wmax = 250p
 let steps = 10
 let res = (wmax - wmin)/2^steps
-let fails = 0
 let lo = wmin
 let hi = wmax
 let mid = 0
@@ -52,30 +52,12 @@ let ve = 0
 let fb_pulse = @vfbs[pulse]
 let fb_delay = fb_pulse[2]
 
-* both ends of the window must decide opposite ways
-let fb_pulse[2] = fb_delay + wmin
-alter @vfbs[pulse] = fb_pulse
-tran 5p 2.6n
-let ve = v(xpd.early)
-if ve[length(ve) - 1] < v(vdd)[0]/2
-  echo "pd_offset: fb leading by 250 ps does not read early"
-  let fails = fails + 1
-end
-let fb_pulse[2] = fb_delay + wmax
-alter @vfbs[pulse] = fb_pulse
-tran 5p 2.6n
-let ve = v(xpd.early)
-if ve[length(ve) - 1] > v(vdd)[0]/2
-  echo "pd_offset: fb lagging by 250 ps does not read late"
-  let fails = fails + 1
-end
-
 * bisection on the fb delay
 while n < steps
   let mid = (lo + hi)/2
   let fb_pulse[2] = fb_delay + mid
   alter @vfbs[pulse] = fb_pulse
-  tran 5p 2.6n
+  tran 5p 1.4n
   let ve = v(xpd.early)
   if ve[length(ve) - 1] > v(vdd)[0]/2
     let lo = mid
@@ -86,25 +68,34 @@ while n < steps
 end
 let offset = (lo + hi)/2
 
-* A result within one step of the window's edge is not a figure.
+* A search that ends within 1.5 steps of the window's edge found no flip inside it,
+* so it gives no figure.
 if offset - wmin < 1.5*res
-  let fails = fails + 1
+  echo "pd_offset: fb leading by 250 ps does not read early, no figure"
+  quit 1
 end
 if wmax - offset < 1.5*res
-  let fails = fails + 1
-end
-if fails > 0
-  echo "pd_offset: search ended at the window's edge, no figure"
+  echo "pd_offset: fb lagging by 250 ps does not read late, no figure"
   quit 1
 end
 let offset_ps = offset*1e12
 echo "pd_offset_ps = $&offset_ps"
 
+* The last run splits the offset into the buffers' skew and the detector's own part,
+* both taken at mid-rail on pd_ref and pd_fb.
+let half = v(vdd)[0]/2
+meas tran ref_cross when v(pd_ref)=$&half rise=1
+meas tran fb_cross when v(pd_fb)=$&half rise=1
+let buffer_skew_ps = (fb_cross - ref_cross - mid)*1e12
+let detector_offset_ps = offset_ps + buffer_skew_ps
+echo "pd_buffer_skew_ps = $&buffer_skew_ps"
+echo "pd_detector_offset_ps = $&detector_offset_ps"
+
 * detector supply current at 250 MHz, fb on ref, flags out of reset
 let fb_pulse[2] = fb_delay
 alter @vfbs[pulse] = fb_pulse
-tran 5p 17n
-meas tran pd_supply_avg avg i(vpd) from=4.6n to=16.6n
+tran 5p 16.6n
+meas tran pd_supply_avg avg i(vpd) from=4.5n to=16.5n
 let pd_supply_ua = -pd_supply_avg*1e6
 echo "pd_supply_ua = $&pd_supply_ua"
 .endc
