@@ -36,8 +36,10 @@ clocked locked 0 5f
 .control
 save v(vdd) v(pd_ref) v(pd_fb) v(xpd.early) i(vpd)
 
-* Decision after one rising edge of each input. The early flip-flop reads high when
-* fb leads. A run stops 0.9 ns after the edges, well before they fall at 2.5 ns.
+* Decision after one rising edge of each input. The decision latch reads early high
+* when fb leads. A run stops 1.9 ns after the edges, just before they fall, because
+* within 0.1 ps of the flip point the arbiter takes up to 1.8 ns to settle at ss,
+* 1.62 V and -40 C.
 let wmin = -250p
 let wmax = 250p
 let steps = 10
@@ -53,11 +55,12 @@ let fb_pulse = @vfbs[pulse]
 let fb_delay = fb_pulse[2]
 
 * bisection on the fb delay
+* A 10 ps step limit moved a sample's flip point by under 0.04 ps against 2 ps.
 while n < steps
   let mid = (lo + hi)/2
   let fb_pulse[2] = fb_delay + mid
   alter @vfbs[pulse] = fb_pulse
-  tran 5p 1.4n
+  tran 5p 2.4n 0 10p
   let ve = v(xpd.early)
   if ve[length(ve) - 1] > v(vdd)[0]/2
     let lo = mid
@@ -91,11 +94,12 @@ let detector_offset_ps = offset_ps + buffer_skew_ps
 echo "pd_buffer_skew_ps = $&buffer_skew_ps"
 echo "pd_detector_offset_ps = $&detector_offset_ps"
 
-* detector supply current at 250 MHz, fb on ref, flags out of reset
-let fb_pulse[2] = fb_delay
+* detector supply current at 250 MHz, flags out of reset, over the four cycles of
+* the gear ring; fb lags the flip point by 10 ps so that no decision hangs
+let fb_pulse[2] = fb_delay + offset + 10p
 alter @vfbs[pulse] = fb_pulse
-tran 5p 16.6n
-meas tran pd_supply_avg avg i(vpd) from=4.5n to=16.5n
+tran 5p 20.6n 0 20p
+meas tran pd_supply_avg avg i(vpd) from=4.5n to=20.5n
 let pd_supply_ua = -pd_supply_avg*1e6
 echo "pd_supply_ua = $&pd_supply_ua"
 .endc

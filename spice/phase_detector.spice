@@ -3,14 +3,17 @@
 * One half of the arbiter. Its output falls when its own input rises while the other
 * half's output is still high, and it stays low until both inputs are low again, so a
 * falling input never hands the decision over to the other side.
-.subckt pd_arbiter_half own other out opposite vdd vss
+.subckt pd_arbiter_half own other out opposite first vdd vss
 
 * decision path
 * sets the flip point: 4 um for about 7 mV of threshold sigma on the buffer's edge
 xndecide out own x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cross-coupled pull-down, fully on until the other side wins; as wide as xndecide so that it does not limit it
 xncross x opposite vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled pull-up, 1 um to restore out quickly once the other side has won
+* cross-coupled pull-up, 1 um to restore out once the other side has won
+* Near the flip point both outputs sag to about 0.7 V, near the nfet threshold at ss,
+* 1.62 V and -40 C, so the arbiter settles there with a time constant near 350 ps.
+* A wider pfet lifts that level a little but loads the inputs and adds offset.
 xpcross out opposite vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold while the other input is still high
@@ -20,7 +23,8 @@ xnhold out other y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xnheld y held x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset once both inputs are low
-* 1 um, weak against xndecide so that it hardly moves the flip point, and resets out within 0.3 ns
+* 1 um, weak against xndecide so that it hardly moves the flip point; with xpother it
+* resets out in 0.7 ns at tt and 1.2 ns at ss, 1.62 V and -40 C, inside the half period
 xpreset z own vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum, keeps the reset off while the other input is high
 xpother out other z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,6 +37,14 @@ xpinv held out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * minimum, as xpinv
 xninv held out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* output inverter, first is high once this side has won
+* The latch gate behind it loads it by an amount that depends on the latch state, so
+* out itself never sees the latch.
+* 1 um pfet, a rising edge of about 50 ps into the latch at ss and 1.62 V
+xpfirst first out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, pulls first low while the inputs are low
+xnfirst first out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire estimates, a half about 6 um across
 cwx x vss 0.3f
 cwy y vss 0.2f
@@ -40,19 +52,29 @@ cwz z vss 0.2f
 cwheld held vss 0.3f
 .ends pd_arbiter_half
 
+* One gate of the decision latch, a NOR of standard-threshold devices. The kit's
+* gates pull up through high-threshold pfets, and at ss, 1.62 V and -40 C a kit NOR
+* took about 400 ps to set the latch.
+.subckt pd_latch_gate clear other out vdd vss
+* 2 um each, two in series pull up within about 100 ps at ss, 1.62 V and -40 C
+xpclear n clear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpother out other n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um, pulls out low against the other gate's pfet stack
+xnclear out clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 um, as xnclear
+xnother out other vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwn n vss 0.2f
+.ends pd_latch_gate
+
 .subckt phase_detector ref fb rst_n up down gear locked vdd vss
 
 * arbiter, ref_first_b falls when ref rises first and fb_first_b when fb does
-xarbref ref fb ref_first_b fb_first_b vdd vss pd_arbiter_half
-xarbfb fb ref fb_first_b ref_first_b vdd vss pd_arbiter_half
+xarbref ref fb ref_first_b fb_first_b ref_first vdd vss pd_arbiter_half
+xarbfb fb ref fb_first_b ref_first_b fb_first vdd vss pd_arbiter_half
 
 * decision latch, early when fb rose first
-* The arbiter outputs see an inverter each, never the latch itself, because a latch
-* gate loads its input by an amount that depends on the latch state.
-xreffirst ref_first_b vss vss vdd vdd ref_first sky130_fd_sc_hd__inv_1
-xfbfirst fb_first_b vss vss vdd vdd fb_first sky130_fd_sc_hd__inv_1
-xearly ref_first late vss vss vdd vdd early sky130_fd_sc_hd__nor2_1
-xlate fb_first early vss vss vdd vdd late sky130_fd_sc_hd__nor2_1
+xearly ref_first late early vdd vss pd_latch_gate
+xlate fb_first early late vdd vss pd_latch_gate
 
 * flag clock on the falling edge of ref, half a cycle after each decision
 * ref and fb each drive one inverter into one inverter, so the flag clock's heavy load
