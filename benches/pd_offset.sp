@@ -38,8 +38,8 @@ save v(vdd) v(pd_ref) v(pd_fb) v(xpd.early) i(vpd)
 
 * Decision after one rising edge of each input. The decision latch reads early high
 * when fb leads. A run stops 1.9 ns after the edges, just before they fall, because
-* within 0.1 ps of the flip point the arbiter takes up to 1.8 ns to settle at ss,
-* 1.62 V and -40 C.
+* 0.3 ps from the flip point the decision takes 1.4 ns at ss, 1.62 V and -40 C. A
+* probe closer than that may read unsettled, which moves a result by under 0.05 ps.
 let wmin = -250p
 let wmax = 250p
 let steps = 10

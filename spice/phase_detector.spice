@@ -12,7 +12,7 @@ xndecide out own x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xncross x opposite vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cross-coupled pull-up, 1 um to restore out once the other side has won
 * Near the flip point both outputs sag to about 0.7 V, near the nfet threshold at ss,
-* 1.62 V and -40 C, so the arbiter settles there with a time constant near 350 ps.
+* 1.62 V and -40 C, so the arbiter settles there with a time constant near 380 ps.
 * A wider pfet lifts that level a little but loads the inputs and adds offset.
 xpcross out opposite vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -24,7 +24,7 @@ xnheld y held x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * reset once both inputs are low
 * 1 um, weak against xndecide so that it hardly moves the flip point; with xpother it
-* resets out in 0.7 ns at tt and 1.2 ns at ss, 1.62 V and -40 C, inside the half period
+* resets out in 0.7 ns at tt and 1.1 ns at ss, 1.62 V and -40 C, inside the half period
 xpreset z own vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum, keeps the reset off while the other input is high
 xpother out other z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,7 +40,7 @@ xninv held out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * output inverter, first is high once this side has won
 * The latch gate behind it loads it by an amount that depends on the latch state, so
 * out itself never sees the latch.
-* 1 um pfet, a rising edge of about 50 ps into the latch at ss and 1.62 V
+* 1 um pfet, a rising edge of about 60 ps into the latch at ss, 1.62 V and -40 C
 xpfirst first out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum, pulls first low while the inputs are low
 xnfirst first out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,7 +56,7 @@ cwheld held vss 0.3f
 * gates pull up through high-threshold pfets, and at ss, 1.62 V and -40 C a kit NOR
 * took about 400 ps to set the latch.
 .subckt pd_latch_gate clear other out vdd vss
-* 2 um each, two in series pull up within about 100 ps at ss, 1.62 V and -40 C
+* 2 um each, the two in series set the latch in about 140 ps at ss, 1.62 V and -40 C
 xpclear n clear vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpother out other n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 um, pulls out low against the other gate's pfet stack
