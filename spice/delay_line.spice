@@ -66,9 +66,11 @@ cwmid mid vss 0.5f
 * input pair equal to the tap buffer's, so every cell output carries the same load
 xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output pair for the detector's clock and data inputs, about 10 fF
-xpout out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* output pair as the tap buffer's, though the detector loads it with only about 14 fF
+* Its delay spread falls with the load it sees against its drive, and the 1/0.5 um pair of the
+* first cut gave the pair of buffers 2.8 ps of skew sigma, most of the detector's offset.
+xpout out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends pd_buffer
 
 .subckt delay_line in vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 pd_ref pd_fb vdd vss
