@@ -50,18 +50,21 @@ save v(vdd) v(xline.c0) v(xline.c1) v(xline.c2) v(xline.c3) v(xline.c4) v(xline.
 
 * secant search for the control voltage that gives a 500 ps mean cell, to
 * within 10 ps, since the delays are scaled to a 500 ps mean below
+* It starts at the typical control point, so most samples need one search run.
+* Edges are timed on the second reference cycle: the bias starts from its
+* operating point, and cell 4 reads within 0.4 ps of the third cycle's figure.
 let vc = vector(6)
 let dc = vector(6)
-let vc[0] = 0.62
+let vc[0] = 0.61
 let i = 0
 while i < 5
   let vnow = vc[i]
   set vfinal = "$&vnow"
   alter vctl dc = $&vnow
-  tran 30p 15n
+  tran 30p 11n
   let vhalf = v(vdd)[0]/2
-  meas tran ta when v(xline.c0)=$&vhalf rise=3
-  meas tran tb when v(xline.c8)=$&vhalf rise=3
+  meas tran ta when v(xline.c0)=$&vhalf rise=2
+  meas tran tb when v(xline.c8)=$&vhalf rise=2
   let dc[i] = (tb - ta)/8
   if abs(dc[i] - 500p) < 10p
     break
@@ -75,28 +78,28 @@ while i < 5
 end
 
 * timing run at a 10 ps step; at 30 ps the simulator moves single edges by a few ps
-tran 10p 15n
+tran 10p 11n
 let vhalf = v(vdd)[0]/2
 
 * rising edges at each cell output and at each tap buffer output
-meas tran t0 when v(xline.c0)=$&vhalf rise=3
-meas tran t1 when v(xline.c1)=$&vhalf rise=3
-meas tran t2 when v(xline.c2)=$&vhalf rise=3
-meas tran t3 when v(xline.c3)=$&vhalf rise=3
-meas tran t4 when v(xline.c4)=$&vhalf rise=3
-meas tran t5 when v(xline.c5)=$&vhalf rise=3
-meas tran t6 when v(xline.c6)=$&vhalf rise=3
-meas tran t7 when v(xline.c7)=$&vhalf rise=3
-meas tran t8 when v(xline.c8)=$&vhalf rise=3
-meas tran u0 when v(xline.tap0)=$&vhalf rise=3
-meas tran u1 when v(tap1)=$&vhalf rise=3
-meas tran u2 when v(tap2)=$&vhalf rise=3
-meas tran u3 when v(tap3)=$&vhalf rise=3
-meas tran u4 when v(tap4)=$&vhalf rise=3
-meas tran u5 when v(tap5)=$&vhalf rise=3
-meas tran u6 when v(tap6)=$&vhalf rise=3
-meas tran u7 when v(tap7)=$&vhalf rise=3
-meas tran u8 when v(tap8)=$&vhalf rise=3
+meas tran t0 when v(xline.c0)=$&vhalf rise=2
+meas tran t1 when v(xline.c1)=$&vhalf rise=2
+meas tran t2 when v(xline.c2)=$&vhalf rise=2
+meas tran t3 when v(xline.c3)=$&vhalf rise=2
+meas tran t4 when v(xline.c4)=$&vhalf rise=2
+meas tran t5 when v(xline.c5)=$&vhalf rise=2
+meas tran t6 when v(xline.c6)=$&vhalf rise=2
+meas tran t7 when v(xline.c7)=$&vhalf rise=2
+meas tran t8 when v(xline.c8)=$&vhalf rise=2
+meas tran u0 when v(xline.tap0)=$&vhalf rise=2
+meas tran u1 when v(tap1)=$&vhalf rise=2
+meas tran u2 when v(tap2)=$&vhalf rise=2
+meas tran u3 when v(tap3)=$&vhalf rise=2
+meas tran u4 when v(tap4)=$&vhalf rise=2
+meas tran u5 when v(tap5)=$&vhalf rise=2
+meas tran u6 when v(tap6)=$&vhalf rise=2
+meas tran u7 when v(tap7)=$&vhalf rise=2
+meas tran u8 when v(tap8)=$&vhalf rise=2
 
 * cell k from output k-1 to output k, both views scaled to a 500 ps mean
 let inner = vector(8)
@@ -158,8 +161,8 @@ let buffer = (u4 - t4)*1e12
 echo "tap4_buffer_ps = $&buffer"
 let v10 = v(vdd)[0]*0.1
 let v90 = v(vdd)[0]*0.9
-meas tran e10 when v(xline.c4)=$&v10 rise=3
-meas tran e90 when v(xline.c4)=$&v90 rise=3
+meas tran e10 when v(xline.c4)=$&v10 rise=2
+meas tran e90 when v(xline.c4)=$&v90 rise=2
 let edge = (e90 - e10)*1e12
 echo "cell_edge_ps = $&edge"
 
