@@ -22,16 +22,10 @@ xpump up down gear rst_n ipump vctrl vpwr 0 charge_pump
 
 * latch inputs on the taps
 * Each tap drives eight hit-latch data inputs, one 1 um nfet gate each. Gate loads stand in
-* for the array here because its 1,500 clocked devices would triple the run.
+* for the array here because its 1,500 clocked devices would triple the run, and the eight
+* gates are one device with m=8, since only their capacitance matters.
 .subckt latch_inputs tap vss
-xg1 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg3 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg4 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg5 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg6 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg7 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg8 vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends latch_inputs
 xload1 tap1 0 latch_inputs
 xload2 tap2 0 latch_inputs
