@@ -22,7 +22,7 @@ bench: rtl build/layout/rc_line.gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's short bench at the corner crossings, outside CI; the table goes to doc/
-CROSSING_BENCHES := dll rcline ring latch pd_offset
+CROSSING_BENCHES := dll dll_range rcline ring latch pd_offset
 CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high ss_passives_low ff_passives_high
 crossings: rtl build/layout/rc_line.gds
 	mkdir -p build/crossings
