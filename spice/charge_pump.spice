@@ -33,6 +33,15 @@ xnrep prep vctrl nreps vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=2
 xnreplim nreps nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 1 uA, so that acquisition does not stop where the control leg is off
 xnrepmin prep nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* offset taken off the replica after reset, about 2.3 uA
+* Near lock a whole acquisition cycle moved the line by 80 to 130 ps at ff, and
+* the middle gear leaves up to one such step for the tracking current to remove.
+* The offset halves the acquisition current at lock at ff and tt and barely
+* changes it near the short edge. It is off during reset so that vctrl still
+* rises from zero at power-up.
+xpoff poffsw ipump vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* switch, open while rst_b is high
+xpoffsw prep rst_b poffsw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * diode that the up source mirrors at two to one
 xprep prep prep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * copy of xprep into the down side
@@ -53,10 +62,27 @@ xupacq up_on acq vss vss vdd vdd up_acq_off sky130_fd_sc_hd__nand2_1
 xdnacq1 down_on acq vss vss vdd vdd down_acq_off sky130_fd_sc_hd__nand2_1
 xdnacq2 down_acq_off vss vss vdd vdd down_acq_on sky130_fd_sc_hd__inv_1
 
-* tracking up source, about 0.45 uA, a step of 3 to 4 ps of line delay a cycle at tt
+* tracking current from a sixteenth-size replica of the delay_bias control leg
+* The line's delay gain at lock is 25 ps/mV at ff against 11 to 15 ps/mV at ss, so
+* a fixed tracking current steps ff twice as far. The control leg carries more
+* current at the slow corners, and its replica gives them a larger share.
+* a sixteenth of xnctrl
+xntrep trep vctrl ntreps vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* a sixteenth of xnlimit, at its current density from the pump's own nref
+xntreplim ntreps nref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* about 0.3 uA, so that tracking never stops where the replica is off
+xntfloor trep nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode that the tracking sources mirror, about 0.7 uA at lock at tt
+xptrep trep trep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy of xptrep into the down side
+xpntrep ntrepd trep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode that the tracking down source mirrors
+xntrepd ntrepd ntrepd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tracking up source, about 0.34 uA at lock at ff, a step near 3.5 ps
 * The switch sits on the source side so that the cascode shields vctrl from it.
-* narrow and long for the small current at a quarter of xpnref's density
-xputs putsw ipump vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.2/4 against the 2/2 diode; at 0.5 um wide its narrow-width threshold made it twice the down source
+xputs putsw trep vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * minimum switch, its charge stays off vctrl
 xputw putc up_off putsw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum cascode, long enough for output resistance
@@ -71,8 +97,8 @@ xpuaw puac up_acq_off puasw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xpuac vctrl pcas puac vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tracking down source
-* long and narrow for about 0.5 uA from nref, near xputs
-xndts ndtsw nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.2/4 against xntrepd, as xputs
+xndts ndtsw ntrepd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * minimum switch
 xndtw ndtc down_on ndtsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum cascode
@@ -107,8 +133,12 @@ cwncas ncas vss 5f
 cwnref nref vss 5f
 cwipump ipump vss 10f
 cwprep prep vss 5f
+cwpoffsw poffsw vss 1f
 cwnrepd nrepd vss 5f
 cwnreps nreps vss 2f
+cwtrep trep vss 5f
+cwntrepd ntrepd vss 5f
+cwntreps ntreps vss 2f
 cwvrsw vrsw vss 3f
 cwvrs vrs vss 2f
 cwvctrl vctrl vss 10f
