@@ -61,6 +61,8 @@ vrst2 rst2 0 {vdd}
 xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd2 0 charge_pump
 vpump vpump 0 0.9
 
+* KLU solver, as in the core decks
+.options klu
 .tran 20p 486.1n
 
 .control
