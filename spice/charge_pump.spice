@@ -33,7 +33,7 @@ xnrep prep vctrl nreps vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=2
 xnreplim nreps nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 1 uA, so that acquisition does not stop where the control leg is off
 xnrepmin prep nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* offset taken off the replica after reset, about 2.3 uA
+* offset taken off the replica after reset, about 2.5 uA
 * Near lock a whole acquisition cycle moved the line by 80 to 130 ps at ff, and
 * the middle gear leaves up to one such step for the tracking current to remove.
 * The offset halves the acquisition current at lock at ff and tt and barely
@@ -72,7 +72,7 @@ xntrep trep vctrl ntreps vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=
 xntreplim ntreps nref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * about 0.3 uA, so that tracking never stops where the replica is off
 xntfloor trep nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode that the tracking sources mirror, about 0.7 uA at lock at tt
+* diode that the tracking sources mirror, about 1 uA at lock at tt
 xptrep trep trep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * copy of xptrep into the down side
 xpntrep ntrepd trep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
