@@ -1,4 +1,4 @@
-dll: lock from reset, static phase error, wander, delay range and pump currents
+dll: lock from reset, static phase error, wander and tap duty
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -41,25 +41,9 @@ xload6 tap6 0 latch_inputs
 xload7 tap7 0 latch_inputs
 xload8 tap8 0 latch_inputs
 
-* range runs hold vctrl through rhold; in the loop run rhold is open
+* the gain runs hold vctrl through rhold; in the loop run rhold is open
 vhold vhold 0 0.9
 rhold vctrl vhold 1e12
-
-* pump current check: a second pump and mirror on their own supply, vctrl held by vpump
-vdd2 vdd2 0 {vdd}
-ibias2 vdd2 ibias2 10u
-ribias2 vdd2 ibias2 10meg
-xbias2 ibias2 ipump2 ifloor2 iosc2 vdd2 0 bias_mirror
-cfloor2 ifloor2 0 100f
-cosc2 iosc2 0 100f
-vup2 up2_src 0 0
-vdown2 down2_src 0 0
-rup2 up2_src up2 1k
-rdown2 down2_src down2 1k
-vgear2 gear2 0 {vdd}
-vrst2 rst2 0 {vdd}
-xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd2 0 charge_pump
-vpump vpump 0 0.9
 
 * KLU solver, as in the core decks
 .options klu
@@ -142,10 +126,6 @@ let dv_track = mean(vstep)
 set vlock = "$&vctrl_lock"
 set dvtrack = "$&dv_track"
 set vpp = "$&vctrl_pp"
-let vfull = v(vdd)[0]
-set vfull = "$&vfull"
-let vtop = v(vdd)[0] - 0.5
-set vtop = "$&vtop"
 let vless = vctrl_lock - 10m
 set vless = "$&vless"
 let vmore = vctrl_lock + 10m
@@ -189,42 +169,8 @@ let dmax = maximum(duty)
 echo "tap_duty_min = $&dmin"
 echo "tap_duty_max = $&dmax"
 
-* delay range, vctrl held at each compliance edge; every tap must still swing
-* at the long edge
+* delay gain at the lock point, 10 mV either side, vctrl held through rhold
 alter rhold = 10
-alter vhold dc = 0.5
-tran 20p 26n
-meas tran tlo0 when v(xline.c0)=$vh rise=3
-meas tran tlo8 when v(xline.c8)=$vh rise=3
-let dlong = (tlo8 - tlo0)*1e9
-echo "delay_long_ns = $&dlong"
-let swing = vector(8)
-meas tran s1 pp v(tap1) from=14n to=26n
-meas tran s2 pp v(tap2) from=14n to=26n
-meas tran s3 pp v(tap3) from=14n to=26n
-meas tran s4 pp v(tap4) from=14n to=26n
-meas tran s5 pp v(tap5) from=14n to=26n
-meas tran s6 pp v(tap6) from=14n to=26n
-meas tran s7 pp v(tap7) from=14n to=26n
-meas tran s8 pp v(tap8) from=14n to=26n
-let swing[0] = s1
-let swing[1] = s2
-let swing[2] = s3
-let swing[3] = s4
-let swing[4] = s5
-let swing[5] = s6
-let swing[6] = s7
-let swing[7] = s8
-let smin = minimum(swing)
-echo "long_swing_min_v = $&smin"
-alter vhold dc = $vtop
-tran 20p 22n
-meas tran thi0 when v(xline.c0)=$vh rise=4
-meas tran thi8 when v(xline.c8)=$vh rise=4
-let dshort = (thi8 - thi0)*1e9
-echo "delay_short_ns = $&dshort"
-
-* delay gain at the lock point, 10 mV either side
 alter vhold dc = $vless
 tran 20p 22n
 meas tran tm0 when v(xline.c0)=$vh rise=4
@@ -263,17 +209,6 @@ end
 let lockc = floor((tin[kin] - release)/period + 0.999) + 3
 echo "lock_cycles = $&lockc"
 
-* pump currents, tracking gear, vctrl at its locked value
-alter vpump dc = $vlock
-alter vup2 dc = $vfull
-op
-let iup = i(vpump)*1e6
-echo "pump_up_ua = $&iup"
-alter vup2 dc = 0
-alter vdown2 dc = $vfull
-op
-let idown = -i(vpump)*1e6
-echo "pump_down_ua = $&idown"
 echo "vctrl_lock = $vlock"
 .endc
 .end

@@ -1,4 +1,4 @@
-dll_range: line delay and tap swing with vctrl held at each compliance edge
+dll_range: line delay, tap swing and pump currents with vctrl at each compliance edge
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -31,6 +31,23 @@ vhold vhold 0 0.5
 rhold vhold vctrl 10
 cctl vctrl 0 10f
 
+* pump currents at the compliance edges: a pump and mirror on their own supply, tracking
+* gear, its output held by vpump
+vdd2 vdd2 0 {vdd}
+ibias2 vdd2 ibias2 10u
+ribias2 vdd2 ibias2 10meg
+xbias2 ibias2 ipump2 ifloor2 iosc2 vdd2 0 bias_mirror
+cfloor2 ifloor2 0 100f
+cosc2 iosc2 0 100f
+vup2 up2_src 0 0
+vdown2 down2_src 0 0
+rup2 up2_src up2 1k
+rdown2 down2_src down2 1k
+vgear2 gear2 0 {vdd}
+vrst2 rst2 0 {vdd}
+xcp2 up2 down2 gear2 rst2 ipump2 vpump vdd2 0 charge_pump
+vpump vpump 0 0.9
+
 * tap loads, eight latch inputs and 10 fF of wire each
 * The gates are one device with m=8, since only their capacitance matters here.
 .subckt latch_inputs tap vss
@@ -47,7 +64,7 @@ xload7 tap7 0 latch_inputs
 xload8 tap8 0 latch_inputs
 
 .control
-save v(vdd) v(xline.c0) v(xline.c8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
+save i(vpump) v(vdd) v(xline.c0) v(xline.c8) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 * long edge, vctrl 0.5 V above ground; every tap must still swing, or the line
 * swallows the reference
 alter vhold dc = 0.5
@@ -80,11 +97,34 @@ echo "long_swing_min_v = $&smin"
 
 * short edge, vctrl 0.5 V under the rail
 let vtop = v(vdd)[0] - 0.5
-alter vhold dc = $&vtop
+set vtop = "$&vtop"
+alter vhold dc = $vtop
 tran 20p 22n
 meas tran thi0 when v(xline.c0)=$vh rise=4
 meas tran thi8 when v(xline.c8)=$vh rise=4
 let dshort = (thi8 - thi0)*1e9
 echo "delay_short_ns = $&dshort"
+
+* tracking currents with the output at each compliance edge
+let vfull = v(vdd)[0]
+set vfull = "$&vfull"
+alter vpump dc = 0.5
+alter vup2 dc = $vfull
+op
+let iup = i(vpump)*1e6
+echo "pump_up_long_ua = $&iup"
+alter vpump dc = $vtop
+op
+let iup = i(vpump)*1e6
+echo "pump_up_short_ua = $&iup"
+alter vup2 dc = 0
+alter vdown2 dc = $vfull
+op
+let idown = -i(vpump)*1e6
+echo "pump_down_short_ua = $&idown"
+alter vpump dc = 0.5
+op
+let idown = -i(vpump)*1e6
+echo "pump_down_long_ua = $&idown"
 .endc
 .end
