@@ -119,12 +119,20 @@ destroy all
 let span_max_ps = $found*1e12
 print span_min_ps span_max_ps
 
-* trim: the largest common code whose span stays at or below the ideal 437.5 ps,
-* five halvings of 0 to 31
-let low = 0
-let high = 31
-repeat 5
-  let code = floor((low + high + 1)/2)
+* trim: the largest common code whose span stays at or below the ideal 437.5 ps
+* The span is close to linear in the code, so the walk starts at the code that the
+* two ends predict and steps one code at a time; two or three runs find the edge.
+let code = floor(31*(ideal*1e12 - span_min_ps)/(span_max_ps - span_min_ps))
+if code < 0
+  let code = 0
+end
+if code > 31
+  let code = 31
+end
+let trim_code = -1
+let direction = 0
+let steps = 0
+while steps < 32
   let level = 2*half*(floor(code/2^0) - 2*floor(code/2^1))
   alter vb0 dc = $&level
   let level = 2*half*(floor(code/2^1) - 2*floor(code/2^2))
@@ -137,44 +145,56 @@ repeat 5
   alter vb4 dc = $&level
   tran 10p 5.5n
   meas tran span trig v(copy0) val=$&half rise=1 targ v(copy7) val=$&half rise=1
+  meas tran spacing1 trig v(copy0) val=$&half rise=1 targ v(copy1) val=$&half rise=1
+  meas tran spacing2 trig v(copy1) val=$&half rise=1 targ v(copy2) val=$&half rise=1
+  meas tran spacing3 trig v(copy2) val=$&half rise=1 targ v(copy3) val=$&half rise=1
+  meas tran spacing4 trig v(copy3) val=$&half rise=1 targ v(copy4) val=$&half rise=1
+  meas tran spacing5 trig v(copy4) val=$&half rise=1 targ v(copy5) val=$&half rise=1
+  meas tran spacing6 trig v(copy5) val=$&half rise=1 targ v(copy6) val=$&half rise=1
+  meas tran spacing7 trig v(copy6) val=$&half rise=1 targ v(copy7) val=$&half rise=1
   unset found
   set found = "$&span"
+  set kept1 = "$&spacing1"
+  set kept2 = "$&spacing2"
+  set kept3 = "$&spacing3"
+  set kept4 = "$&spacing4"
+  set kept5 = "$&spacing5"
+  set kept6 = "$&spacing6"
+  set kept7 = "$&spacing7"
   setplot const
   destroy all
+  let steps = steps + 1
   if $found le ideal
-    let low = code
+    let trim_code = code
+    let spacing1_ps = $kept1*1e12
+    let spacing2_ps = $kept2*1e12
+    let spacing3_ps = $kept3*1e12
+    let spacing4_ps = $kept4*1e12
+    let spacing5_ps = $kept5*1e12
+    let spacing6_ps = $kept6*1e12
+    let spacing7_ps = $kept7*1e12
+    if code = 31
+      break
+    end
+    if direction < 0
+      break
+    end
+    let direction = 1
+    let code = code + 1
   else
-    let high = code - 1
+    if direction > 0
+      break
+    end
+    if code = 0
+      break
+    end
+    let direction = -1
+    let code = code - 1
   end
 end
-
-* copy spacings at the trim code
-let trim_code = low
-let level = 2*half*(floor(trim_code/2^0) - 2*floor(trim_code/2^1))
-alter vb0 dc = $&level
-let level = 2*half*(floor(trim_code/2^1) - 2*floor(trim_code/2^2))
-alter vb1 dc = $&level
-let level = 2*half*(floor(trim_code/2^2) - 2*floor(trim_code/2^3))
-alter vb2 dc = $&level
-let level = 2*half*(floor(trim_code/2^3) - 2*floor(trim_code/2^4))
-alter vb3 dc = $&level
-let level = 2*half*(floor(trim_code/2^4) - 2*floor(trim_code/2^5))
-alter vb4 dc = $&level
-tran 10p 5.5n
-meas tran spacing1 trig v(copy0) val=$&half rise=1 targ v(copy1) val=$&half rise=1
-meas tran spacing2 trig v(copy1) val=$&half rise=1 targ v(copy2) val=$&half rise=1
-meas tran spacing3 trig v(copy2) val=$&half rise=1 targ v(copy3) val=$&half rise=1
-meas tran spacing4 trig v(copy3) val=$&half rise=1 targ v(copy4) val=$&half rise=1
-meas tran spacing5 trig v(copy4) val=$&half rise=1 targ v(copy5) val=$&half rise=1
-meas tran spacing6 trig v(copy5) val=$&half rise=1 targ v(copy6) val=$&half rise=1
-meas tran spacing7 trig v(copy6) val=$&half rise=1 targ v(copy7) val=$&half rise=1
-let spacing1_ps = spacing1*1e12
-let spacing2_ps = spacing2*1e12
-let spacing3_ps = spacing3*1e12
-let spacing4_ps = spacing4*1e12
-let spacing5_ps = spacing5*1e12
-let spacing6_ps = spacing6*1e12
-let spacing7_ps = spacing7*1e12
+if trim_code < 0
+  echo "no common code brings the span to the ideal"
+end
 print trim_code spacing1_ps spacing2_ps spacing3_ps spacing4_ps spacing5_ps spacing6_ps spacing7_ps
 .endc
 .end

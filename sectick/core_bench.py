@@ -52,11 +52,12 @@ SETTLE_FROM = REF_DELAY + 2.5 * PERIOD
 POWER_WINDOW = (REF_DELAY + 2.5 * PERIOD, REF_DELAY + 4.5 * PERIOD)
 
 # A whole-circuit run on the extracted line costs about 9 CPU seconds a nanosecond at tt and 16
-# at ff, so CI converts a short set at each corner: the latest codes of both halves of the cycle, where the
-# flag comes last and a wrong chain choice shows, code 0, and the pair. The full sweep puts every
-# copy-0 state (K0) and every fine count (f) in at least once, with codes 29 to 31 and 61 to 63;
-# `make sweep` runs it (SECTICK_CORE_HITS=full) and its results are kept in the docs.
-SHORT_PARTS = [[0, 31, 63, PAIR_CODE, None, LAST_CODE]]
+# at ff, so CI converts a short set at each corner: the latest codes of both halves of the
+# cycle, where the flag comes last and a wrong chain choice shows, and the pair with one hit
+# after it. The full sweep puts every copy-0 state (K0) and every fine count (f) in at least
+# once, with codes 29 to 31 and 61 to 63; `make sweep` runs it (SECTICK_CORE_HITS=full) and its
+# results are kept in the docs.
+SHORT_PARTS = [[31, 63, PAIR_CODE, None, LAST_CODE]]
 SWEEP = [0, 9, 18, 29, 30, 31, 35, 44, 53, 61, 62, 63]
 FULL_PARTS = [SWEEP[:6] + [PAIR_CODE, None, LAST_CODE], SWEEP[6:]]
 HIT_SETS = {"short": SHORT_PARTS, "full": FULL_PARTS}
