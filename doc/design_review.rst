@@ -37,15 +37,16 @@ First round
      - ss, 1.62 V, 105 C with the delay range taken at the rails. Lock sits within 110 mV of a
        rail where the pump's cascode is in triode.
      - Delay range judged at the pump's compliance edges, vctrl at least 0.5 V inside each rail.
-     - Rows dll_lock and dll_phase_error; the dll bench prints the delay ends and the pump
-       currents at the lock point.
+     - Rows dll_lock and dll_phase_error and own row long_edge_swing; the dll bench prints
+       vctrl at lock, and the dll_range bench the delay ends and the pump currents at both
+       compliance edges.
    * - DR4
      - serious
      - ss, 1.62 V. The long edge runs on the fixed floor current, so 4.4 ns at ff becomes about
        3.6 ns at ss, below T, and the loop never locks.
      - Long edge at least 4.4 ns and short edge at most 3.6 ns at every corner and crossing.
-     - Row dll_lock at every corner and the delay ends printed by the dll bench. The crossings
-       are run later, before the corners close.
+     - Row dll_lock at every corner, own rows dll_short_edge_cold and long_edge_swing_hot,
+       the delay ends printed by the dll_range bench, and the crossings table.
    * - DR5
      - serious
      - Hits at 0 ns and 5 ns. A toggling flag lets hit 1 be reported with hit 2's phase, and two
@@ -155,36 +156,39 @@ results table.
      - Cell 4 timed between internal cell outputs read sigma 14.4 ps, but between the tap buffer
        outputs that the latches sample it read 40.9 ps, because each small tap buffer turned
        threshold mismatch on a starved edge into 24-26 ps of delay spread.
-     - Row cell_mismatch is now timed between tap buffer outputs. A line of inverting
-       half-cells, each sharpened by a static inverter sized for matching, met it (9.64 ps) but
-       its loop did not settle. A second attempt with a faster bias and a replica acquisition
-       current met it again (9.65 ps) and settled at tt and ss, but wandered 48.7 ps at ff, so
-       it was not merged either. The row stays open with both attempts.
-     - Row cell_mismatch (dll_mismatch, 30 samples), in ``signoff/pending``.
+     - Row cell_mismatch is now timed between tap buffer outputs. The line is now made of
+       inverting half-cells, each sharpened by a static inverter sized for matching, with the
+       taps and the detector on the static nodes. Its first two attempts met the row but their
+       loop did not settle everywhere. The third takes its tracking current from a replica of
+       the control leg, so the step stays small where the line's gain is high (ff).
+     - Row cell_mismatch (dll_mismatch, 30 samples at tt) and rows dll_lock, dll_phase_error
+       and dll_wander at every corner.
    * - R2
      - serious
      - Detector offset with its buffers 43.0 ps at three sigma, from the same small input
        devices on slow edges.
-     - A flip-flop sized for matching reached 24.8 ps with sharp edges. A rising-edge arbiter
-       with a decision latch, with pd buffers equal to the tap buffers, met it at 6.26 ps on
-       the half-cell line's edges. Neither was merged without that line, so the row stays open.
-     - Row detector_offset (pd_offset, 30 samples) and the goal phase_error_with_offset_ps,
-       in ``signoff/pending``.
+     - A flip-flop sized for matching reached 24.8 ps with sharp edges. The detector is now a
+       rising-edge arbiter with a decision latch, fed by pd buffers equal to the tap buffers
+       on the half-cell line's sharp edges.
+     - Row detector_offset (pd_offset, 30 samples at tt) and the goal
+       phase_error_with_offset_ps.
    * - R3
      - serious
      - Slow-cold crossing (ss, 1.62 V, -40 C): short edge 3.78 ns and lock in 93 cycles, with
        any added node load pushing the short edge past the period.
-     - Own rows at the crossing. The unmerged half-cell line reached a 3.37 ns short edge
-       there with a stronger control leg.
-     - Own rows dll_short_edge_cold and dll_lock_cold (dll bench at ss, -40 C), in
-       ``signoff/pending`` while the present line misses them.
+     - Own rows at the crossing. The half-cell line's stronger control leg gives a 3.43 ns
+       short edge there, and with the arbiter detector its loop locks in about 50 cycles.
+     - Own rows dll_short_edge_cold (dll_range bench at ss, -40 C) and dll_lock_cold (dll
+       bench at ss, -40 C).
    * - R4
      - minor
      - Fast-hot at high supply with vctrl at its long edge: cell 8 never rises, so the line
        swallows the reference. Tap duty cycle was printed nowhere.
-     - The dll bench prints tap duty at lock and the smallest tap swing at the long edge.
-     - Own rows tap_duty and long_edge_swing (dll bench, every corner) and the crossings
-       table.
+     - The dll bench prints tap duty at lock. The dll_range bench holds vctrl at each
+       compliance edge and prints the line delay, the smallest tap swing and the pump
+       currents there.
+     - Own rows tap_duty (dll bench), long_edge_swing (dll_range, every corner) and
+       long_edge_swing_hot (dll_range at ff, 105 C), and the crossings table.
    * - R5
      - serious
      - The pd_offset bisection window of plus or minus 32 ps clipped any sample beyond it, so
@@ -215,8 +219,8 @@ results table.
      - Core decks inside Python strings, size reasons in group comments, some blocks with no
        wire estimates.
      - Decks are plain files under benches/ with a generated include. Reasons beside the devices,
-       wire estimates in every schematic block.
-     - Read again at the next review.
+       wire estimates in every schematic block, the DLL's pump, bias and detector included.
+     - The netlists under spice/.
    * - R9
      - serious
      - FLAG_DELAY of 18 LSB against a flag that arrives 31 LSB plus the code after the reference

@@ -113,7 +113,7 @@ Simulator steps in the dll bench
    then jumps 15 to 20 ps, and the loop chases the jumps. On that branch the dll bench runs the
    locked part at reltol 1e-4 and reads lock and wander from vctrl and the measured delay gain.
 
-Tracking step at ff (second attempt, open)
+Tracking step at ff (second attempt)
    With those changes the half-cell line met cell_mismatch (9.65 ps sigma over 30 samples at
    tt, tap buffer 1.53 ps), locked in 76, 66 and 86 cycles at tt, ss and ff with 7.1, 10.0 and
    2.0 ps of phase error, met the short edge at the slow-cold crossing (3.43 ns) and kept a
@@ -158,8 +158,47 @@ Detector offset from the pd buffers (second attempt at the offset row)
    because the buffers' 1/0.5 um output pair gave the pair 2.80 ps of skew sigma. With the tap
    buffer's 3/1.5 um output pair the same 30 samples read 6.26 ps (skew sigma 2.16 ps,
    detector share 0.53 ps).
-   The arbiter and these buffers were drawn for the half-cell line's sharp edges, and that
-   line was not merged, so neither was.
+   The arbiter and these buffers were drawn for the half-cell line's sharp edges, and they
+   were merged with that line after its third attempt below.
+
+Tracking step at ff with the arbiter (third attempt at the matching line)
+   With the arbiter detector the half-cell line still wandered 40.2 ps at ff (1.98 V, -40 C),
+   against 31.25 ps. The fixed tracking current stepped the line by 5.7 ps a cycle on a delay
+   gain of 25 ps/mV, and the loop's limit cycle spans about seven steps. The tracking current
+   now comes from a one-sixteenth replica of the delay_bias control leg, so it falls where the
+   line's gain rises: 0.33 uA at ff against 0.68 uA at the slow-cold crossing, a step of
+   3.5 ps at ff. The slow-cold crossing had already settled with the arbiter (lock in 38
+   cycles, 11.3 ps of wander, before this change).
+
+Lower tracking alone broke lock at ff
+   With the smaller tracking current alone, the middle gear's last step left up to one
+   acquisition step behind (130 ps at ff), and at 4 ps a cycle the loop was still removing it
+   40 cycles after the flag (phase error 16.9 ps on a ramp). About 2.5 uA is now taken off the
+   acquisition replica once reset is released, which halves the acquisition current near lock
+   at ff and tt.
+
+Narrow tracking mirrors
+   A 0.5 um wide tracking up source gave twice the down current at ff (0.43 against 0.20 uA),
+   from the narrow-width threshold shift against its reference. Both tracking sources are now
+   1.2/4 um.
+
+Replica limits that did not scale
+   A narrow copy of the replica's limit device held the tracking current within 0.82 to 1.0 of
+   its ff value at every corner, and a 0.42/1.5 um floor copy gave more current at ff (1.5 uA)
+   than at ss (1.0 uA). Both were replaced by the limit at the control leg's own ratio and a
+   0.42/8 um floor of about 0.3 uA.
+
+CI time of the half-cell line
+   With the half-cell line the simulator takes about twice as many Newton iterations a
+   time point at ff as at ss (49,000 against 22,700 over the first 100 ns of the core's lock
+   run, with the same 5,300 to 6,000 time points), and the first line took 22,300 at ff. Main's
+   pump and bias or main's detector in its place did not change that, and neither did larger
+   node capacitances in the half cell, gear integration, rshunt, gmin, abstol or vntol. A
+   whole-circuit run costs about 16 CPU seconds a nanosecond at ff against 8 to 9 at tt and
+   ss. To keep CI within its budget the line's range runs moved into a bench of their own
+   (dll_range), so the fast-hot crossing needs no loop run, the core's short set lost codes 0
+   and 61 (the full sweep keeps them), the rcline trim starts from the code that the two ends
+   predict, and dll_mismatch times the second reference cycle from the typical control point.
 
 RC line
 -------
