@@ -30,60 +30,83 @@ stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind e
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| dll_lock (cycles) | at most 100 | 56 | 63 | 44 | schematic | met |
-| dll_phase_error (ps) | at most 20 | 7.3 | 12.3 | 0.4 | schematic | met |
-| dll_wander (ps peak to peak) | at most 31.25 | 14.5 | 18.7 | 26.2 | schematic | met |
-| dll_lock_cold (cycles, ss at -40 C) | at most 80 | | 93 | | schematic | missed, pending |
-| dll_short_edge_cold (ns, ss at -40 C) | at most 3.6 | | 3.78 | | schematic | missed, pending |
-| long_edge_swing (V) | at least 1.45 | 1.82 | 1.65 | 2.01 | schematic | met |
-| long_edge_swing_hot (V, ff at 105 C) | at least 1.45 | | | 0.00 | schematic | missed, pending |
-| tap_duty_low, tap_duty_high | 0.25 to 0.75 | 0.52-0.60 | 0.51-0.55 | 0.52-0.62 | schematic | met |
-| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 39.8 | | | schematic | missed, pending |
-| detector_offset (ps, three sigma of 30) | at most 8 | 43.4 | | | schematic | missed, pending |
-| span_min (ps) | at most 306 | 187.6 | 243.4 | 146.9 | extracted | met |
+| dll_lock (cycles) | at most 100 | 88 | 77 | 59 | schematic | met |
+| dll_phase_error (ps) | at most 20 | 3.8 | 1.6 | 0.5 | schematic | met |
+| dll_wander (ps peak to peak) | at most 31.25 | 17.6 | 13.4 | 15.1 | schematic | met |
+| dll_lock_cold (cycles, ss at -40 C) | at most 80 | | 52 | | schematic | met |
+| dll_short_edge_cold (ns, ss at -40 C) | at most 3.6 | | 3.43 | | schematic | met |
+| long_edge_swing (V) | at least 1.45 | 1.87 | 1.70 | 2.03 | schematic | met |
+| long_edge_swing_hot (V, ff at 105 C) | at least 1.45 | | | 2.03 | schematic | met |
+| tap_duty_low, tap_duty_high | 0.25 to 0.75 | 0.50-0.50 | 0.50-0.50 | 0.50-0.51 | schematic | met |
+| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 9.62 | | | schematic | met |
+| detector_offset (ps, three sigma of 30) | at most 8 | 6.26 | | | schematic | met |
+| span_min (ps) | at most 306 | 187.6 | 243.3 | 146.9 | extracted | met |
 | span_max (ps) | at least 569 | 941.8 | 1455.8 | 619.3 | extracted | met |
 | ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met (ss, ff: first circuit's run, oscillator unchanged) |
 | ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | schematic | met |
 | ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | schematic | met |
 | function_typ (LSB) | at most 1 | 1 | | | extracted line | met |
 | function (LSB) | at most 1 | 1 | 1 | 1 | extracted line | met |
-| power (mW) | at most 1.5 | 0.89 | | | extracted line | met |
+| power (mW) | at most 1.5 | 1.23 | | | extracted line | met |
 | copy_states (copies) | 0 | 0 | 0 | 0 | extracted line | met |
 | dead_time_pair, hit_cycle (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted line | met |
-| flag_margin (LSB) | at least 4 | 18.2 | 20.5 | 16.4 | extracted line | met |
+| flag_margin (LSB) | at least 4 | 16.5 | 18.6 | 14.9 | extracted line | met |
 | tap_inl, rms_error, model_agreement, dnl, tap_inl_drift | | | | | | not built, pending |
 | logic_bench, logic_reset, flow rows | | | | | | not built, pending |
 
+The goal phase_error_with_offset_ps (at most 20 ps) is the worst phase error plus the detector's
+offset, 3.8 + 6.3 = 10.1 ps.
+
+The DLL is a line of half-cells: a starved inverter, a static inverter that sharpens its slow
+node, and a driver, so that the tap buffers and the detector see edges of about 80 ps. The dll
+bench locks it from reset, runs until the lock flag and then 40 more cycles, and reads lock and
+wander from vctrl and the measured delay gain. The dll_range bench holds vctrl at each
+compliance edge, 0.5 V inside each rail, and prints the line delay, the smallest tap swing and
+the pump's tracking currents there. Each dll figure above is one `signoff sim` run at the
+corner's own temperature (`--at temp=27`, `105` or `-40`), and the slow-cold and fast-hot rows
+runs at ss, -40 C and ff, 105 C. At lock the delay gain is 18.1, 11.7 and 25.1 ps/mV at tt, ss
+and ff, and the tracking current, a replica of the control leg, steps the line by 2.2, 1.7 and
+3.1 ps a cycle. The DLL draws 1.10 mW at tt in the dll bench, clock buffer and tap loads
+included (0.94 mW at ss, 1.37 mW at ff). cell_mismatch and detector_offset are 30-sample runs at
+tt (`--samples 30 -j 2`). The detector alone draws 49.5 uA at 250 MHz and its systematic offset
+at tt is within the bisection's 0.24 ps step (pd_offset, no mismatch).
+
 The whole-circuit figures come from `signoff sim signoff/sectick.toml core --corner C` at tt, ss
-and ff with the short hit set that CI runs (codes 0, 31, 61 and 63, a pair inside the dead time
-and one hit after it). The bench took 33, 30 and 41 minutes, of which the whole-circuit run was
-22, 19 and 28 CPU minutes. Every hit is reported in its own cycle, and each code that is one
-LSB off (codes 20 and 43 at every corner) has a copy within 12 ps of a tap's decision point, from the uneven fine bins of a common
-bank code (span 430, 415 and 425 ps against 437.5 ps). At tt the latch decides 26.8 ps after a
-tap's mid-rail crossing, tap 1 decides 1239 ps after the logic clock and copy 7 reaches the flag
-195 ps later, so the flag arrives 30.7 LSB plus the code after the reference edge, against
-FLAG_DELAY = 31 (ss 1302 and 290 ps, ff 1195 and 135 ps).
+and ff with the short hit set that CI runs (codes 31 and 63, a pair inside the dead time and one
+hit after it). The bench took 40, 33 and 59 minutes with other runs beside it, of which the whole-
+circuit run was 23, 18 and 30 CPU minutes and the bench in all 39, 32 and 57 CPU minutes. Every
+hit is reported in its own cycle. Each code that is one LSB off (20 and 43 at every corner) has a
+copy 1 to 19 ps from a tap's decision point, from the uneven fine bins of a common bank code (span
+430.1, 415.3 and 425.0 ps against 437.5 ps); the per-tap trim of the calibration removes that. At
+tt the latch decides 25.9 ps after a tap's mid-rail crossing, tap 1 decides 1140 ps after the
+logic clock and copy 7 reaches the flag 194 ps later, and the smallest flag margin against
+FLAG_DELAY = 31 is 16.5 LSB. Power is 1.23 mW at tt (1.05 mW at ss and 1.53 mW at ff, where the
+power row does not apply).
 
 The full sweep at ss (`make sweep CORNER=ss`: codes 0, 9, 18, 29 to 31, 35, 44, 53 and 61 to 63,
-the pair and one more hit, in two whole-circuit runs) reported every hit in its own cycle, the
-pair as one report and an overrun, and a smallest flag margin of 18.5 LSB. Nine of its fourteen
-converted hits read one LSB low, each with a copy within 15 ps of a tap's decision point, and the
-other five exactly.
+the pair and one more hit, in two whole-circuit runs) was run with the first line and detector:
+it reported every hit in its own cycle, the pair as one report and an overrun, and a smallest
+flag margin of 18.5 LSB. Nine of its fourteen converted hits read one LSB low, each with a copy
+within 15 ps of a tap's decision point, and the other five exactly. It has not been run with
+the half-cell line.
 
-cell_mismatch and detector_offset at tt come from the 30-sample runs of the clean-clone
-`.ci/run` of this landing, which ended SIGNOFF OPEN for sectick (every failed row pending) and
-SIGNOFF PASS for rcline, and took 292 CPU minutes in 65 minutes. That is over the 200 CPU
-minutes CI may take. In this session's separate runs the whole-circuit bench took 33, 30 and
-41 minutes at tt, ss and ff, a pd_offset sample of the first detector about 3.5 minutes (30 s
-with the second detector's bench, which is not merged) and a dll run of the first line 12 to 17
-minutes, so these three benches take most of it.
+The crossings (`make crossings`, doc/crossings.rst) meet every dll, ring, latch, span and
+detector row at all five crossings. There the line's long edge is 4.38 ns at fast-hot, low
+supply, just under the 4.4 ns the architecture budgets for it and above the 4 ns period, and its
+short edge is 3.43 ns at slow-cold.
 
-Other figures of the same runs: the DLL draws 0.76 mW at tt in the dll bench (clock buffer and
-tap loads included), its tracking step is 1.5 ps at tt, and the detector alone draws 44.6 uA at
-250 MHz with a systematic offset of 4.2 ps at tt (pd_offset, no mismatch). The line's copy
-spacings at each corner's trim code lie within 57.7 to 63.4 ps (rcline, extracted). The drawn
-line is 10,211 um2 and is clean in both DRC decks and matches its schematic in LVS
-(`signoff run signoff/rcline.toml`).
+CI's time. The half-cell line costs the simulator about twice the Newton iterations at ff that it
+costs at ss, so a whole-circuit run costs about 16 CPU seconds a nanosecond at ff against 9 at tt
+on a quiet machine, and more when every core is busy. Measured in this commit's runs with the
+other benches beside them, the core bench takes 39, 32 and 57 CPU minutes at tt, ss and ff, the
+four dll runs 9 to 17 each, the 30 dll_mismatch samples 21, the 30 pd_offset samples 15 and the
+two rcline configurations about 12, so CI comes to about 230 CPU minutes, over the 200 it may
+take. The core bench's lock and idle runs are its next saving: they take 12 to 27 CPU minutes a
+corner before the first hit.
+
+The line's copy spacings at each corner's trim code lie within 57.7 to 63.4 ps (rcline,
+extracted). The drawn line is 10,211 um2 and is clean in both DRC decks and matches its
+schematic in LVS (`signoff run signoff/rcline.toml`).
 
 ![rc_line layout](doc/rc_line_layout.png)
 
