@@ -195,7 +195,7 @@ CI time of the half-cell line
    pump and bias or main's detector in its place did not change that, and neither did larger
    node capacitances in the half cell, gear integration, rshunt, gmin, abstol or vntol. A
    whole-circuit run costs about 16 CPU seconds a nanosecond at ff against 8 to 9 at tt and
-   ss. To keep CI within its budget the line's range runs moved into a bench of their own
+   ss. To bring CI toward its budget the line's range runs moved into a bench of their own
    (dll_range), so the fast-hot crossing needs no loop run, the core's short set lost codes 0
    and 61 (the full sweep keeps them), the rcline trim starts from the code that the two ends
    predict, and dll_mismatch times the second reference cycle from the typical control point.

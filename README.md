@@ -84,11 +84,11 @@ FLAG_DELAY = 31 is 16.5 LSB. Power is 1.23 mW at tt (1.05 mW at ss and 1.53 mW a
 power row does not apply).
 
 The full sweep at ss (`make sweep CORNER=ss`: codes 0, 9, 18, 29 to 31, 35, 44, 53 and 61 to 63,
-the pair and one more hit, in two whole-circuit runs) was run with the first line and detector:
-it reported every hit in its own cycle, the pair as one report and an overrun, and a smallest
-flag margin of 18.5 LSB. Nine of its fourteen converted hits read one LSB low, each with a copy
-within 15 ps of a tap's decision point, and the other five exactly. It has not been run with
-the half-cell line.
+the pair and one more hit, in two whole-circuit runs) reported every hit in its own cycle, the
+pair as one report and an overrun, and a smallest flag margin of 16.7 LSB. Codes 29 to 31 and 61
+to 63 read exactly. Five of its fourteen converted hits (9, 18, 35, 43 and 44) read one LSB low,
+each with a copy 1 to 9 ps from a tap's decision point, and the other nine exactly. The bench
+took 67 CPU minutes.
 
 The crossings (`make crossings`, doc/crossings.rst) meet every dll, ring, latch, span and
 detector row at all five crossings. There the line's long edge is 4.38 ns at fast-hot, low
@@ -97,12 +97,13 @@ short edge is 3.43 ns at slow-cold.
 
 CI's time. The half-cell line costs the simulator about twice the Newton iterations at ff that it
 costs at ss, so a whole-circuit run costs about 16 CPU seconds a nanosecond at ff against 9 at tt
-on a quiet machine, and more when every core is busy. Measured in this commit's runs with the
-other benches beside them, the core bench takes 39, 32 and 57 CPU minutes at tt, ss and ff, the
-four dll runs 9 to 17 each, the 30 dll_mismatch samples 21, the 30 pd_offset samples 15 and the
-two rcline configurations about 12, so CI comes to about 230 CPU minutes, over the 200 it may
-take. The core bench's lock and idle runs are its next saving: they take 12 to 27 CPU minutes a
-corner before the first hit.
+on a quiet machine. In this commit's separate runs the core bench took 39, 32 and 57 CPU minutes
+at tt, ss and ff, the four dll runs 9 to 17 each, the 30 dll_mismatch samples 21 and the 30
+pd_offset samples 15. The clean-clone `.ci/run` of this landing (empty HOME) ended with exit 0,
+SIGNOFF OPEN for sectick with only the eight rows of the model, logic and flow parts open, all
+pending, and SIGNOFF PASS for rcline. It took 210.7 CPU minutes in 65.4 minutes, over the 200
+CPU minutes CI may take (a `make sweep` ran beside it for its first half hour). The core bench's
+lock and idle runs, 12 to 27 CPU minutes a corner before the first hit, are the next saving.
 
 The line's copy spacings at each corner's trim code lie within 57.7 to 63.4 ps (rcline,
 extracted). The drawn line is 10,211 um2 and is clean in both DRC decks and matches its
