@@ -188,6 +188,13 @@ Replica limits that did not scale
    than at ss (1.0 uA). Both were replaced by the limit at the control leg's own ratio and a
    0.42/8 um floor of about 0.3 uA.
 
+No figures from the first dll_range runs
+   The first runs of the new dll_range bench printed no delay and no pump current. The deck read
+   v(vdd) before any analysis had made it, and its save list left out the pump meter, so the
+   operating points had no current to print. The half-supply level is now taken after the first
+   transient, the meter is saved, and levels that later analyses need are kept in shell
+   variables, since each analysis starts a plot of its own.
+
 CI time of the half-cell line
    With the half-cell line the simulator takes about twice as many Newton iterations a
    time point at ff as at ss (49,000 against 22,700 over the first 100 ns of the core's lock

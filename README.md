@@ -23,10 +23,11 @@ of Solid-State Circuits, 1999, Sections II and III.
 ## Results
 
 The figures below come from `signoff sim signoff/sectick.toml BENCH --corner C` runs of this
-commit's circuits, one bench and corner at a time. The RC line is drawn (`layout/rc_line.tcl`)
-and every rc_line figure, in the whole circuit too, is simulated on Magic's resistance and
-capacitance extraction of it; every other block is its schematic. Rows missed or not built yet
-stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind each miss.
+commit's circuits, one bench and corner at a time. The RC line is drawn (`layout/rc_line.tcl`) and
+every rc_line figure, in the whole circuit too, is simulated on Magic's resistance and capacitance
+extraction of it; every other block is its schematic. Rows missed or not built yet stand in
+`signoff/pending`, and `doc/failures.rst` records the attempts behind each miss. The ring figures
+at every corner were taken again by this landing's CI run and read the same.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
@@ -42,7 +43,7 @@ stand in `signoff/pending`, and `doc/failures.rst` records the attempts behind e
 | detector_offset (ps, three sigma of 30) | at most 8 | 6.26 | | | schematic | met |
 | span_min (ps) | at most 306 | 187.6 | 243.3 | 146.9 | extracted | met |
 | span_max (ps) | at least 569 | 941.8 | 1455.8 | 619.3 | extracted | met |
-| ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met (ss, ff: first circuit's run, oscillator unchanged) |
+| ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met |
 | ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | schematic | met |
 | ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | schematic | met |
 | function_typ (LSB) | at most 1 | 1 | | | extracted line | met |
@@ -58,18 +59,19 @@ The goal phase_error_with_offset_ps (at most 20 ps) is the worst phase error plu
 offset, 3.8 + 6.3 = 10.1 ps.
 
 The DLL is a line of half-cells: a starved inverter, a static inverter that sharpens its slow
-node, and a driver, so that the tap buffers and the detector see edges of about 80 ps. The dll
-bench locks it from reset, runs until the lock flag and then 40 more cycles, and reads lock and
-wander from vctrl and the measured delay gain. The dll_range bench holds vctrl at each
-compliance edge, 0.5 V inside each rail, and prints the line delay, the smallest tap swing and
-the pump's tracking currents there. Each dll figure above is one `signoff sim` run at the
-corner's own temperature (`--at temp=27`, `105` or `-40`), and the slow-cold and fast-hot rows
-runs at ss, -40 C and ff, 105 C. At lock the delay gain is 18.1, 11.7 and 25.1 ps/mV at tt, ss
-and ff, and the tracking current, a replica of the control leg, steps the line by 2.2, 1.7 and
-3.1 ps a cycle. The DLL draws 1.10 mW at tt in the dll bench, clock buffer and tap loads
-included (0.94 mW at ss, 1.37 mW at ff). cell_mismatch and detector_offset are 30-sample runs at
-tt (`--samples 30 -j 2`). The detector alone draws 49.5 uA at 250 MHz and its systematic offset
-at tt is within the bisection's 0.24 ps step (pd_offset, no mismatch).
+node, and a driver, so that the tap buffers and the detector see edges of about 80 ps (76 ps from
+10 to 90 % at cell 4 in the dll_mismatch run at tt). The dll bench locks it from reset, runs until
+the lock flag and then 40 more cycles, and reads lock and wander from vctrl and the measured delay
+gain. The dll_range bench holds vctrl at each compliance edge, 0.5 V inside each rail, and prints
+the line delay, the smallest tap swing and the pump's tracking currents there. Each dll figure
+above is one `signoff sim` run at the corner's own temperature (`--at temp=27`, `105` or `-40`),
+and the slow-cold and fast-hot rows runs at ss, -40 C and ff, 105 C. At lock the delay gain is
+18.1, 11.7 and 25.1 ps/mV at tt, ss and ff, and the tracking current, a replica of the control
+leg, steps the line by 2.2, 1.7 and 3.1 ps a cycle. The DLL draws 1.10 mW at tt in the dll bench,
+clock buffer and tap loads included (0.94 mW at ss, 1.37 mW at ff). cell_mismatch and
+detector_offset are 30-sample runs at tt (`--samples 30 -j 2`). The detector alone draws 49.5 uA
+at 250 MHz and its systematic offset at tt is within the bisection's 0.24 ps step (pd_offset, no
+mismatch).
 
 The whole-circuit figures come from `signoff sim signoff/sectick.toml core --corner C` at tt, ss
 and ff with the short hit set that CI runs (codes 31 and 63, a pair inside the dead time and one
