@@ -53,5 +53,49 @@ repeat 10
 end
 let offset_ps = ($low + $high) / 2 * 1e12
 echo "decision_offset_ps = $&offset_ps"
+
+* aperture: the skews at which q is still at a tenth and already at nine tenths of the
+* supply when it is read, found by the same search about the decision point
+let tenth = $half / 5
+let ninth = $half * 9 / 5
+set tenth = "$&tenth"
+set ninth = "$&ninth"
+let start_low = $low - 5e-12
+let start_high = $high + 5e-12
+set start_low = "$&start_low"
+set start_high = "$&start_high"
+set low = "$start_low"
+set high = "$start_high"
+repeat 20
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam skew = $middle
+  reset
+  run
+  meas tran q_now find v(q) at=2.4n
+  if q_now > $tenth
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+set skew_tenth = "$high"
+set low = "$start_low"
+set high = "$start_high"
+repeat 20
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam skew = $middle
+  reset
+  run
+  meas tran q_now find v(q) at=2.4n
+  if q_now > $ninth
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+let aperture_ps = ($high - $skew_tenth) * 1e12
+echo "aperture_ps = $&aperture_ps"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Whole-circuit bench: trims the line, locks the DLL, then converts runs of hits.
+"""Whole-circuit bench: trims every tap, sets the DLL at lock, then converts runs of hits.
 
 signoff runs this once for each corner. The decks are the plain files benches/core_*.sp; each
 run gets a copy of its deck and a generated include with that run's numbers. It prints
@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sectick import codes, spice, waves
+from sectick import codes, latch, line, model_bench, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -31,10 +31,9 @@ COPIES = [f"copy{j}" for j in range(8)]
 LATCHES = [f"q{j}{k}" for j in range(8) for k in range(8)]
 
 # The reference edge of cycle m crosses mid-rail at REF_DELAY + m * PERIOD in every deck. A core
-# run starts from the lock run's state at a multiple of the period, and 2 ns puts that instant
-# between the flag clock's edges (pd_ref inverted), where the flags' flip-flops are settled.
+# run starts at a multiple of the period, and 2 ns puts that instant between the flag clock's
+# edges (pd_ref inverted), where the flags' flip-flops are settled.
 REF_DELAY = 2e-9
-DLL_CYCLES = 100
 DLL_RESET_RELEASE = 18e-9
 
 # The logic leaves reset between a rising and a falling clock edge. It sees locked two edges
@@ -42,22 +41,21 @@ DLL_RESET_RELEASE = 18e-9
 LOGIC_RELEASE = REF_DELAY + 0.25 * PERIOD
 FIRST_HIT_CYCLE = 5
 HIT_SPACING = 5          # cycles; the readout's dead time is 4
-PAIR_CODE = 20
+PAIR_CODE = 20           # first hit of the full sweep's pair
 PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
 LAST_CODE = 43           # one more hit after the pair, to show the gate re-armed
 
 # idle whole circuit: taps timed and power taken over the last cycles before the first hit
-SETTLE_STOP = REF_DELAY + FIRST_HIT_CYCLE * PERIOD
 SETTLE_FROM = REF_DELAY + 2.5 * PERIOD
 POWER_WINDOW = (REF_DELAY + 2.5 * PERIOD, REF_DELAY + 4.5 * PERIOD)
 
 # A whole-circuit run on the extracted line costs about 9 CPU seconds a nanosecond at tt and 16
 # at ff, so CI converts a short set at each corner: the latest codes of both halves of the
-# cycle, where the flag comes last and a wrong chain choice shows, and the pair with one hit
-# after it. The full sweep puts every copy-0 state (K0) and every fine count (f) in at least
-# once, with codes 29 to 31 and 61 to 63; `make sweep` runs it (SECTICK_CORE_HITS=full) and its
-# results are kept in the docs.
-SHORT_PARTS = [[31, 63, PAIR_CODE, None, LAST_CODE]]
+# cycle, where the flag comes last and a wrong chain choice shows, with the second of them
+# opening the pair, and one hit after the pair. The full sweep puts every copy-0 state (K0) and
+# every fine count (f) in at least once, with codes 29 to 31 and 61 to 63; `make sweep` runs it
+# (SECTICK_CORE_HITS=full) and its results are kept in the docs.
+SHORT_PARTS = [[31, 63, None, LAST_CODE]]
 SWEEP = [0, 9, 18, 29, 30, 31, 35, 44, 53, 61, 62, 63]
 FULL_PARTS = [SWEEP[:6] + [PAIR_CODE, None, LAST_CODE], SWEEP[6:]]
 HIT_SETS = {"short": SHORT_PARTS, "full": FULL_PARTS}
@@ -74,21 +72,16 @@ RUN_TAIL = 6.5 * PERIOD
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12
 
-# kit flip-flop storage nodes: the slave pair that Q follows and the master pair, so that a
-# flag keeps its state whichever clock phase the core run starts in
-FLOP_NODES = ["a_1283_21#", "a_1108_47#", "a_543_47#", "a_761_289#"]
+# The DLL starts every core run at lock: vctrl at the open line's 500 ps point and every gear
+# flag set. Each flag is a kit flip-flop, whose slave pair (that Q follows) and master pair hold
+# these levels with Q high at the clock phase where a run starts, as read from lock runs from
+# reset at tt, ss and ff.
+FLOP_LEVELS = {"a_1283_21#": 0, "a_1108_47#": 1, "a_543_47#": 0, "a_761_289#": 1}
 DLL_FLAGS = ["steer", "middle", "track", "lock1", "locked"]
 FLAG_INSTANCE = {"steer": "xsteer", "middle": "xmiddle", "track": "xtrack", "lock1": "xlock1",
                  "locked": "xlock2"}
 FLAG_NET = {"steer": "xdetector.steer", "middle": "xdetector.middle", "track": "xdetector.track",
             "lock1": "xdetector.lock1", "locked": "locked"}
-
-# edges replayed into the decision run, and the time at which each crosses mid-rail there
-REPLAY_BEFORE = 0.6e-9
-REPLAY_AFTER = 1.2e-9
-REPLAY_AT = 1e-9
-REPLAY_TAP = "tap4"
-REPLAY_COPY = "copy3"
 
 
 def hit_parts(environ=os.environ):
@@ -129,76 +122,44 @@ def run_deck(env, deck, folder, lines, minutes=40, core=False):
     return spice.run(folder, deck, minutes)
 
 
-def bank_sources(env, code):
-    return [f"vbank{tap}_{bit} b{tap}_{bit} 0 {env['vdd'] if code >> bit & 1 else 0}"
-            for tap in range(1, 8) for bit in range(BANK_BITS)]
+def bank_sources(env, bank_codes):
+    levels = line.bank_levels(bank_codes, env["vdd"])
+    return [f"{name} b{name[5:]} 0 {value}" for name, value in levels.items()]
 
 
 def timing_params():
     return [f".param ref_delay={REF_DELAY} period={PERIOD} reset_release={DLL_RESET_RELEASE}",
-            f".param logic_release={LOGIC_RELEASE}",
-            f".param lock_stop={REF_DELAY + (DLL_CYCLES + 2) * PERIOD}"]
+            f".param logic_release={LOGIC_RELEASE}"]
 
 
-# line alone
-
-def copy_delays(env, code):
-    folder = env["dir"] / "trim" / f"code{code:02d}"
-    run_deck(env, "core_trim", folder, bank_sources(env, code))
-    wave = waves.read_raw(folder / "trim.raw")
-    half = env["vdd"] / 2
-    start = waves.crossings(wave["time"], wave["v(hit_in)"], half)
-    if start.size == 0:
-        raise spice.SimulationError(f"trim at code {code}: the hit never rose")
-    delays = []
-    for copy in COPIES:
-        rises = waves.crossings(wave["time"], wave[f"v({copy})"], half)
-        if rises.size == 0:
-            raise spice.SimulationError(f"trim at code {code}: {copy} never rose")
-        delays.append(float(rises[0] - start[0]))
-    return delays, folder / "trim.raw"
-
+# every tap trimmed on the line alone, by the calibration on the model
 
 def trim(env):
-    """Largest common code whose span stays at or just below the ideal 437.5 ps."""
-    target = 7 * LSB
-    low, high = 0, 2 ** BANK_BITS - 1
-    found = {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        found[middle] = copy_delays(env, middle)
-        if found[middle][0][7] - found[middle][0][0] <= target:
-            low = middle
-        else:
-            high = middle - 1
-    if low not in found:
-        found[low] = copy_delays(env, low)
-    return low, found[low][0], found[low][1]
+    """Bank codes that the calibration finds on this corner's line and open DLL.
+
+    Returns the codes, the copy delays (s) at them, the DLL's control point, the tap phases after
+    the reference input edge and the logic clock's lag (s), and the latch's decision offset (s).
+    """
+    found = model_bench.calibrate(env, 1)
+    bank_codes, vctrl = found["codes"], found["vctrl"]
+
+    delays = line.copy_arrivals(env, env["dir"] / "trim", [bank_codes])[0]
+    wave = waves.read_raw(env["dir"] / "dll" / "dll_taps.raw")
+    phases, _ = model_bench.locked_phases(wave, env["vdd"], "v(ref_in)")
+    reference = waves.crossings(wave["time"], wave["v(ref_in)"], env["vdd"] / 2)
+    clock = waves.crossings(wave["time"], wave["v(ref_out)"], env["vdd"] / 2)
+    clock_lag = float(clock[clock > reference[0]][0] - reference[0])
+    return (bank_codes, list(delays), vctrl, [phase * 1e-12 for phase in phases], clock_lag,
+            found["decision_ps"] * 1e-12)
 
 
-# DLL alone
-
-def lock_dll(env):
-    folder = env["dir"] / "lock"
-    run_deck(env, "core_lock", folder, timing_params())
-    wave = waves.read_raw(folder / "lock.raw")
-    time_axis = wave["time"]
-    vdd = env["vdd"]
-
-    # state at the same clock phase as the core run's start
-    snapshot = (DLL_CYCLES - 2) * PERIOD
-    state = {"vctrl": float(np.interp(snapshot, time_axis, wave["v(vctrl)"]))}
+def locked_state(vctrl, vdd):
+    """Node levels that start a core run with the DLL at lock."""
+    state = {"vctrl": vctrl}
     for flag in DLL_FLAGS:
-        names = [f"xdetector.{FLAG_INSTANCE[flag]}.{node}" for node in FLOP_NODES] + [FLAG_NET[flag]]
-        for name in names:
-            state[name] = float(np.interp(snapshot, time_axis, wave[f"v({name})"]))
-    if state["locked"] < vdd / 2:
-        raise spice.SimulationError("the DLL did not raise locked in its lock run")
-    for name, value in state.items():
-        if name != "vctrl" and 0.1 * vdd < value < 0.9 * vdd:
-            raise spice.SimulationError(f"lock run: {name} is mid-swing ({value:.2f} V) where "
-                                        f"the core runs take their state")
-
+        for node, level in FLOP_LEVELS.items():
+            state[f"xdetector.{FLAG_INSTANCE[flag]}.{node}"] = level * vdd
+        state[FLAG_NET[flag]] = vdd
     return state
 
 
@@ -222,72 +183,18 @@ def tap_phases(time_axis, wave, vdd, after):
     return [phase(f"v(xcore.{tap})") for tap in TAPS], phase("v(ref_out)")
 
 
-def settle(env, common_code, state):
-    """The whole circuit from the locked state with no hit: tap phases, clock and idle power.
-
-    The taps are timed here and not in the lock run, because the latch array loads them less
-    than the lock run's gate loads do.
-    """
-    folder = env["dir"] / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(LOGIC, folder / "sectick_logic.vvp")
-    run_deck(env, "core_run", folder, run_lines(env, common_code, state, [], SETTLE_STOP), 30, True)
+def idle(env, folder):
+    """Tap phases and supply power of a core run over its cycles before the first hit."""
     wave = waves.read_raw(folder / "core.raw")
     time_axis = wave["time"]
-    phases, clock_lag = tap_phases(time_axis, wave, env["vdd"], SETTLE_FROM)
-
+    phases, _ = tap_phases(time_axis, wave, env["vdd"], SETTLE_FROM)
     start, stop = POWER_WINDOW
     inside = (time_axis >= start) & (time_axis <= stop)
     supply = wave.get("i(vpwr)", wave.get("vpwr#branch"))
     if supply is None:
         raise ValueError(f"{folder}: no supply current saved")
     current = -np.trapezoid(supply[inside], time_axis[inside]) / (stop - start)
-    tap = (time_axis, wave[f"v(xcore.{REPLAY_TAP})"])
-    return phases, clock_lag, current * env["vdd"] * 1e3, tap
-
-
-# where the latch decides
-
-def replay_source(name, node, time_axis, value, vdd, skew=""):
-    """A PWL source that repeats one recorded rising edge, mid-rail at REPLAY_AT (plus skew)."""
-    rises = waves.crossings(time_axis, value, vdd / 2)
-    if rises.size == 0:
-        raise spice.SimulationError(f"no rising edge of {name} to replay")
-    # the last full edge, far enough from the end of the record
-    usable = rises[rises < time_axis[-1] - REPLAY_AFTER]
-    if usable.size == 0:
-        raise spice.SimulationError(f"no rising edge of {name} early enough to replay")
-    edge = usable[-1]
-    inside = (time_axis > edge - REPLAY_BEFORE) & (time_axis < edge + REPLAY_AFTER)
-    points = [(0.0, float(value[inside][0]))]
-    points += [(float(t - edge + REPLAY_AT), float(v)) for t, v in zip(time_axis[inside], value[inside])]
-    rows = [f"{t:.6e} {v:.5f}" for t, v in points]
-    lines = [f"{name} {node} 0 pwl("] + [f"+ {row}" for row in rows] + [f"+ ){skew}"]
-    return lines
-
-
-def decision_offset(env, tap, copy):
-    """Copy mid-rail crossing less tap mid-rail crossing at which a latch reads the tap high.
-
-    tap and copy are (time, value) records of one tap and one copy at the latch inputs.
-    """
-    vdd = env["vdd"]
-    lines = [".param skew=0"]
-    lines += replay_source("vtap", "tap_src", *tap, vdd)
-    lines += replay_source("vcopy", "copy_src", *copy, vdd, skew=" td={skew}")
-    log = run_deck(env, "core_latch", env["dir"] / "latch", lines)
-    values = spice.measures(log)
-    try:
-        low, high, offset = (values["end_low_v"], values["end_high_v"],
-                             values["decision_offset_ps"])
-    except KeyError as missing:
-        raise spice.SimulationError(f"decision run: no {missing}") from None
-    if not (low < vdd / 2 < high):
-        raise spice.SimulationError(f"decision run: the window's ends read {low:.2f} V and "
-                                    f"{high:.2f} V, not low then high")
-    if abs(offset) > 140:
-        raise spice.SimulationError(f"decision run: offset {offset:.1f} ps at the window's edge")
-    return offset * 1e-12
+    return phases, current * env["vdd"] * 1e3
 
 
 # whole circuit
@@ -311,7 +218,7 @@ def hit_schedule(sequence, tap1_phase, copy0_delay):
     return plan
 
 
-def run_lines(env, common_code, state, schedule, stop=None):
+def run_lines(env, bank_codes, state, schedule, stop=None):
     if stop is None:
         stop = schedule[-1][2] + RUN_TAIL
     vdd = env["vdd"]
@@ -322,7 +229,7 @@ def run_lines(env, common_code, state, schedule, stop=None):
                    f"{start + 2e-9:.6e} {vdd}", f"{start + 2.1e-9:.6e} 0"]
     if not schedule:
         points.append(f"{stop:.6e} 0")
-    lines = timing_params() + [f".param run_stop={stop:.6e}"] + bank_sources(env, common_code)
+    lines = timing_params() + [f".param run_stop={stop:.6e}"] + bank_sources(env, bank_codes)
     lines += ["vhit hit_src 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
     lines.append(f".ic v(xcore.vctrl)={state['vctrl']:.6f}")
     for name, value in state.items():
@@ -407,7 +314,7 @@ def evaluate(env, schedule, folder, decision, flag_delay):
             lines.append(f"{index:2d} pair second hit  reports for the pair {len(together)}  "
                          f"overrun {int(flagged)}")
             continue
-        if code == PAIR_CODE:
+        if index + 1 < len(schedule) and schedule[index + 1][1] is None:
             reports = reports[:1]
         if len(reports) != 1:
             missed += 1
@@ -477,14 +384,11 @@ def main():
     flag_delay = flag_delay_setting()
     parts = hit_parts()
 
-    common_code, delays, trim_raw = trim(env)
+    bank_codes, delays, vctrl, planned, clock_lag, decision = trim(env)
     offsets = [delay - delays[0] for delay in delays]
-    state = lock_dll(env)
-    phases, clock_lag, power_mw, tap = settle(env, common_code, state)
-    line = waves.read_raw(trim_raw)
-    decision = decision_offset(env, tap, (line["time"], line[f"v({REPLAY_COPY})"]))
+    state = locked_state(vctrl, env["vdd"])
 
-    schedules = [hit_schedule(part, phases[0] + decision, delays[0]) for part in parts]
+    schedules = [hit_schedule(part, planned[0] + decision, delays[0]) for part in parts]
     folders = [env["dir"] / f"core{index + 1}" for index in range(len(parts))]
     for folder in folders:
         folder.mkdir(parents=True, exist_ok=True)
@@ -492,13 +396,14 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         runs = [pool.submit(run_deck, env, "core_run", folder,
-                            run_lines(env, common_code, state, schedule), 100, True)
+                            run_lines(env, bank_codes, state, schedule), 100, True)
                 for schedule, folder in zip(schedules, folders)]
         for run in runs:
             run.result()
     core_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     results = [evaluate(env, schedule, folder, decision, flag_delay)
                for schedule, folder in zip(schedules, folders)]
+    phases, power_mw = idle(env, folders[0])
 
     expected = [code for part in results for code in part["expected"]]
     measured = [code for part in results for code in part["measured"]]
@@ -514,12 +419,13 @@ def main():
     predicted = [codes.predicted_code(edges_ps[0] + (code + 0.5) * LSB * 1e12, edges_ps,
                                       [offset * 1e12 for offset in offsets])
                  for schedule in schedules for _, code, _ in schedule if code is not None]
-    report = [f"corner {env['corner']}  common code {common_code}  copy-0 delay "
+    report = [f"corner {env['corner']}  bank codes {bank_codes}  copy-0 delay "
               f"{delays[0] * 1e12:.1f} ps  span {(delays[7] - delays[0]) * 1e12:.1f} ps",
               f"latch decision {decision * 1e12:.1f} ps after a tap's mid-rail crossing",
               f"FLAG_DELAY {flag_delay} LSB; tap 1 decides {(phases[0] + decision - clock_lag) * 1e12:.1f} ps "
               f"after the logic clock",
               "tap phases ps (mid-rail): " + " ".join(f"{p * 1e12:.1f}" for p in phases),
+              "open line's tap phases ps, as planned: " + " ".join(f"{p * 1e12:.1f}" for p in planned),
               "copy offsets ps: " + " ".join(f"{o * 1e12:.1f}" for o in offsets),
               "codes the measured bin edges predict: " + " ".join(map(str, predicted)),
               f"fitted offset {None if error is None else error.offset}"]
@@ -538,7 +444,11 @@ def main():
     print(f"tap1_after_clock_ps = {(phases[0] + decision - clock_lag) * 1e12:.1f}")
     if flag_lags:
         print(f"copy_to_flag_ps = {np.mean(flag_lags) * 1e12:.1f}")
-    print(f"common_code = {common_code}")
+    for bank, code in enumerate(bank_codes, 1):
+        print(f"bank{bank}_code = {code}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
+    placement = (phases[0] - planned[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    print(f"tap1_placement_ps = {placement * 1e12:.1f}")
     print(f"core_cpu_minutes = {core_cpu / 60:.2f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
     return 0

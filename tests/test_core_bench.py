@@ -1,11 +1,12 @@
 import numpy as np
 import pytest
 
-from sectick import core_bench
+from sectick import core_bench, latch
 from sectick.core_bench import (
     LOGIC_RELEASE, LSB, PAIR_GAP, PERIOD, REF_DELAY, bank_sources, flag_delay_setting, flag_margin,
-    hit_schedule, ideal_states, pick_rise, replay_source, true_cycle,
+    hit_schedule, ideal_states, locked_state, pick_rise, true_cycle,
 )
+from sectick.latch import replay_source
 
 ENV = {"vdd": 1.8}
 
@@ -37,11 +38,28 @@ def test_pair_second_hit_follows_inside_the_dead_time():
 
 
 def test_bank_code_bits_lsb_first_on_every_tap():
-    sources = bank_sources(ENV, 0b00101)
+    sources = bank_sources(ENV, [0b00101, 0, 0, 0, 0, 0, 0b10000])
     assert len(sources) == 7 * core_bench.BANK_BITS
-    assert [line.split()[-1] for line in sources[:5]] == ["1.8", "0", "1.8", "0", "0"]
-    assert sources[0].split()[1] == "b1_0" and sources[-1].split()[1] == "b7_4"
-    assert {line.split()[-1] for line in bank_sources(ENV, 0)} == {"0"}
+    assert [line.split()[-1] for line in sources[:5]] == ["1.8", "0.0", "1.8", "0.0", "0.0"]
+    assert [line.split()[-1] for line in sources[-5:]] == ["0.0", "0.0", "0.0", "0.0", "1.8"]
+    assert sources[0].split()[:2] == ["vbank1_0", "b1_0"]
+    assert sources[-1].split()[:2] == ["vbank7_4", "b7_4"]
+    assert {line.split()[-1] for line in bank_sources(ENV, [0] * 7)} == {"0.0"}
+
+
+def test_bank_codes_out_of_range_fail():
+    with pytest.raises(ValueError):
+        bank_sources(ENV, [32, 0, 0, 0, 0, 0, 0])
+    with pytest.raises(ValueError):
+        bank_sources(ENV, [0] * 6)
+
+
+def test_locked_state_sets_every_flag():
+    state = locked_state(0.61, 1.8)
+    assert state["vctrl"] == 0.61
+    assert state["locked"] == 1.8 and state["xdetector.steer"] == 1.8
+    assert state["xdetector.xlock2.a_1108_47#"] == 1.8
+    assert state["xdetector.xlock2.a_1283_21#"] == 0
 
 
 def test_full_sweep_holds_every_state_and_the_late_codes():
@@ -58,7 +76,7 @@ def test_every_set_follows_its_pair_with_one_more_hit():
         for part in parts:
             if None in part:
                 where = part.index(None)
-                assert part[where - 1] == core_bench.PAIR_CODE
+                assert part[where - 1] is not None
                 assert part[where + 1] == core_bench.LAST_CODE
 
 
@@ -74,8 +92,9 @@ def test_logic_is_idle_before_the_first_hit():
     first_edge_after_release = REF_DELAY + np.ceil((LOGIC_RELEASE - REF_DELAY) / PERIOD) * PERIOD
     idle_from = first_edge_after_release + 4 * PERIOD
     assert REF_DELAY + core_bench.FIRST_HIT_CYCLE * PERIOD >= idle_from
-    assert core_bench.SETTLE_FROM < core_bench.SETTLE_STOP
-    assert core_bench.POWER_WINDOW[1] <= core_bench.SETTLE_STOP
+    first_hit = REF_DELAY + core_bench.FIRST_HIT_CYCLE * PERIOD
+    assert core_bench.SETTLE_FROM < first_hit
+    assert core_bench.POWER_WINDOW[1] <= first_hit
 
 
 # states, cycles and the flag
@@ -134,13 +153,13 @@ def test_replay_puts_the_edge_mid_rail_at_its_time():
     points = np.array([[float(x) for x in line[2:].split()] for line in lines[1:-1]])
     assert np.all(np.diff(points[:, 0]) > 0)
     crossing = np.interp(0.9, points[:, 1][5:-5], points[:, 0][5:-5])
-    assert crossing == pytest.approx(core_bench.REPLAY_AT, abs=10e-12)
+    assert crossing == pytest.approx(latch.REPLAY_AT, abs=10e-12)
     assert lines[-1].endswith(")")
 
 
 def test_replay_fails_without_an_edge():
     time = np.linspace(0, 4e-9, 101)
-    with pytest.raises(core_bench.spice.SimulationError):
+    with pytest.raises(latch.spice.SimulationError):
         replay_source("vtap", "tap_src", time, np.zeros_like(time), 1.8)
 
 

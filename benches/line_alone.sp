@@ -1,14 +1,14 @@
-core trim: hit selector, line and latch clocks at one common bank code
+Sectick line alone: hit selector, RC line and latch clock loads, copy arrivals at bank settings
 
-* models, cells and this run's bank code
-.include core_trim.inc
+* models, cells, and the bank settings with their runs
+.include line_alone.inc
 
 vpwr vpwr 0 {vdd}
 
 * hit from 50 ohm, 100 ps edge; the gate is armed first
-vhit hit_src 0 pwl(0 0 0.8n 0 0.9n {vdd})
+vhit hit_src 0 pwl(0 0 0.4n 0 0.5n {vdd})
 rhit hit_src hit_in 50
-varm arm_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
+varm arm_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
 rarm arm_src arm 1k
 
 xselect hit_in 0 0 arm hit overrun vpwr 0 hit_select
@@ -75,12 +75,5 @@ cw_copy6 copy6 0 12f
 cw_copy7 copy7 0 12f
 
 .options klu
-.tran 10p 5.2n
 
-.control
-set filetype=binary
-save v(vpwr) v(hit_in) v(copy0) v(copy1) v(copy2) v(copy3) v(copy4) v(copy5) v(copy6) v(copy7)
-run
-write trim.raw
-.endc
 .end
