@@ -1,7 +1,7 @@
 // Code-density calibration of the RC line's capacitor banks.
 // Each pass runs the hit oscillator, divided by four, through the line and folds 8192 reported
-// codes into eight fine counts. The common code of all seven banks first steps up from 0 until the
-// widest of fine counts 1..7 reaches one LSB (1024 counts); then bank k, from tap 7 back to tap 1,
+// codes into eight fine bins. The common code of all seven banks first steps up from 0 until the
+// widest of fine bins 1..7 reaches one LSB (1024 counts); then bank k, from tap 7 back to tap 1,
 // moves either way until fine bin 8-k, which measures spacing k, is nearest 1024 counts.
 // A pass that fails its check is repeated at the next oscillator setting, and losing lock, four
 // failed passes in a row or running out of passes ends the calibration with an error.
@@ -56,31 +56,27 @@ module calibration #(
         else        {lock_1, lock_2} <= {locked, lock_1};
     end
 
-    // pass checks
+    // Pass checks, one bin a cycle. The same selected count feeds the fine step, with the
+    // index on the tap's fine bin.
+    logic [2:0]  index;
+    logic [13:0] examined;
+    logic [13:0] against;
     logic        any_empty;
     logic        out_of_range;
     logic        mismatch;
     logic [13:0] widest;
 
-    always_comb begin
-        any_empty    = 1'b0;
-        out_of_range = 1'b0;
-        mismatch     = 1'b0;
-        widest       = '0;
-        for (int i = 0; i < 8; i++) begin
-            if (counts[i] == '0)
-                any_empty = 1'b1;
-            if (counts[i] < LSB_COUNTS / 2 || counts[i] > LSB_COUNTS * 2)
-                out_of_range = 1'b1;
-            if (counts[i] > reference[i] + 14'(MISMATCH) || reference[i] > counts[i] + 14'(MISMATCH))
-                mismatch = 1'b1;
-            if (i > 0 && counts[i] > widest)
-                widest = counts[i];
-        end
-    end
+    wire [2:0] selected = (state == STEP) ? 3'(4'd8 - 4'(tap)) : index;
 
-    wire pass_failed = any_empty || (!coarse && out_of_range) ||
-                       (coarse && !compared && reference_valid && mismatch);
+    assign examined = counts[selected];
+    assign against  = reference[selected];
+
+    wire bin_empty    = (examined == '0);
+    wire bin_range    = (examined < LSB_COUNTS / 2) || (examined > LSB_COUNTS * 2);
+    wire bin_mismatch = (examined > against + 14'(MISMATCH)) || (against > examined + 14'(MISMATCH));
+
+    wire pass_failed = any_empty || bin_empty || (!coarse && (out_of_range || bin_range)) ||
+                       (coarse && !compared && reference_valid && (mismatch || bin_mismatch));
 
     // coarse step: about one common code for each 64 counts the widest bin lacks, at least one
     logic [4:0] coarse_step;
@@ -99,7 +95,6 @@ module calibration #(
     // about 50 counts and bank k alone moves spacing k by 1/(8-k) of that, so the step is the
     // error times (8-k)/64 codes, at least one and at most 8-k. Taking 64 for 50 keeps it short of
     // the target at every corner.
-    logic [2:0]         fine_bin;
     logic [3:0]         reach;
     logic signed [14:0] fine_error;
     logic [13:0]        magnitude;
@@ -111,9 +106,8 @@ module calibration #(
     logic [5:0]         lowered;
 
     always_comb begin
-        fine_bin   = 3'(4'd8 - 4'(tap));
         reach      = 4'd8 - 4'(tap);
-        fine_error = $signed({1'b0, counts[fine_bin]}) - $signed({1'b0, LSB_COUNTS});
+        fine_error = $signed({1'b0, examined}) - $signed({1'b0, LSB_COUNTS});
         magnitude  = fine_error < 0 ? 14'(-fine_error) : 14'(fine_error);
         previous_magnitude = previous_error < 0 ? 14'(-previous_error) : 14'(previous_error);
         scaled     = (18'(magnitude) * 18'(reach)) >> 6;
@@ -146,6 +140,11 @@ module calibration #(
             compared        <= 1'b0;
             reference_valid <= 1'b0;
             reference       <= '0;
+            index           <= '0;
+            any_empty       <= 1'b0;
+            out_of_range    <= 1'b0;
+            mismatch        <= 1'b0;
+            widest          <= '0;
             common          <= '0;
             tap             <= 3'd7;
             have_previous   <= 1'b0;
@@ -201,36 +200,50 @@ module calibration #(
 
                     COLLECT:
                         if (full && !clear_histogram) begin
-                            passes <= passes + 1'b1;
-                            state  <= CHECK;
+                            passes       <= passes + 1'b1;
+                            index        <= '0;
+                            any_empty    <= 1'b0;
+                            out_of_range <= 1'b0;
+                            mismatch     <= 1'b0;
+                            widest       <= '0;
+                            state        <= CHECK;
                         end
 
                     // A failed pass is repeated at the next setting up. Before the coarse step is
                     // done, bin 0 is wide by design, so the first code is collected at two
                     // settings and the two histograms must agree instead.
                     CHECK: begin
-                        wait_count <= '0;
-                        if (pass_failed) begin
-                            failures   <= failures + 1'b1;
-                            osc_select <= osc_select + 1'b1;
-                            reference       <= counts;
-                            reference_valid <= !any_empty;
-                            if (failures == 3'd3) begin
-                                error <= 1'b1;
-                                state <= IDLE;
-                            end else begin
-                                state <= SETTLING;
-                            end
-                        end else begin
-                            failures <= '0;
-                            if (coarse && !compared && !reference_valid) begin
-                                reference       <= counts;
-                                reference_valid <= 1'b1;
+                        wait_count   <= '0;
+                        index        <= index + 1'b1;
+                        any_empty    <= any_empty || bin_empty;
+                        out_of_range <= out_of_range || bin_range;
+                        mismatch     <= mismatch || bin_mismatch;
+                        if (index != '0 && examined > widest)
+                            widest <= examined;
+
+                        if (index == 3'd7) begin
+                            if (pass_failed) begin
+                                failures        <= failures + 1'b1;
                                 osc_select      <= osc_select + 1'b1;
-                                state           <= SETTLING;
+                                reference       <= counts;
+                                reference_valid <= !(any_empty || bin_empty);
+                                if (failures == 3'd3) begin
+                                    error <= 1'b1;
+                                    state <= IDLE;
+                                end else begin
+                                    state <= SETTLING;
+                                end
                             end else begin
-                                compared <= 1'b1;
-                                state    <= STEP;
+                                failures <= '0;
+                                if (coarse && !compared && !reference_valid) begin
+                                    reference       <= counts;
+                                    reference_valid <= 1'b1;
+                                    osc_select      <= osc_select + 1'b1;
+                                    state           <= SETTLING;
+                                end else begin
+                                    compared <= 1'b1;
+                                    state    <= STEP;
+                                end
                             end
                         end
                     end

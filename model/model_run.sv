@@ -1,0 +1,105 @@
+// Calibration of the model by the logic, then a fine sweep of hit phase at the codes found
+
+`timescale 1ps / 1ps
+
+module model_run;
+
+    logic        rst_n = 1'b0;
+    logic        hit_in = 1'b0;
+    logic        start = 1'b0;
+    logic        clk;
+    logic [63:0] q;
+    logic        flag, overrun, locked;
+    logic        clear, arm, calibrate, osc_enable;
+    logic [1:0]  osc_select;
+    logic [34:0] bank;
+    logic        valid, overrun_out, done, error;
+    logic [5:0]  code;
+    logic [15:0] cycle;
+
+    sectick_model model (
+        .rst_n, .hit_in, .calibrate, .osc_enable, .osc_select, .bank, .arm, .clear,
+        .clk, .q, .flag, .overrun, .locked
+    );
+
+    sectick_digital digital (
+        .clk, .rst_n, .q, .flag, .overrun, .locked, .clear, .arm, .bank, .osc_enable,
+        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error
+    );
+
+    // last report
+    int reported = -1;
+
+    always @(posedge clk)
+        if (valid)
+            reported = code;
+
+    int step = 1;
+    int fd;
+
+    // +trace prints each pass's banks and histogram as a comment line
+    always @(posedge clk)
+        if ($test$plusargs("trace") && digital.calibration.state == digital.calibration.CHECK &&
+            digital.calibration.index == 3'd7) begin
+            string line;
+            line = $sformatf("# pass %0d setting %0d banks", digital.calibration.passes, osc_select);
+            for (int k = 1; k <= 7; k++)
+                line = {line, $sformatf(" %0d", bank[5*(k-1) +: 5])};
+            line = {line, " counts"};
+            for (int f = 0; f < 8; f++)
+                line = {line, $sformatf(" %0d", digital.calibration.counts[f])};
+            $display("%s", line);
+        end
+
+    initial begin
+        string sweep_file;
+
+        if (!$value$plusargs("sweep=%s", sweep_file))
+            sweep_file = "";
+        void'($value$plusargs("step=%d", step));
+        if (step < 1)
+            $fatal(1, "model_run: +step must be at least 1 ps");
+
+        // reset, lock, calibration
+        repeat (4) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        wait (locked === 1'b1);
+        repeat (4) @(posedge clk);
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (done === 1'b1 || error === 1'b1);
+
+        for (int k = 1; k <= 7; k++)
+            $display("code %0d %0d", k, bank[5*(k-1) +: 5]);
+        $display("passes %0d", digital.calibration.passes);
+        $display("setting %0d", osc_select);
+        $display("status %s", done ? "ok" : "error");
+
+        // one hit every twelve cycles, each a little later in its cycle
+        if (sweep_file != "") begin
+            fd = $fopen(sweep_file, "w");
+            if (fd == 0)
+                $fatal(1, "model_run: can't write %s", sweep_file);
+            for (int phase = 0; phase < int'(model.period_ps); phase += step) begin
+                @(posedge clk);
+                #(phase);
+                hit_in   = 1'b1;
+                reported = -1;
+                #(model.period_ps / 2.0) hit_in = 1'b0;
+                repeat (11) @(posedge clk);
+                if (reported < 0)
+                    $fatal(1, "model_run: the hit at phase %0d ps was not reported", phase);
+                $fdisplay(fd, "%0d %0d", phase, reported);
+            end
+            $fclose(fd);
+        end
+
+        // bin edges at the codes found
+        for (int j = 0; j < 8; j++)
+            for (int k = 1; k <= 8; k++)
+                $display("edge %0d %0d %.2f", j, k,
+                         model.wrap(model.tap_rise[k] + model.decision_ps - model.delay[j]));
+        $finish;
+    end
+
+endmodule
