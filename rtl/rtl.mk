@@ -5,8 +5,10 @@ VVP      ?= vvp
 IVFLAGS  := -g2012 -Wall
 
 RTL_DIR   := build/rtl
-RTL_CORE  := rtl/encoder.sv rtl/readout.sv
-RTL_BENCH := tb_encoder tb_readout tb_reset
+RTL_CORE    := rtl/encoder.sv rtl/readout.sv
+RTL_DIGITAL := $(RTL_CORE) rtl/histogram.sv rtl/calibration.sv rtl/sectick_digital.sv
+RTL_MODEL   := model/sectick_model.sv
+RTL_BENCH   := tb_encoder tb_readout tb_reset tb_digital_reset
 
 $(RTL_DIR):
 	mkdir -p $@
@@ -24,8 +26,22 @@ $(RTL_DIR)/tb_readout.vvp: $(RTL_CORE) rtl/tb/tb_readout.sv | $(RTL_DIR)
 $(RTL_DIR)/tb_reset.vvp: $(RTL_CORE) rtl/sectick_logic.sv rtl/tb/tb_reset.sv | $(RTL_DIR)
 	$(IVERILOG) $(IVFLAGS) -s tb_reset -o $@ $^
 
-.PHONY: rtl rtl-check
-rtl: $(RTL_DIR)/sectick_logic.vvp
+$(RTL_DIR)/tb_digital_reset.vvp: $(RTL_DIGITAL) rtl/tb/tb_digital_reset.sv | $(RTL_DIR)
+	$(IVERILOG) $(IVFLAGS) -s tb_digital_reset -o $@ $^
+
+# the logic around the model: the model bench's run and the logic bench's cases
+$(RTL_DIR)/model_run.vvp: $(RTL_DIGITAL) $(RTL_MODEL) model/model_run.sv | $(RTL_DIR)
+	$(IVERILOG) $(IVFLAGS) -s model_run -o $@ $^
+
+$(RTL_DIR)/tb_calibration.vvp: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibration.sv | $(RTL_DIR)
+	$(IVERILOG) $(IVFLAGS) -s tb_calibration -o $@ $^
+
+.PHONY: rtl rtl-check rtl-synth
+rtl: $(RTL_DIR)/sectick_logic.vvp $(RTL_DIR)/model_run.vvp $(RTL_DIR)/tb_calibration.vvp
+
+# the placed logic through Yosys, as a check that it synthesises
+rtl-synth: | $(RTL_DIR)
+	yosys -q -l $(RTL_DIR)/synth.log -p "read_slang $(RTL_DIGITAL); synth -top sectick_digital; stat"
 
 # each bench prints its count line and stops with a non-zero status on a failure
 rtl-check: rtl $(RTL_BENCH:%=$(RTL_DIR)/%.vvp)
