@@ -73,7 +73,8 @@ module model_run;
             $display("code %0d %0d", k, bank[5*(k-1) +: 5]);
         $display("passes %0d", digital.calibration.passes);
         $display("setting %0d", osc_select);
-        $display("status %s", done ? "ok" : "error");
+        if (done) $display("status ok");
+        else      $display("status error");
 
         // one hit every twelve cycles, each a little later in its cycle
         if (sweep_file != "") begin
