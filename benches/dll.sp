@@ -105,6 +105,20 @@ while k < nedge
   let k = k + 1
 end
 
+* lock transient for the datasheet, one line an edge
+set edgeplot = $curplot
+setplot new
+let edge_s = {$edgeplot}.tin
+let phase_error_s = {$edgeplot}.err
+let vctrl_v = {$edgeplot}.vsample
+setscale edge_s
+set wr_singlescale
+set wr_vecnames
+wrdata dll_lock.txt phase_error_s vctrl_v
+unset wr_singlescale
+unset wr_vecnames
+setplot $edgeplot
+
 * static phase error over the last 16 edges, and their edge-timed spread,
 * which holds the simulator's own edge jitter as well as the loop's
 let nlast = 16
