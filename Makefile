@@ -32,6 +32,15 @@ crossings: rtl build/layout/rc_line.gds
 	done; done
 	$(PYTHON) -m sectick.crossings build/crossings > doc/crossings.rst
 
+# datasheet curves outside CI: the curve benches into build/curves, then doc/*.png from there
+SWEEP ?= tests/cases/model_sweep_test_inl.txt
+.PHONY: curves plots
+curves: build/layout/rc_line.gds
+	$(PYTHON) -m sectick.plots run --out build/curves
+
+plots:
+	$(PYTHON) -m sectick.plots draw --runs build/curves --sweep $(SWEEP) --doc doc
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
