@@ -99,7 +99,7 @@ def draw_lock(plt, runs, doc):
     bottom.plot(cycles, error_ps, color="tab:red", marker=".", markersize=3)
     bottom.set_yscale("symlog", linthresh=20)
     bottom.axhspan(-20, 20, color="0.9")
-    bottom.set_ylabel("phase error (ps)")
+    bottom.set_ylabel("line delay - period (ps)")
     bottom.set_xlabel("reference cycles from reset release")
     for axis in (top, bottom):
         axis.grid(True, which="major", alpha=0.4)
