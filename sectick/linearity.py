@@ -53,6 +53,12 @@ def peak(values):
     return float(values.flat[np.argmax(np.abs(values))])
 
 
+def fold(counts):
+    """Eight fine-bin counts from a 64-code histogram: code 8 K + f adds to fine bin f."""
+    counts = _counts(counts, CODES, "code counts")
+    return counts.reshape(TAPS, COPIES).sum(axis=0)
+
+
 def fine_widths(folded):
     """Mean width in LSB of each fine bin 0..7, from a histogram folded over the eight cells.
 

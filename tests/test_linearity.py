@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from sectick.linearity import (
-    CODES, LSB_PS, PERIOD_PS, code_density, fine_widths, hits_needed, peak, read_sweep,
-    rms_error, sweep_caption, sweep_density, tap_inl, width_tolerance,
+    CODES, LSB_PS, PERIOD_PS, TAPS, code_density, fine_widths, fold, hits_needed, peak,
+    read_sweep, rms_error, sweep_caption, sweep_density, tap_inl, width_tolerance,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -51,6 +51,27 @@ def test_fine_widths_of_a_wide_and_an_empty_bin():
     assert widths == pytest.approx([2.0, 1, 1, 1, 1, 1, 1, 0.0])
     widths = fine_widths([0, 1024, 1024, 1024, 1024, 1024, 1024, 2048])
     assert widths == pytest.approx([0.0, 1, 1, 1, 1, 1, 1, 2.0])
+
+
+def test_fold_sums_each_fine_bin_over_the_cells():
+    counts = np.zeros(CODES)
+    counts[8 * 3 + 2] = 5  # cell 3, fine bin 2
+    counts[8 * 7 + 2] = 1
+    counts[8 * 0 + 6] = 7
+    assert fold(counts) == pytest.approx([0, 0, 6, 0, 0, 0, 7, 0])
+
+
+def test_fold_then_widths_of_a_short_line():
+    # every copy spacing 0.75 LSB leaves fine bin 0 at 8 - 7 * 0.75 = 2.75 LSB in each cell
+    widths = [2.75] + [0.75] * 7
+    counts = np.tile(np.array(widths) * 100, TAPS)
+    assert fine_widths(fold(counts)) == pytest.approx(widths)
+
+
+@pytest.mark.parametrize("counts", [[1] * 63, [1] * 65, [1] * 63 + [float("nan")], [0] * 64])
+def test_fold_refuses_bad_histograms(counts):
+    with pytest.raises(ValueError):
+        fold(counts)
 
 
 @pytest.mark.parametrize("counts", [
