@@ -53,18 +53,19 @@ let high = 0.8*@vdd[dc]
 let first = 0.5
 let knee = 0.9
 let last = @vdd[dc] - 0.5
-let dense = 17
-let sparse = 4
+let dense = 11
+let sparse = 3
 let points = dense + sparse
 let vctrl = vector(points)
 let line = vector(points)
 let taps = vector(points)
 
-* The delay is steep below the knee and flat above it, so the points are 25 mV apart
-* below it and four more reach the short edge. Each point is timed on the second edge,
-* with the bias lines settled from the operating point, and the run stops on that edge
-* at tap 8. Line delay runs from the dummy cell's output to cell 8's, as in the range
-* bench, and the tap figure from tap 1 to tap 8 as the latches see it.
+* The delay is steep below the knee and flat above it, so the points are 40 mV apart
+* below it and three more reach the short edge. Each point is timed on the second edge,
+* because the first, leaving the operating point, read up to 48 ps off at ff. The run
+* stops once that edge is at tap 8. Line delay runs from the dummy cell's output to
+* cell 8's, as in the range bench, and the tap figure from tap 1 to tap 8 as the
+* latches see it.
 let k = 0
 while k < points
   if k < dense
@@ -73,7 +74,7 @@ while k < points
     let level = knee + (k - dense + 1)*(last - knee)/sparse
   end
   alter vhold dc = $&level
-  stop when time > 12.5n when v(tap8) > $&high
+  stop when time > 11.5n when v(tap8) > $&high
   tran 20p 16n
   delete all
   meas tran tc0 when v(xline.c0)=$&vhalf rise=2

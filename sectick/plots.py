@@ -123,7 +123,7 @@ def draw_delay(plt, runs, doc):
     axis.axhline(PERIOD_S * 1e9, color="0.5", linestyle="--", linewidth=1)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("line delay, cells 1 to 8 (ns)")
-    axis.set_title("Open-loop line delay, schematic")
+    axis.set_title("Open-loop line delay against vctrl, schematic")
     axis.grid(True, alpha=0.4)
     axis.legend()
     save(fig, Path(doc) / "line_delay.png")
