@@ -1,0 +1,33 @@
+# Sectick logic through the stock flow on sky130hd
+
+SECTICK_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+SKY130_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export PLATFORM        = sky130hd
+export DESIGN_NICKNAME = sectick
+
+# readout and encoder alone until sectick_digital lands
+export DESIGN_NAME        = readout
+export VERILOG_FILES      = $(SECTICK_ROOT)/rtl/readout.sv $(SECTICK_ROOT)/rtl/encoder.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(SECTICK_ROOT)/flow/constraint.sdc
+
+# The kit's full-adder cells make slow ripple chains, so adders take the flow's Kogge-Stone map.
+# SYNTH_ARGS = -noabc made the readout's longest path 0.6 ns slower at the slow corner.
+export ADDER_MAP_FILE :=
+
+# Repair and report at the kit's libraries nearest the project's ss and ff corners
+# (1.62 V at 105 C, 1.98 V at -40 C). No library is faster than 1.95 V.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+
+export OR_SEED   = 7
+export NUM_CORES ?= 2

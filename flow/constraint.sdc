@@ -1,0 +1,28 @@
+# Sectick logic on the buffered 250 MHz reference
+
+set period    4.0
+set io_budget 1.0
+
+create_clock -name reference -period $period [get_ports clk]
+
+# Flag, lock and overrun come from the analog side at any time and enter two-stage
+# synchronisers, so only the synchronisers' own paths are timed.
+set async_names {flag locked overrun}
+set timed_inputs {}
+foreach port [all_inputs -no_clocks] {
+  if { [lsearch -exact $async_names [get_name $port]] < 0 } {
+    lappend timed_inputs $port
+  }
+}
+
+set_input_delay  $io_budget -clock reference [all_inputs -no_clocks]
+set_output_delay $io_budget -clock reference [all_outputs]
+set_false_path -from [get_ports -quiet $async_names]
+
+# port loads until the logic meets the analog blocks
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $timed_inputs
+set_load 0.02 [all_outputs]
+
+# 5% on every delay, both ways
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
