@@ -6,7 +6,7 @@ BENCH ?= dll
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sweep bench crossings test pytest signoff layout clean
+.PHONY: all sweep bench crossings test pytest signoff layout flow clean
 
 all: rtl
 
@@ -56,6 +56,13 @@ build/layout/rc_line.gds: layout/rc_line.tcl
 
 doc/rc_line_layout.png: build/layout/rc_line.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/rc_line.gds $@
+
+# the logic through the stock flow on sky130hd, and its routed picture for the docs
+FLOW_GDS := build/flow/results/sky130hd/sectick/base/6_final.gds
+
+flow:
+	$(PYTHON) -m sectick.flow_bench
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/flow_layout.png
 
 clean:
 	rm -rf build
