@@ -381,3 +381,69 @@ Wrong predicted codes in the hit report
    instead of from tap 1's edge, so it printed codes shifted by 20 LSB. Only the report line was
    wrong. It now starts from tap 1, and at tt it predicts every sweep code exactly (tap phases
    and copy offsets of the tt core run in a fresh clone).
+
+Model bench
+-----------
+
+Superposition from code zero
+   The first model took each bank's step from code 0, one run a bank at its top code, and
+   added the steps. At the codes the calibration found at tt the extracted line's copies came
+   33 to 47 ps later than the model said, so the 64 bin edges disagreed by 42 ps rms. The line
+   is slower than its bank load alone predicts, because heavier taps give slower edges and the
+   tap buffers take longer to switch. The steps are now taken about the common code that the
+   two end spans predict, four codes up or down on one bank at a time.
+
+Latch decision with light tap loads
+   The first open-line deck loaded each tap with eight latch inputs and 10 fF, as the dll
+   decks do. Its tap edges were 96 ps from 10 to 90 %, against 163 ps in the whole circuit,
+   where each tap also carries 20 fF of route to the array and 12 fF across it, and the latch
+   decided 2.2 ps after the tap's mid-rail crossing instead of about 26 ps. The model's deck now
+   carries the 32 fF. The dll, dll_range and dll_mismatch decks still carry 10 fF.
+
+Control point search that never settled
+   Searched to 0.2 ps a cell at the default tolerance, the open line's delay jumped by about
+   a picosecond from one control voltage to the next and the search ended 1 ps a cell off
+   after seven runs. It now stops at 2 ps a cell, times the taps once at reltol 1e-4, and scales
+   the cells so that they close the period as the loop makes them.
+
+The wrapping cell is 23 ps long
+   With the cells closing the period, the interval from tap 8 to the next tap 1 is 522 ps at
+   tt, against 491 to 501 ps for the others, and the whole-circuit run shows the same 523 ps.
+   Cell 1 is driven by the dummy cell and is the slow one. Its bin 0 is 1.9 LSB wide after
+   calibration, which is the DNL of 0.9 LSB that the model reports at tt.
+
+Records that end too soon
+   The line alone first stopped 2.2 ns after its start, and copy 7 at bank 7's top code had
+   not risen. The decision run then found no copy edge followed by 1.2 ns of record. The line
+   now runs 2.7 ns near the trim codes and 5 ns at the end codes, and an edge at the rail may
+   be replayed with a shorter tail.
+
+Logic and its flow
+------------------
+
+A keyword as a signal name
+   Yosys's SystemVerilog reader refused the first top, whose histogram counts were called
+   ``bins``, a keyword of the language. They are now ``counts``.
+
+Parameter reader in Icarus
+   Icarus has no ``getc`` on strings, no associative arrays keyed by strings and no queue
+   arguments to tasks, and a ``case`` on a string fails at run time. The model reads its
+   parameter file with ``$sscanf`` into numbered slots.
+
+Slow model run
+   The first model run took 2 minutes 46 seconds for 10 passes. The latch states are now
+   looked up in a table of the 16 decision points filled at load, all 64 are written when copy
+   7 lands, the pass checks look at one bin a cycle, and the encoder's column counts are
+   written out as sums. Ten passes at tt take 50 seconds. The model run still costs Icarus
+   about 5 seconds a pass.
+
+Unknown outputs in the reset test
+   The first reset test of the placed logic saw every output unknown, because ``rst_n``
+   started at 0 and the flip-flops never saw a falling edge. The bench now drives it to 0 in
+   its initial block.
+
+Ripple adders at the slow corner
+   The first flow run used ``-noabc`` and the kit's full-adder map, and the readout's report
+   path missed setup by 9.0 ns at the slow corner. The flow's own adder map took it to 4.1 ns
+   after routing. The rest is one cycle of arithmetic in the readout, from the captured count
+   to the reported cycle and the dead-time compare.

@@ -19,12 +19,11 @@ module encoder (
     logic [4:0] window;
 
     // copies that see each tap high
-    always_comb begin
-        for (int k = 0; k < 8; k++) begin
-            count[k] = '0;
-            for (int j = 0; j < 8; j++)
-                count[k] = count[k] + 4'(q[8*j + k]);
-        end
+    // Written out as sums, since Icarus evaluates a loop over all 64 bits on any change and the
+    // model bench's calibration sends half a million hits through here.
+    for (genvar k = 0; k < 8; k++) begin : columns
+        assign count[k] = 4'(q[k]) + 4'(q[8 + k]) + 4'(q[16 + k]) + 4'(q[24 + k])
+                        + 4'(q[32 + k]) + 4'(q[40 + k]) + 4'(q[48 + k]) + 4'(q[56 + k]);
     end
 
     // column where the count falls to half or below

@@ -1,4 +1,4 @@
-"""Whole-circuit bench: trims every tap, sets the DLL at lock, then converts runs of hits.
+"""Whole-circuit bench: trims every tap, locks the DLL, then converts runs of hits.
 
 signoff runs this once for each corner. The decks are the plain files benches/core_*.sp; each
 run gets a copy of its deck and a generated include with that run's numbers. It prints
@@ -31,9 +31,10 @@ COPIES = [f"copy{j}" for j in range(8)]
 LATCHES = [f"q{j}{k}" for j in range(8) for k in range(8)]
 
 # The reference edge of cycle m crosses mid-rail at REF_DELAY + m * PERIOD in every deck. A core
-# run starts at a multiple of the period, and 2 ns puts that instant between the flag clock's
-# edges (pd_ref inverted), where the flags' flip-flops are settled.
+# run starts from the lock run's state at a multiple of the period, and 2 ns puts that instant
+# between the flag clock's edges (pd_ref inverted), where the flags' flip-flops are settled.
 REF_DELAY = 2e-9
+DLL_CYCLES = 100
 DLL_RESET_RELEASE = 18e-9
 
 # The logic leaves reset between a rising and a falling clock edge. It sees locked two edges
@@ -72,11 +73,9 @@ RUN_TAIL = 6.5 * PERIOD
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12
 
-# The DLL starts every core run at lock: vctrl at the open line's 500 ps point and every gear
-# flag set. Each flag is a kit flip-flop, whose slave pair (that Q follows) and master pair hold
-# these levels with Q high at the clock phase where a run starts, as read from lock runs from
-# reset at tt, ss and ff.
-FLOP_LEVELS = {"a_1283_21#": 0, "a_1108_47#": 1, "a_543_47#": 0, "a_761_289#": 1}
+# kit flip-flop storage nodes: the slave pair that Q follows and the master pair, so that a
+# flag keeps its state whichever clock phase the core run starts in
+FLOP_NODES = ["a_1283_21#", "a_1108_47#", "a_543_47#", "a_761_289#"]
 DLL_FLAGS = ["steer", "middle", "track", "lock1", "locked"]
 FLAG_INSTANCE = {"steer": "xsteer", "middle": "xmiddle", "track": "xtrack", "lock1": "xlock1",
                  "locked": "xlock2"}
@@ -129,43 +128,51 @@ def bank_sources(env, bank_codes):
 
 def timing_params():
     return [f".param ref_delay={REF_DELAY} period={PERIOD} reset_release={DLL_RESET_RELEASE}",
-            f".param logic_release={LOGIC_RELEASE}"]
+            f".param logic_release={LOGIC_RELEASE}",
+            f".param lock_stop={REF_DELAY + (DLL_CYCLES + 2) * PERIOD}"]
 
 
 # every tap trimmed on the line alone, by the calibration on the model
 
 def trim(env):
-    """Bank codes that the calibration finds on this corner's line and open DLL.
-
-    Returns the codes, the copy delays (s) at them, the DLL's control point, the tap phases after
-    the reference input edge and the logic clock's lag (s), and the latch's decision offset (s).
-    """
+    """Bank codes that the calibration finds on this corner's line, and the copy delays (s)."""
     found = model_bench.calibrate(env, 1)
-    bank_codes, vctrl = found["codes"], found["vctrl"]
-
-    delays = line.copy_arrivals(env, env["dir"] / "trim", [bank_codes])[0]
-    wave = waves.read_raw(env["dir"] / "dll" / "dll_taps.raw")
-    phases, _ = model_bench.locked_phases(wave, env["vdd"], "v(ref_in)")
-    reference = waves.crossings(wave["time"], wave["v(ref_in)"], env["vdd"] / 2)
-    clock = waves.crossings(wave["time"], wave["v(ref_out)"], env["vdd"] / 2)
-    clock_lag = float(clock[clock > reference[0]][0] - reference[0])
-    return (bank_codes, list(delays), vctrl, [phase * 1e-12 for phase in phases], clock_lag,
-            found["decision_ps"] * 1e-12)
+    delays = line.copy_arrivals(env, env["dir"] / "trim", [found["codes"]],
+                                stop=found["stop"] + model_bench.LATE_MARGIN)[0]
+    return found["codes"], list(delays), found["decision_ps"] * 1e-12
 
 
-def locked_state(vctrl, vdd):
-    """Node levels that start a core run with the DLL at lock."""
-    state = {"vctrl": vctrl}
+# DLL alone
+
+def lock_dll(env):
+    """The DLL locked from reset: its state where a core run starts, and its tap phases there."""
+    folder = env["dir"] / "lock"
+    run_deck(env, "core_lock", folder, timing_params())
+    wave = waves.read_raw(folder / "lock.raw")
+    time_axis = wave["time"]
+    vdd = env["vdd"]
+
+    # state at the same clock phase as the core run's start
+    snapshot = (DLL_CYCLES - 2) * PERIOD
+    state = {"vctrl": float(np.interp(snapshot, time_axis, wave["v(vctrl)"]))}
     for flag in DLL_FLAGS:
-        for node, level in FLOP_LEVELS.items():
-            state[f"xdetector.{FLAG_INSTANCE[flag]}.{node}"] = level * vdd
-        state[FLAG_NET[flag]] = vdd
-    return state
+        names = [f"xdetector.{FLAG_INSTANCE[flag]}.{node}" for node in FLOP_NODES] + [FLAG_NET[flag]]
+        for name in names:
+            state[name] = float(np.interp(snapshot, time_axis, wave[f"v({name})"]))
+    if state["locked"] < vdd / 2:
+        raise spice.SimulationError("the DLL did not raise locked in its lock run")
+    for name, value in state.items():
+        if name != "vctrl" and 0.1 * vdd < value < 0.9 * vdd:
+            raise spice.SimulationError(f"lock run: {name} is mid-swing ({value:.2f} V) where "
+                                        f"the core runs take their state")
+
+    phases, clock_lag = tap_phases(time_axis, wave, vdd, snapshot - 8 * PERIOD, prefix="")
+    return state, phases, clock_lag
 
 
 # whole circuit, locked and idle
 
-def tap_phases(time_axis, wave, vdd, after):
+def tap_phases(time_axis, wave, vdd, after, prefix="xcore."):
     """Mid-rail phase of each tap and of the logic clock after the reference edges past a time."""
     reference = waves.crossings(time_axis, wave["v(ref_in)"], vdd / 2)
     reference = reference[reference > after]
@@ -180,7 +187,7 @@ def tap_phases(time_axis, wave, vdd, after):
         angle = np.angle(np.mean(np.exp(2j * np.pi * ((rises - reference[0]) % PERIOD) / PERIOD)))
         return float(angle / (2 * np.pi) * PERIOD) % PERIOD
 
-    return [phase(f"v(xcore.{tap})") for tap in TAPS], phase("v(ref_out)")
+    return [phase(f"v({prefix}{tap})") for tap in TAPS], phase("v(ref_out)")
 
 
 def idle(env, folder):
@@ -384,9 +391,13 @@ def main():
     flag_delay = flag_delay_setting()
     parts = hit_parts()
 
-    bank_codes, delays, vctrl, planned, clock_lag, decision = trim(env)
+    # the line's calibration and the DLL's lock run are independent
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        trimming = pool.submit(trim, env)
+        locking = pool.submit(lock_dll, env)
+        bank_codes, delays, decision = trimming.result()
+        state, planned, clock_lag = locking.result()
     offsets = [delay - delays[0] for delay in delays]
-    state = locked_state(vctrl, env["vdd"])
 
     schedules = [hit_schedule(part, planned[0] + decision, delays[0]) for part in parts]
     folders = [env["dir"] / f"core{index + 1}" for index in range(len(parts))]
@@ -425,7 +436,7 @@ def main():
               f"FLAG_DELAY {flag_delay} LSB; tap 1 decides {(phases[0] + decision - clock_lag) * 1e12:.1f} ps "
               f"after the logic clock",
               "tap phases ps (mid-rail): " + " ".join(f"{p * 1e12:.1f}" for p in phases),
-              "open line's tap phases ps, as planned: " + " ".join(f"{p * 1e12:.1f}" for p in planned),
+              "lock run's tap phases ps, as planned: " + " ".join(f"{p * 1e12:.1f}" for p in planned),
               "copy offsets ps: " + " ".join(f"{o * 1e12:.1f}" for o in offsets),
               "codes the measured bin edges predict: " + " ".join(map(str, predicted)),
               f"fitted offset {None if error is None else error.offset}"]
@@ -446,7 +457,7 @@ def main():
         print(f"copy_to_flag_ps = {np.mean(flag_lags) * 1e12:.1f}")
     for bank, code in enumerate(bank_codes, 1):
         print(f"bank{bank}_code = {code}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
+    print(f"vctrl_lock_v = {state['vctrl']:.4f}")
     placement = (phases[0] - planned[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     print(f"tap1_placement_ps = {placement * 1e12:.1f}")
     print(f"core_cpu_minutes = {core_cpu / 60:.2f}")

@@ -19,8 +19,9 @@ def main():
 
     found = model_bench.calibrate(env, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
     bank_codes, passes = found["codes"], found["passes"]
-    cold = line.copy_arrivals(env, env["dir"] / "cold", [bank_codes])[0] * 1e12
-    hot = line.copy_arrivals(env, env["dir"] / "hot", [bank_codes], temp=HOT)[0] * 1e12
+    stop = found["stop"] + model_bench.LATE_MARGIN
+    cold = line.copy_arrivals(env, env["dir"] / "cold", [bank_codes], stop=stop)[0] * 1e12
+    hot = line.copy_arrivals(env, env["dir"] / "hot", [bank_codes], temp=HOT, stop=stop)[0] * 1e12
 
     print(f"tap_inl_lsb = {np.max(np.abs(linearity.tap_inl(hot))):.4f}")
     print(f"tap_inl_cold_lsb = {np.max(np.abs(linearity.tap_inl(cold))):.4f}")

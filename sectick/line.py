@@ -19,6 +19,7 @@ COPIES = 8
 # codes, and up to 3.7 ns later with every bank at its top code at ss.
 STOP = 2.7e-9
 LONG_STOP = 5e-9
+HIT_AT = 0.45e-9
 STEP = 20e-12
 
 

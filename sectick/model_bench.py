@@ -42,8 +42,11 @@ JITTER_PS = 1.0
 
 SWEEP_STEP_PS = 1
 
-# codes between the linearisation's base and each bank's step
-STEP_CODES = 4
+# codes from the linearisation's base to each bank's step, either way
+STEP_CODES = 2
+
+# copy 7 is looked for this long after the straight line's estimate of it
+LATE_MARGIN = 0.4e-9
 
 
 def run_with_include(env, deck, folder, lines, minutes=20):
@@ -183,27 +186,34 @@ def common_code(span_low, span_high):
 def line_fit(env):
     """The line's arrivals linearised about a common code near the ideal span, ps.
 
-    Delay grows faster than the bank load, because slower edges cost the tap buffers time,
-    so the steps are taken about the common code that the two end spans predict: every bank
-    at that code, then each bank alone STEP_CODES codes away. Each bit's step is its binary
-    share of its bank's step, and the base is what that straight line gives with every bit off.
+    Delay does not grow in proportion to the bank code: the edges at the taps slow down with the
+    load and the tap buffers take longer. So each bank's step is its central difference about
+    the common code that the two end spans predict, STEP_CODES above and below with the other
+    banks at that code. Each bit's step is its binary share of its bank's, and the base is what
+    that straight line gives with every bit off.
     """
     folder = env["dir"] / "line"
     ends = line.copy_arrivals(env, folder / "ends", [[0] * line.BANKS,
                                                      [line.TOP_CODE] * line.BANKS],
                               stop=line.LONG_STOP) * 1e12
     centre = common_code(ends[0][7] - ends[0][0], ends[1][7] - ends[1][0])
-    delta = STEP_CODES if centre + STEP_CODES <= line.TOP_CODE else -STEP_CODES
-    settings = [[centre] * line.BANKS] + [[centre + delta if bank == index else centre
-                                           for bank in range(line.BANKS)]
-                                          for index in range(line.BANKS)]
-    table = line.copy_arrivals(env, folder, settings) * 1e12
-    slope = (table[1:] - table[0]) / delta
+    centre = min(max(centre, STEP_CODES), line.TOP_CODE - STEP_CODES)
+    settings = [[centre] * line.BANKS]
+    for sign in (1, -1):
+        settings += [[centre + sign * STEP_CODES if bank == index else centre
+                      for bank in range(line.BANKS)] for index in range(line.BANKS)]
+
+    # long enough for copy 7 at the highest code, from a straight line between the ends
+    latest = (ends[0][7] + (ends[1][7] - ends[0][7]) * (centre + STEP_CODES) / line.TOP_CODE)
+    stop = max(line.STOP, latest * 1e-12 + line.HIT_AT + LATE_MARGIN)
+    table = line.copy_arrivals(env, folder, settings, stop=stop) * 1e12
+    up, down = table[1:1 + line.BANKS], table[1 + line.BANKS:]
+    slope = (up - down) / (2 * STEP_CODES)
     step = np.array([[slope[bank] * (1 << bit) for bit in range(line.BANK_BITS)]
                      for bank in range(line.BANKS)])
     base = table[0] - centre * slope.sum(axis=0)
     wave = waves.read_raw(folder / "line00.raw")
-    return base, step, (wave["time"], wave["v(copy3)"]), centre
+    return base, step, (wave["time"], wave["v(copy3)"]), centre, stop
 
 
 # oscillator
@@ -282,7 +292,8 @@ def run_model(params, seed, sweep, folder, minutes=10):
 
 def transistor_edges(env, found):
     """Bin edges of the extracted line at the codes found, with the fit's DLL taps, ps."""
-    copies = line.copy_arrivals(env, env["dir"] / "check", [found["codes"]])[0] * 1e12
+    copies = line.copy_arrivals(env, env["dir"] / "check", [found["codes"]],
+                                stop=found["stop"] + LATE_MARGIN)[0] * 1e12
     edges = {(j, k): (found["rises"][k - 1] + found["decision_ps"] - copies[j]) % PERIOD_PS
              for j in range(8) for k in range(1, 9)}
     return edges, copies
@@ -300,12 +311,12 @@ def edge_rms(model, transistors):
 def fit(env):
     """This corner's blocks simulated and the model's parameter file written from them."""
     vctrl, rises, falls, tap_record = dll_fit(env)
-    base, step, copy_record, centre = line_fit(env)
+    base, step, copy_record, centre, stop = line_fit(env)
     decision, aperture = latch.decision(env, tap_record, copy_record, env["dir"] / "latch")
     osc_mhz = oscillator(env)
     found = {"vctrl": vctrl, "rises": rises, "falls": falls, "decision_ps": decision * 1e12,
              "aperture_ps": aperture * 1e12, "base": base, "step": step, "osc_mhz": osc_mhz,
-             "params": env["dir"] / "model_params.txt", "centre": centre}
+             "params": env["dir"] / "model_params.txt", "centre": centre, "stop": stop}
     found["params"].write_text("\n".join(parameter_lines(
         env, rises, falls, found["decision_ps"], found["aperture_ps"], base, step,
         osc_mhz)) + "\n")

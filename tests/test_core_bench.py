@@ -4,7 +4,7 @@ import pytest
 from sectick import core_bench, latch
 from sectick.core_bench import (
     LOGIC_RELEASE, LSB, PAIR_GAP, PERIOD, REF_DELAY, bank_sources, flag_delay_setting, flag_margin,
-    hit_schedule, ideal_states, locked_state, pick_rise, true_cycle,
+    hit_schedule, ideal_states, pick_rise, true_cycle,
 )
 from sectick.latch import replay_source
 
@@ -52,14 +52,6 @@ def test_bank_codes_out_of_range_fail():
         bank_sources(ENV, [32, 0, 0, 0, 0, 0, 0])
     with pytest.raises(ValueError):
         bank_sources(ENV, [0] * 6)
-
-
-def test_locked_state_sets_every_flag():
-    state = locked_state(0.61, 1.8)
-    assert state["vctrl"] == 0.61
-    assert state["locked"] == 1.8 and state["xdetector.steer"] == 1.8
-    assert state["xdetector.xlock2.a_1108_47#"] == 1.8
-    assert state["xdetector.xlock2.a_1283_21#"] == 0
 
 
 def test_full_sweep_holds_every_state_and_the_late_codes():

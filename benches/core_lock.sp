@@ -1,0 +1,61 @@
+core lock: the DLL alone from reset, taps loaded by latch inputs
+
+* models, cells and the run's timing
+.include core_lock.inc
+
+vpwr vpwr 0 {vdd}
+ibias vpwr ibias 10u
+ribias vpwr ibias 10meg
+
+* reference from 50 ohm, 100 ps edges, crossing mid-rail at ref_delay + m period
+vref ref_src 0 pulse(0 {vdd} {ref_delay - 50p} 100p 100p {period/2 - 100p} {period})
+rref ref_src ref_in 50
+vrst rst_src 0 pwl(0 0 {reset_release} 0 {reset_release + 0.2n} {vdd})
+rrst rst_src rst_n 1k
+
+xclock ref_in ref_out vpwr 0 clock_buffer
+xbias ibias ipump ifloor iosc vpwr 0 bias_mirror
+xdelay_bias vctrl ifloor vbn vbp vpwr 0 delay_bias
+xline ref_out vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 pd_ref pd_fb vpwr 0 delay_line
+xdetector pd_ref pd_fb rst_n up down gear locked vpwr 0 phase_detector
+xpump up down gear rst_n ipump vctrl vpwr 0 charge_pump
+
+* latch inputs on the taps
+* Each tap drives eight hit-latch data inputs, one 1 um nfet gate each. Gate loads stand in
+* for the array here because its 1,500 clocked devices would triple the run, and the eight
+* gates are one device with m=8, since only their capacitance matters.
+.subckt latch_inputs tap vss
+xgate vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends latch_inputs
+xload1 tap1 0 latch_inputs
+xload2 tap2 0 latch_inputs
+xload3 tap3 0 latch_inputs
+xload4 tap4 0 latch_inputs
+xload5 tap5 0 latch_inputs
+xload6 tap6 0 latch_inputs
+xload7 tap7 0 latch_inputs
+xload8 tap8 0 latch_inputs
+
+* wires as in the core, taps across to the array and through it
+cw_ref ref_out 0 45f
+cw_tap1 tap1 0 32f
+cw_tap2 tap2 0 32f
+cw_tap3 tap3 0 32f
+cw_tap4 tap4 0 32f
+cw_tap5 tap5 0 32f
+cw_tap6 tap6 0 32f
+cw_tap7 tap7 0 32f
+cw_tap8 tap8 0 32f
+cw_vctrl vctrl 0 5f
+cosc iosc 0 20f
+
+.options klu
+.tran 20p {lock_stop}
+
+.control
+set filetype=binary
+save v(ref_in) v(ref_out) v(vctrl) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(xdetector.xsteer.a_1283_21#) v(xdetector.xsteer.a_1108_47#) v(xdetector.xsteer.a_543_47#) v(xdetector.xsteer.a_761_289#) v(xdetector.xmiddle.a_1283_21#) v(xdetector.xmiddle.a_1108_47#) v(xdetector.xmiddle.a_543_47#) v(xdetector.xmiddle.a_761_289#) v(xdetector.xtrack.a_1283_21#) v(xdetector.xtrack.a_1108_47#) v(xdetector.xtrack.a_543_47#) v(xdetector.xtrack.a_761_289#) v(xdetector.xlock1.a_1283_21#) v(xdetector.xlock1.a_1108_47#) v(xdetector.xlock1.a_543_47#) v(xdetector.xlock1.a_761_289#) v(xdetector.xlock2.a_1283_21#) v(xdetector.xlock2.a_1108_47#) v(xdetector.xlock2.a_543_47#) v(xdetector.xlock2.a_761_289#) v(xdetector.steer) v(xdetector.middle) v(xdetector.track) v(xdetector.lock1) v(locked)
+run
+write lock.raw
+.endc
+.end
