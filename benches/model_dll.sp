@@ -30,18 +30,22 @@ cgear gear 0 5f
 clocked locked 0 5f
 
 * eight latch data inputs, and the wire to the array (20 fF) and across it (12 fF) on each tap
-.subckt latch_inputs tap vss
-xgate vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Between hits a latch's input device has its drain precharged high and its tail off, so it is
+* loaded here the same way; a device with source and drain grounded would add its whole
+* channel.
+.subckt latch_inputs tap vdd vss
+xinput vdd tap tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire tap vss 32f
 .ends latch_inputs
-xload1 tap1 0 latch_inputs
-xload2 tap2 0 latch_inputs
-xload3 tap3 0 latch_inputs
-xload4 tap4 0 latch_inputs
-xload5 tap5 0 latch_inputs
-xload6 tap6 0 latch_inputs
-xload7 tap7 0 latch_inputs
-xload8 tap8 0 latch_inputs
+xload1 tap1 vdd 0 latch_inputs
+xload2 tap2 vdd 0 latch_inputs
+xload3 tap3 vdd 0 latch_inputs
+xload4 tap4 vdd 0 latch_inputs
+xload5 tap5 vdd 0 latch_inputs
+xload6 tap6 vdd 0 latch_inputs
+xload7 tap7 vdd 0 latch_inputs
+xload8 tap8 vdd 0 latch_inputs
 
 .options klu
 

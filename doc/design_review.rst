@@ -60,8 +60,8 @@ First round
        in one folded bin and calibration runs away unflagged.
      - The oscillator's own mirror leg with a decoupled gate, calibration only while locked,
        every pass checked, retries on another setting.
-     - The bias mirror's oscillator leg now. The checks on each pass come with the calibration
-       engine, later.
+     - The bias mirror's oscillator leg, and the logic bench's not-locked, lock-lost, one
+       setting beating and every setting beating cases (rtl bench).
    * - DR7
      - serious
      - The core bench at ff with the typical bank codes reads 2 LSB off.
@@ -84,7 +84,8 @@ First round
      - Bank k moves spacing k by 1/(8-k) of the common step, 0.39 ps on tap 1, below one
        pass's noise.
      - Calibration moves bank k by up to (8-k) codes a pass.
-     - Later, with the calibration engine and its logic bench.
+     - The logic bench's converge cases at tt, ss and ff, and row tap_inl (model bench, every
+       corner).
 
 Second round
 ------------
@@ -124,7 +125,8 @@ cases. Each was checked by the shortest run that shows it.
        0.5 to 2 bin check with a perfectly uniform oscillator.
      - The bin limits apply only after the coarse step. During the coarse step the hit source
        is checked by comparing histograms from two oscillator settings at the same code.
-     - Later, with the calibration engine, which stands in the pending list with this rule.
+     - rtl/calibration.sv applies the bin limits only after the coarse step; the logic bench's
+       beating cases.
    * - DR14
      - serious
      - Static phase error is simulated without mismatch, its main cause. A detector offset sigma
@@ -212,7 +214,8 @@ results table.
        whole circuit from the same locked state. The one-LSB codes left (20 and 43 of the
        short set at every corner) each have a copy within 12 ps of a tap's decision point,
        because one common bank code leaves the fine bins uneven (spans of 415 to 430 ps
-       against 437.5 ps). The per-tap trim of the calibration removes that.
+       against 437.5 ps). The core bench now trims every tap by the calibration on the model
+       fitted at its own corner, and places its hits from the lock run's taps.
      - Rows function_typ and function, and the hit report of the core bench.
    * - R8
      - minor
@@ -235,9 +238,10 @@ results table.
      - Segments fitted at tt alone tilted the spacings in opposite directions at ss and ff, so
        the planned calibration could not reach the tap INL row.
      - Segments refitted for the least tilt over three corners, and the rcline bench prints
-       every spacing at each corner's trim code. The calibration half comes with the
-       calibration engine.
-     - rcline figures at every corner; rows tap_inl and rms_error later.
+       every spacing at each corner's trim code. The calibration's coarse step stops on the
+       widest fine bin reaching one LSB and its fine steps go both ways.
+     - rcline figures at every corner; rows tap_inl and rms_error (model bench) and the logic
+       bench's converge cases with the ss and ff tilts.
    * - R11
      - serious
      - The res_generic_po heads' contact resistance, in neither the model nor a device
@@ -249,8 +253,9 @@ results table.
    * - R12
      - minor
      - ``locked`` is set-only, so a later loss of lock stops neither readout nor calibration.
-     - A lock monitor that can clear, with the calibration engine.
-     - Later, with the logic bench's loss-of-lock case.
+     - The logic treats ``locked`` as a level: its fall stops the calibration with an error and
+       returns the readout to its unlocked state.
+     - The logic bench's lock-lost case (rtl bench).
    * - R13
      - minor
      - The core bench timed taps at 0.7 VDD, a level fitted at tt, at every corner.
@@ -262,5 +267,6 @@ results table.
      - The latch decides 10-13 ps away from the tap crossing that the bench took as the bin
        edge, beyond the 8 ps allowed between model and transistors.
      - The latch's own decision point, measured with its real input edges at each corner, is
-       part of every bin edge the core bench uses. The model takes it with the model.
-     - Row model_agreement later.
+       part of every bin edge the core bench uses, and the model bench measures it at its own
+       corner with its own tap and copy edges.
+     - Row model_agreement (model bench, every corner).

@@ -332,6 +332,10 @@ def calibrate(env, seed):
         raise spice.SimulationError(f"calibration on the model ended in {status} after "
                                     f"{passes} passes")
     found.update(codes=codes, passes=passes, edges=edges)
+    caption = (f"# model sweep after calibration at {env['corner']}, sample "
+               f"{os.environ.get('SIGNOFF_SEED', 'none')}: model fitted to the schematic DLL and "
+               f"the extracted line (model bench)")
+    found["sweep"].write_text(caption + "\n" + found["sweep"].read_text())
     return found
 
 
