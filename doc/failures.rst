@@ -370,6 +370,14 @@ Core run over the time limit
    On the extracted line that cost about 85 CPU minutes a corner, so CI now converts a short
    set of hits in one run at each corner and ``make sweep`` runs the full set.
 
+A core started at the open line's control point
+   To save the lock run, a core run was started with vctrl at the open line's 500 ps point
+   and every gear flag set by ``.ic``. At tt the cells then measured 503 to 511 ps in the whole
+   circuit and the interval from tap 8 to tap 1 was 446 ps, so the DLL was about 60 ps off lock
+   while the hits came, and codes 31 and 43 read one low. The closed loop locks at 0.6083 V,
+   4.7 mV above the open line's point, with the same tap loads. The core bench runs the lock
+   from reset again, beside the calibration, and places its hits from the lock run's taps.
+
 Logic never loaded in a clone
    In a clone whose path had capital letters the core runs reported no hit at all. ngspice
    lower-cases the file name of the d_cosim model, so Icarus could not open the logic and the

@@ -78,6 +78,15 @@ xnout out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * dummy cell, gives cell 1 a real input edge
 xdummy in c0 vbn vbp vdd vss delay_cell
 xtap0 c0 tap0 vdd vss tap_buffer
+* dummy load on tap 0 like that of taps 1 to 8, eight latch inputs with their drains high and
+* tails off and about 32 fF of wire
+* Without it cell 1 drives a buffer with no Miller load while cells 2 to 8 drive loaded ones,
+* and the interval from tap 8 to the next tap 1 came out 54 ps long at tt.
+xtap0_load vdd tap0 tap0_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail of the dummy inputs, held off
+xtap0_tail tap0_tail vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um square MIM, close to the 32 fF of tap wire on taps 1 to 8
+xtap0_wire tap0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xpdref c0 pd_ref vdd vss pd_buffer
 
 * cells 1 to 8

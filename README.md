@@ -6,7 +6,8 @@ flow meter. A delay-locked loop of eight 500 ps current-starved cells gives the 
 hit runs down a passive RC line whose eight taps are 62.5 ps apart, and each tap's copy of the hit
 samples the eight DLL taps in a hit latch. The 64 latch states encode to a 6-bit code. Switched
 MIM banks at the taps set the line's spacing, so no tap multiplexer is needed, and a code-density
-calibration will find their codes. The architecture follows M. Mota and J. Christiansen, "A
+calibration in the logic finds their codes. `doc/datasheet.md` describes the IP as its user sees
+it. The architecture follows M. Mota and J. Christiansen, "A
 High-Resolution Time Interpolator Based on a Delay Locked Loop and an RC Delay Line", IEEE Journal
 of Solid-State Circuits, 1999, Sections II and III.
 
@@ -127,25 +128,47 @@ Verilog, Magic and the sky130A PDK under `$PDK_ROOT`). Its last line is its verd
 | `make sweep CORNER=tt` | the whole circuit with the full hit sweep (12 codes, the pair and one more hit) at one corner, then each hit's report |
 | `make bench BENCH=dll CORNER=ss` | one bench at one corner while designing |
 | `make crossings` | each block's short bench at the corner crossings, outside CI, into `doc/crossings.rst` |
+| `make flow` | the logic through the PDK's stock OpenROAD flow on sky130hd, and the picture of its layout |
+| `make curves`, `make plots SWEEP=FILE` | the datasheet's curve decks outside CI (`benches/curves.toml`), then its PNGs from them and a model sweep |
+
+The model bench (`sectick/model_bench.py`) fits the real-number model (`model/sectick_model.sv`)
+at its corner and mismatch sample. It times the open DLL at the control voltage where its cells
+close the 4 ns period (`benches/model_dll.sp`), takes the extracted line's copy arrivals about
+the common code that its two end spans predict, with each bank two codes up and down
+(`benches/line_alone.sp`), finds where a latch decides between that run's tap and copy edges
+(`benches/core_latch.sp`) and times the hit oscillator at its four rates (`benches/model_osc.sp`).
+It writes these into `model_params.txt`, runs the calibration logic on the model in Icarus
+(`model/model_run.sv`), applies the codes found to the extracted line, and prints the tap INL
+there, the model's rms error, DNL and INL over a 1 ps sweep of one period, and the rms difference
+of the 64 bin edges between the model and the transistors. The drift bench finds the codes the
+same way at 27 C and times the line at 57 C.
 
 The whole-circuit bench (`sectick/core_bench.py`) runs the plain decks `benches/core_*.sp`,
-each with an include that it writes for the run. It trims the common bank code on the line
-alone, locks the DLL alone, runs the whole circuit idle from that locked state to time the
-taps at the latches and the supply power, finds where a hit latch decides by replaying that
-run's tap edge and the trim run's copy edge into one latch, and then converts the hits. A
-whole-circuit run costs about 9 CPU seconds a nanosecond on the extracted line, so CI converts a
-short set at each corner and `make sweep` the full one. `hits.txt` in its run folder names the
+each with an include that it writes for the run. It trims every tap by the calibration on the
+model fitted at its own corner, as the model bench does, and beside that locks the DLL alone
+from reset. It then runs the whole circuit from that locked state, times the taps at the latches
+and takes the supply power over the idle cycles before the first hit, and converts the hits.
+A whole-circuit run costs about 9 CPU seconds a nanosecond on the extracted line, so CI converts
+a short set at each corner and `make sweep` the full one. `hits.txt` in its run folder names the
 copy and tap behind every code that is off.
+
+The logic bench (`sectick/rtl_bench.py`) runs the calibration logic around the model in Icarus
+on hand-written parameter files with the tilts of tt, ss and ff, and its not-locked, lock-lost,
+beating, close-hit and overrun cases, then the reset test of `sectick_digital`. The flow bench
+(`sectick/flow_bench.py`) takes `sectick_digital` through the stock flow with the slow and fast
+corners and a 5 % derate.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits; `sectick_core.spice` connects them |
-| `benches/` | ngspice decks of the sign-off benches and of the whole-circuit bench, and the crossings configuration |
+| `benches/` | ngspice decks of the sign-off benches, of the model and whole-circuit benches, and the crossings and curves configurations |
 | `layout/` | the Magic script that draws rc_line and the script that renders its picture |
-| `sectick/` | Python: code arithmetic, waveform readers, the whole-circuit bench and the crossings table |
-| `rtl/` | encoder, readout and the top that ngspice runs through d_cosim, with Icarus benches |
+| `sectick/` | Python: code arithmetic, linearity measurements, waveform readers, the model, drift, whole-circuit, logic and flow benches, the crossings table and the plots |
+| `rtl/` | encoder, readout, histogram, calibration, the placed top `sectick_digital` and the top that ngspice runs through d_cosim, with Icarus benches |
+| `model/` | the real-number model of the analog core and the model bench's Icarus top |
+| `flow/` | the stock flow's configuration and constraints |
 | `signoff/` | the configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their cases and the planted faults |
-| `doc/` | the design review table, the design failures met, the crossings and the layout picture |
+| `doc/` | the datasheet, the design review table, the design failures met, the crossings, and the plots and layout pictures |
