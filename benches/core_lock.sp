@@ -21,20 +21,23 @@ xdetector pd_ref pd_fb rst_n up down gear locked vpwr 0 phase_detector
 xpump up down gear rst_n ipump vctrl vpwr 0 charge_pump
 
 * latch inputs on the taps
-* Each tap drives eight hit-latch data inputs, one 1 um nfet gate each. Gate loads stand in
-* for the array here because its 1,500 clocked devices would triple the run, and the eight
-* gates are one device with m=8, since only their capacitance matters.
-.subckt latch_inputs tap vss
-xgate vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each tap drives eight hit-latch data inputs, one 1 um nfet gate each. Their input devices
+* stand in for the array here because its 1,500 clocked devices would triple the run, with
+* their drains high and tails off as between hits; with source and drain grounded the taps
+* came about 60 ps later than in the whole circuit at ss. The eight are one device with m=8,
+* since only their capacitance matters.
+.subckt latch_inputs tap vdd vss
+xinput vdd tap tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends latch_inputs
-xload1 tap1 0 latch_inputs
-xload2 tap2 0 latch_inputs
-xload3 tap3 0 latch_inputs
-xload4 tap4 0 latch_inputs
-xload5 tap5 0 latch_inputs
-xload6 tap6 0 latch_inputs
-xload7 tap7 0 latch_inputs
-xload8 tap8 0 latch_inputs
+xload1 tap1 vpwr 0 latch_inputs
+xload2 tap2 vpwr 0 latch_inputs
+xload3 tap3 vpwr 0 latch_inputs
+xload4 tap4 vpwr 0 latch_inputs
+xload5 tap5 vpwr 0 latch_inputs
+xload6 tap6 vpwr 0 latch_inputs
+xload7 tap7 vpwr 0 latch_inputs
+xload8 tap8 vpwr 0 latch_inputs
 
 * wires as in the core, taps across to the array and through it
 cw_ref ref_out 0 45f

@@ -46,8 +46,10 @@ PAIR_CODE = 20           # first hit of the full sweep's pair
 PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
 LAST_CODE = 43           # one more hit after the pair, to show the gate re-armed
 
-# idle whole circuit: taps timed and power taken over the last cycles before the first hit
-SETTLE_FROM = REF_DELAY + 2.5 * PERIOD
+# Power is taken over the idle cycles before the first hit. The taps are timed from the first
+# hit's cycle on: the loop takes a few cycles to settle from the lock run's state, up to 60 ps
+# at ss.
+SETTLE_FROM = REF_DELAY + FIRST_HIT_CYCLE * PERIOD
 POWER_WINDOW = (REF_DELAY + 2.5 * PERIOD, REF_DELAY + 4.5 * PERIOD)
 
 # A whole-circuit run on the extracted line costs about 9 CPU seconds a nanosecond at tt and 16
@@ -191,7 +193,7 @@ def tap_phases(time_axis, wave, vdd, after, prefix="xcore."):
 
 
 def idle(env, folder):
-    """Tap phases and supply power of a core run over its cycles before the first hit."""
+    """Tap phases of a core run while its hits come, and its supply power before them."""
     wave = waves.read_raw(folder / "core.raw")
     time_axis = wave["time"]
     phases, _ = tap_phases(time_axis, wave, env["vdd"], SETTLE_FROM)

@@ -85,7 +85,7 @@ def test_logic_is_idle_before_the_first_hit():
     idle_from = first_edge_after_release + 4 * PERIOD
     assert REF_DELAY + core_bench.FIRST_HIT_CYCLE * PERIOD >= idle_from
     first_hit = REF_DELAY + core_bench.FIRST_HIT_CYCLE * PERIOD
-    assert core_bench.SETTLE_FROM < first_hit
+    assert core_bench.SETTLE_FROM <= first_hit
     assert core_bench.POWER_WINDOW[1] <= first_hit
 
 

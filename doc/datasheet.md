@@ -91,7 +91,16 @@ At tt the model calibrates in 12 passes, about 12 x 8,192 hits at one hit in 13.
 
 ## Results
 
+Every row of the specification and of the project's own checks, at the three corners of the
+sign-off (tt: 1.8 V, 27 C; ss: 1.62 V, 105 C, high resistance and capacitance; ff: 1.98 V,
+-40 C, low), with its limit and the least margin over the corners and crossings. The model rows
+are figures of the real-number model fitted at that corner to the schematic DLL and the
+extracted line, except tap_inl, which is measured on the extracted line at the codes that the
+calibration found on the model.
+
+<!-- results table: made by `python3 -m sectick.datasheet VALUES RUN` from the sign-off run it names -->
 RESULTS_TABLE
+<!-- end of results table -->
 
 ## Curves
 
