@@ -3,8 +3,9 @@
 // clock edge, and the chain whose first stage sampled far from the flag's rise (picked from copy
 // 0's leading tap) marks the decision.
 // At that edge we take the snapshot of the 64 latch states, clear the flag and pulse arm low for
-// one cycle to re-arm the hit gate. The next edge reports the code with the hit's own
-// reference cycle, or drops the hit as an overrun if it lies within the dead time of the last one.
+// one cycle to re-arm the hit gate. The next edge registers the encoder's code, and the one after
+// reports it with the hit's own reference cycle, or drops the hit as an overrun if it lies within
+// the dead time of the last one.
 
 `timescale 1ps / 1ps
 
@@ -30,6 +31,7 @@ module readout #(
 );
 
     localparam int STAMP_BITS = CYCLE_BITS + 6;
+    localparam int NEAR_BITS  = $clog2(DEAD_LSB / 64 + 5);
 
     typedef enum logic [1:0] {UNLOCKED, IDLE, BLANK1, BLANK2} state_t;
 
@@ -93,16 +95,30 @@ module readout #(
 
     wire seen = pick_rise ? rise_2 : fall_2;
 
+    // code and distance to the last stamp, one edge after the decision
+    logic [5:0]           hit_code;
+    logic                 pending;
+    logic                 near_last;
+    logic [NEAR_BITS-1:0] since_last;
+
+    wire [CYCLE_BITS-1:0] elapsed = capture - last_stamp[STAMP_BITS-1:6];
+
     // own cycle of the hit from the chosen chain
     logic [7:0]            lag;
+    logic [2:0]            back;
     logic [CYCLE_BITS-1:0] own_cycle;
-    logic [STAMP_BITS-1:0] stamp;
+    logic signed [NEAR_BITS+8:0] gap;
     logic                  in_dead_time;
 
-    assign lag          = 8'(code) + 8'(FLAG_DELAY) + (use_rise ? 8'd0 : 8'd32);
-    assign own_cycle    = capture - CYCLE_BITS'(lag[7:6]) - (use_rise ? CYCLE_BITS'(1) : '0);
-    assign stamp        = {own_cycle, code};
-    assign in_dead_time = recent && (STAMP_BITS'(stamp - last_stamp) < STAMP_BITS'(DEAD_LSB));
+    assign lag       = 8'(hit_code) + 8'(FLAG_DELAY) + (use_rise ? 8'd0 : 8'd32);
+    assign back      = 3'(lag[7:6]) + 3'(use_rise);
+    assign own_cycle = capture - CYCLE_BITS'(back);
+
+    // A stamp in the dead time lies at most DEAD_LSB / 64 + 1 cycles after the last one, so the
+    // cycle distance is taken from capture an edge early and only its low bits meet the code here.
+    assign gap = ((NEAR_BITS+9)'(since_last) - (NEAR_BITS+9)'(back)) * 64
+               + (NEAR_BITS+9)'(hit_code) - (NEAR_BITS+9)'(last_stamp[5:0]);
+    assign in_dead_time = recent && near_last && (gap >= 0) && (gap < DEAD_LSB);
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -114,6 +130,10 @@ module readout #(
             report      <= 1'b0;
             snapshot    <= '0;
             hold_p      <= 1'b0;
+            hit_code    <= '0;
+            pending     <= 1'b0;
+            near_last   <= 1'b0;
+            since_last  <= '0;
             valid       <= 1'b0;
             overrun_out <= 1'b0;
             code_out    <= '0;
@@ -126,6 +146,11 @@ module readout #(
             report      <= 1'b0;
             valid       <= 1'b0;
             overrun_out <= 1'b0;
+
+            hit_code   <= code;
+            pending    <= report;
+            near_last  <= (elapsed >> NEAR_BITS) == '0;
+            since_last <= NEAR_BITS'(elapsed);
 
             if (recent && (count - last_stamp[STAMP_BITS-1:6] >= CYCLE_BITS'(16)))
                 recent <= 1'b0;
@@ -156,14 +181,14 @@ module readout #(
                     else        state <= UNLOCKED;
             endcase
 
-            if (report && lock_2) begin
+            if (pending && lock_2) begin
                 if (in_dead_time) begin
                     overrun_out <= 1'b1;
                 end else begin
                     valid      <= 1'b1;
-                    code_out   <= code;
+                    code_out   <= hit_code;
                     cycle_out  <= own_cycle;
-                    last_stamp <= stamp;
+                    last_stamp <= {own_cycle, hit_code};
                     recent     <= 1'b1;
                 end
             end
