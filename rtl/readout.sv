@@ -3,9 +3,9 @@
 // clock edge, and the chain whose first stage sampled far from the flag's rise (picked from copy
 // 0's leading tap) marks the decision.
 // At that edge we take the snapshot of the 64 latch states, clear the flag and pulse arm low for
-// one cycle to re-arm the hit gate. The next edge registers the encoder's code, and the one after
-// reports it with the hit's own reference cycle, or drops the hit as an overrun if it lies within
-// the dead time of the last one.
+// one cycle to re-arm the hit gate. The next edge registers the encoder's code, the one after
+// works out the hit's own reference cycle and whether it lies within the dead time of the last
+// converted hit, and the third reports the code and cycle or drops the hit as an overrun.
 
 `timescale 1ps / 1ps
 
@@ -30,8 +30,9 @@ module readout #(
     output logic [CYCLE_BITS-1:0] cycle_out
 );
 
-    localparam int STAMP_BITS = CYCLE_BITS + 6;
-    localparam int NEAR_BITS  = $clog2(DEAD_LSB / 64 + 5);
+    localparam int STAMP_BITS  = CYCLE_BITS + 6;
+    localparam int DEAD_CYCLES = DEAD_LSB / 64;
+    localparam int NEAR_BITS   = $clog2(DEAD_CYCLES + 4);
 
     typedef enum logic [1:0] {UNLOCKED, IDLE, BLANK1, BLANK2} state_t;
 
@@ -95,62 +96,83 @@ module readout #(
 
     wire seen = pick_rise ? rise_2 : fall_2;
 
-    // code and distance to the last stamp, one edge after the decision
-    logic [5:0]           hit_code;
-    logic                 pending;
-    logic                 near_last;
-    logic [NEAR_BITS-1:0] since_last;
+    // code, cycle candidates and distance to the last stamp, one edge after the decision
+    logic                  coded;
+    logic [5:0]            hit_code;
+    logic [CYCLE_BITS-1:0] capture_less_1;
+    logic [CYCLE_BITS-1:0] capture_less_2;
+    logic                  near_last;
+    logic [NEAR_BITS-1:0]  since_last;
 
     wire [CYCLE_BITS-1:0] elapsed = capture - last_stamp[STAMP_BITS-1:6];
 
-    // own cycle of the hit from the chosen chain
+    // own cycle of the hit from the chosen chain, two edges after the decision
     logic [7:0]            lag;
-    logic [2:0]            back;
+    logic [1:0]            back;
     logic [CYCLE_BITS-1:0] own_cycle;
-    logic signed [NEAR_BITS+8:0] gap;
+    logic signed [NEAR_BITS+1:0] cycles;
+    logic                  later_code;
+    logic                  stamped;
+    logic [STAMP_BITS-1:0] stamp;
     logic                  in_dead_time;
 
-    assign lag       = 8'(hit_code) + 8'(FLAG_DELAY) + (use_rise ? 8'd0 : 8'd32);
-    assign back      = 3'(lag[7:6]) + 3'(use_rise);
-    assign own_cycle = capture - CYCLE_BITS'(back);
+    // FLAG_DELAY up to 64 keeps back within two cycles.
+    assign lag       = 8'(hit_code) + 8'(FLAG_DELAY + (use_rise ? 0 : 32));
+    assign back      = lag[7:6] + 2'(use_rise);
+    assign own_cycle = back == 2'd0 ? capture
+                     : back == 2'd1 ? capture_less_1
+                     :                capture_less_2;
 
-    // A stamp in the dead time lies at most DEAD_LSB / 64 + 1 cycles after the last one, so the
-    // cycle distance is taken from capture an edge early and only its low bits meet the code here.
-    assign gap = ((NEAR_BITS+9)'(since_last) - (NEAR_BITS+9)'(back)) * 64
-               + (NEAR_BITS+9)'(hit_code) - (NEAR_BITS+9)'(last_stamp[5:0]);
-    assign in_dead_time = recent && near_last && (gap >= 0) && (gap < DEAD_LSB);
+    // A stamp inside the dead time lies at most DEAD_CYCLES cycles after the last one, so only
+    // the low bits of the cycle distance, taken an edge early from capture, meet the codes here.
+    assign cycles     = signed'({2'b0, since_last}) - signed'({NEAR_BITS'(0), back});
+    assign later_code = hit_code >= last_stamp[5:0];
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= UNLOCKED;
-            count       <= '0;
-            capture     <= '0;
-            use_rise    <= 1'b0;
-            report      <= 1'b0;
-            snapshot    <= '0;
-            hold_p      <= 1'b0;
-            hit_code    <= '0;
-            pending     <= 1'b0;
-            near_last   <= 1'b0;
-            since_last  <= '0;
-            valid       <= 1'b0;
-            overrun_out <= 1'b0;
-            code_out    <= '0;
-            cycle_out   <= '0;
-            last_stamp  <= '0;
-            recent      <= 1'b0;
+            state          <= UNLOCKED;
+            count          <= '0;
+            capture        <= '0;
+            use_rise       <= 1'b0;
+            report         <= 1'b0;
+            snapshot       <= '0;
+            hold_p         <= 1'b0;
+            coded          <= 1'b0;
+            hit_code       <= '0;
+            capture_less_1 <= '0;
+            capture_less_2 <= '0;
+            near_last      <= 1'b0;
+            since_last     <= '0;
+            stamped        <= 1'b0;
+            stamp          <= '0;
+            in_dead_time   <= 1'b0;
+            valid          <= 1'b0;
+            overrun_out    <= 1'b0;
+            code_out       <= '0;
+            cycle_out      <= '0;
+            last_stamp     <= '0;
+            recent         <= 1'b0;
         end else begin
-            count       <= count + 1'b1;
-            hold_p      <= 1'b0;
-            report      <= 1'b0;
-            valid       <= 1'b0;
-            overrun_out <= 1'b0;
+            count          <= count + 1'b1;
+            hold_p         <= 1'b0;
+            report         <= 1'b0;
+            valid          <= 1'b0;
+            overrun_out    <= 1'b0;
 
-            hit_code   <= code;
-            pending    <= report;
-            near_last  <= (elapsed >> NEAR_BITS) == '0;
-            since_last <= NEAR_BITS'(elapsed);
+            coded          <= report;
+            hit_code       <= code;
+            capture_less_1 <= capture - 1'b1;
+            capture_less_2 <= capture - 2'd2;
+            near_last      <= (elapsed >> NEAR_BITS) == '0;
+            since_last     <= NEAR_BITS'(elapsed);
+
+            stamped        <= coded;
+            stamp          <= {own_cycle, hit_code};
+            in_dead_time   <= recent && near_last
+                           && ((cycles == 0 && later_code)
+                            || (cycles > 0 && cycles < DEAD_CYCLES)
+                            || (cycles == DEAD_CYCLES && !later_code));
 
             if (recent && (count - last_stamp[STAMP_BITS-1:6] >= CYCLE_BITS'(16)))
                 recent <= 1'b0;
@@ -181,14 +203,14 @@ module readout #(
                     else        state <= UNLOCKED;
             endcase
 
-            if (pending && lock_2) begin
+            if (stamped && lock_2) begin
                 if (in_dead_time) begin
                     overrun_out <= 1'b1;
                 end else begin
                     valid      <= 1'b1;
-                    code_out   <= hit_code;
-                    cycle_out  <= own_cycle;
-                    last_stamp <= {own_cycle, hit_code};
+                    code_out   <= stamp[5:0];
+                    cycle_out  <= stamp[STAMP_BITS-1:6];
+                    last_stamp <= stamp;
                     recent     <= 1'b1;
                 end
             end

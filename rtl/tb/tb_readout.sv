@@ -197,7 +197,7 @@ module tb_readout;
         for (int c = 0; c < 64; c++) begin
             wait_cycles(1);
             schedule_hit(c, 2, 0.0, own);
-            wait_cycles(9);
+            wait_cycles(10);
             expect_reports(1, 0, c, own, $sformatf("%s code %0d", what, c));
         end
     endtask
@@ -274,7 +274,7 @@ module tb_readout;
             wait_cycles(1);
             schedule_hit(pair_codes[i], 2, 0.0, own);
             schedule_hit(pair_codes[i], 6, 0.0, own2);
-            wait_cycles(9);
+            wait_cycles(10);
             expect_reports(1, 0, pair_codes[i], own, $sformatf("spaced pair first, code %0d", pair_codes[i]));
             wait_cycles(8);
             expect_reports(1, 0, pair_codes[i], own2, $sformatf("spaced pair second, code %0d", pair_codes[i]));
@@ -282,7 +282,7 @@ module tb_readout;
         wait_cycles(1);
         schedule_hit(63, 2, 0.0, own);
         schedule_hit(0, 7, -0.5 * LSB, own2);
-        wait_cycles(9);
+        wait_cycles(10);
         expect_reports(1, 0, 63, own, "wrap pair first");
         wait_cycles(8);
         expect_reports(1, 0, 0, own2, "wrap pair second");
