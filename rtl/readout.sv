@@ -32,7 +32,7 @@ module readout #(
 
     localparam int STAMP_BITS  = CYCLE_BITS + 6;
     localparam int DEAD_CYCLES = DEAD_LSB / 64;
-    localparam int NEAR_BITS   = $clog2(DEAD_CYCLES + 4);
+    localparam int NEAR_BITS   = $clog2(DEAD_CYCLES + 3);
 
     typedef enum logic [1:0] {UNLOCKED, IDLE, BLANK1, BLANK2} state_t;
 
@@ -51,8 +51,10 @@ module readout #(
     logic hold_p;
     logic unlocked_n;
 
-    logic [STAMP_BITS-1:0] last_stamp;
-    logic                  recent;
+    // Cycles from the last converted hit's own cycle to the count, held at all ones once that
+    // hit is too far back to matter. It stands in for a subtraction of two cycle numbers.
+    logic [NEAR_BITS:0]    age;
+    logic [5:0]            last_code;
 
     // synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -104,29 +106,47 @@ module readout #(
     logic                  near_last;
     logic [NEAR_BITS-1:0]  since_last;
 
-    wire [CYCLE_BITS-1:0] elapsed = capture - last_stamp[STAMP_BITS-1:6];
+    // capture is two cycles behind the count here
+    wire [NEAR_BITS:0] elapsed = age - 2'd2;
 
     // own cycle of the hit from the chosen chain, two edges after the decision
-    logic [7:0]            lag;
+    logic [7:0]            rise_lag;
+    logic [7:0]            fall_lag;
     logic [1:0]            back;
     logic [CYCLE_BITS-1:0] own_cycle;
-    logic signed [NEAR_BITS+1:0] cycles;
     logic                  later_code;
     logic                  stamped;
     logic [STAMP_BITS-1:0] stamp;
+    logic [NEAR_BITS:0]    stamp_age;
     logic                  in_dead_time;
 
-    // FLAG_DELAY up to 64 keeps back within two cycles.
-    assign lag       = 8'(hit_code) + 8'(FLAG_DELAY + (use_rise ? 0 : 32));
-    assign back      = lag[7:6] + 2'(use_rise);
+    // FLAG_DELAY up to 64 keeps the rising chain's lag under two cycles.
+    assign rise_lag  = 8'(hit_code) + 8'(FLAG_DELAY);
+    assign fall_lag  = 8'(hit_code) + 8'(FLAG_DELAY + 32);
+    assign back      = use_rise ? (rise_lag[6] ? 2'd2 : 2'd1) : fall_lag[7:6];
     assign own_cycle = back == 2'd0 ? capture
                      : back == 2'd1 ? capture_less_1
                      :                capture_less_2;
 
-    // A stamp inside the dead time lies at most DEAD_CYCLES cycles after the last one, so only
-    // the low bits of the cycle distance, taken an edge early from capture, meet the codes here.
-    assign cycles     = signed'({2'b0, since_last}) - signed'({NEAR_BITS'(0), back});
-    assign later_code = hit_code >= last_stamp[5:0];
+    assign later_code = hit_code >= last_code;
+
+    // A stamp inside the dead time lies at most DEAD_CYCLES cycles after the last one, so only the
+    // low bits of the cycle distance, taken an edge early from capture, meet the codes here. The
+    // distance is since - back, matched against constants to keep adders off this edge.
+    function automatic logic dead_time(logic [NEAR_BITS-1:0] since, logic [1:0] back, logic later);
+        dead_time = 1'b0;
+        for (int b = 0; b < 3; b++) begin
+            if (back == 2'(b)) begin
+                if (since == NEAR_BITS'(b))
+                    dead_time = later;
+                for (int k = 1; k < DEAD_CYCLES; k++)
+                    if (since == NEAR_BITS'(b + k))
+                        dead_time = 1'b1;
+                if (since == NEAR_BITS'(b + DEAD_CYCLES))
+                    dead_time = !later;
+            end
+        end
+    endfunction
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -146,13 +166,14 @@ module readout #(
             since_last     <= '0;
             stamped        <= 1'b0;
             stamp          <= '0;
+            stamp_age      <= '0;
             in_dead_time   <= 1'b0;
             valid          <= 1'b0;
             overrun_out    <= 1'b0;
             code_out       <= '0;
             cycle_out      <= '0;
-            last_stamp     <= '0;
-            recent         <= 1'b0;
+            age            <= '1;
+            last_code      <= '0;
         end else begin
             count          <= count + 1'b1;
             hold_p         <= 1'b0;
@@ -164,18 +185,16 @@ module readout #(
             hit_code       <= code;
             capture_less_1 <= capture - 1'b1;
             capture_less_2 <= capture - 2'd2;
-            near_last      <= (elapsed >> NEAR_BITS) == '0;
+            near_last      <= age < (NEAR_BITS+1)'(2 ** NEAR_BITS + 2);
             since_last     <= NEAR_BITS'(elapsed);
 
             stamped        <= coded;
             stamp          <= {own_cycle, hit_code};
-            in_dead_time   <= recent && near_last
-                           && ((cycles == 0 && later_code)
-                            || (cycles > 0 && cycles < DEAD_CYCLES)
-                            || (cycles == DEAD_CYCLES && !later_code));
+            stamp_age      <= (NEAR_BITS+1)'(back) + (NEAR_BITS+1)'(5);
+            in_dead_time   <= near_last && dead_time(since_last, back, later_code);
 
-            if (recent && (count - last_stamp[STAMP_BITS-1:6] >= CYCLE_BITS'(16)))
-                recent <= 1'b0;
+            if (age != '1)
+                age <= age + 1'b1;
 
             case (state)
                 UNLOCKED:
@@ -210,8 +229,8 @@ module readout #(
                     valid      <= 1'b1;
                     code_out   <= stamp[5:0];
                     cycle_out  <= stamp[STAMP_BITS-1:6];
-                    last_stamp <= stamp;
-                    recent     <= 1'b1;
+                    last_code  <= stamp[5:0];
+                    age        <= stamp_age;
                 end
             end
 
