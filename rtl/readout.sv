@@ -44,12 +44,12 @@ module readout #(
     logic over_1, over_2, over_3;
 
     logic [CYCLE_BITS-1:0] count;
-    logic [CYCLE_BITS-1:0] capture;
+    logic [CYCLE_BITS-1:0] past [1:5];   // count k edges ago
     logic                  use_rise;
     logic                  report;
 
     logic hold_p;
-    logic unlocked_n;
+    logic clear_p;
 
     // Cycles from the last converted hit's own cycle to the count, held at all ones once that
     // hit is too far back to matter. It stands in for a subtraction of two cycle numbers.
@@ -82,31 +82,30 @@ module readout #(
 
     // Chain choice from copy 0's leading tap, which puts the phase within 4 LSB of the code.
     // The chain whose first stage sampled at least 12 LSB away from the flag's rise is used.
-    logic [2:0] lead;
-    logic [5:0] phase_guess;
-    logic       pick_rise;
+    // The choice for each leading tap is a constant, so no adder sits between q and the decision.
+    function automatic logic rise_for(int lead);
+        int phase_guess = (8 * lead + 4 + FLAG_DELAY) % 64;
+        return phase_guess >= 16 && phase_guess < 48;
+    endfunction
+
+    logic pick_rise;
 
     always_comb begin
-        lead = '0;
+        pick_rise = rise_for(0);
         for (int k = 7; k >= 0; k--)
             if (q[k] && !q[(k + 1) % 8])
-                lead = 3'(k);
+                pick_rise = rise_for(k);
     end
-
-    assign phase_guess = {lead, 3'b100} + 6'(FLAG_DELAY % 64);
-    assign pick_rise   = (phase_guess >= 6'd16) && (phase_guess < 6'd48);
 
     wire seen = pick_rise ? rise_2 : fall_2;
 
-    // code, cycle candidates and distance to the last stamp, one edge after the decision
+    // code and distance to the last converted hit, one edge after the decision
     logic                  coded;
     logic [5:0]            hit_code;
-    logic [CYCLE_BITS-1:0] capture_less_1;
-    logic [CYCLE_BITS-1:0] capture_less_2;
     logic                  near_last;
     logic [NEAR_BITS-1:0]  since_last;
 
-    // capture is two cycles behind the count here
+    // the decision's capture cycle is two behind the count here
     wire [NEAR_BITS:0] elapsed = age - 2'd2;
 
     // own cycle of the hit from the chosen chain, two edges after the decision
@@ -118,56 +117,65 @@ module readout #(
     logic                  stamped;
     logic [STAMP_BITS-1:0] stamp;
     logic [NEAR_BITS:0]    stamp_age;
-    logic                  in_dead_time;
+    logic                  later_code_held;
+    logic                  dead_always;
+    logic                  dead_if_later;
+    logic                  dead_if_earlier;
 
     // FLAG_DELAY up to 64 keeps the rising chain's lag under two cycles.
     assign rise_lag  = 8'(hit_code) + 8'(FLAG_DELAY);
     assign fall_lag  = 8'(hit_code) + 8'(FLAG_DELAY + 32);
     assign back      = use_rise ? (rise_lag[6] ? 2'd2 : 2'd1) : fall_lag[7:6];
-    assign own_cycle = back == 2'd0 ? capture
-                     : back == 2'd1 ? capture_less_1
-                     :                capture_less_2;
+    // two edges after the decision, past[3] is the capture cycle, the one before the decision
+    assign own_cycle = back == 2'd0 ? past[3]
+                     : back == 2'd1 ? past[4]
+                     :                past[5];
 
     assign later_code = hit_code >= last_code;
 
     // A stamp inside the dead time lies at most DEAD_CYCLES cycles after the last one, so only the
-    // low bits of the cycle distance, taken an edge early from capture, meet the codes here. The
-    // distance is since - back, matched against constants to keep adders off this edge.
-    function automatic logic dead_time(logic [NEAR_BITS-1:0] since, logic [1:0] back, logic later);
-        dead_time = 1'b0;
+    // low bits of the cycle distance, taken an edge early from the age count, meet the codes here.
+    // The distance is since - back, matched against constants to keep adders off this edge, and
+    // the code comparison joins it on the next edge.
+    function automatic logic [2:0] dead_cases(logic [NEAR_BITS-1:0] since, logic [1:0] back);
+        dead_cases = '0;   // always, if later, if earlier
         for (int b = 0; b < 3; b++) begin
             if (back == 2'(b)) begin
                 if (since == NEAR_BITS'(b))
-                    dead_time = later;
+                    dead_cases[1] = 1'b1;
                 for (int k = 1; k < DEAD_CYCLES; k++)
                     if (since == NEAR_BITS'(b + k))
-                        dead_time = 1'b1;
+                        dead_cases[2] = 1'b1;
                 if (since == NEAR_BITS'(b + DEAD_CYCLES))
-                    dead_time = !later;
+                    dead_cases[0] = 1'b1;
             end
         end
     endfunction
+
+    wire in_dead_time = dead_always || (dead_if_later && later_code_held)
+                     || (dead_if_earlier && !later_code_held);
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= UNLOCKED;
             count          <= '0;
-            capture        <= '0;
+            for (int k = 1; k <= 5; k++)
+                past[k] <= CYCLE_BITS'(-k);
             use_rise       <= 1'b0;
             report         <= 1'b0;
             snapshot       <= '0;
             hold_p         <= 1'b0;
+            clear_p        <= 1'b1;
             coded          <= 1'b0;
             hit_code       <= '0;
-            capture_less_1 <= '0;
-            capture_less_2 <= '0;
             near_last      <= 1'b0;
             since_last     <= '0;
             stamped        <= 1'b0;
             stamp          <= '0;
             stamp_age      <= '0;
-            in_dead_time   <= 1'b0;
+            later_code_held <= 1'b0;
+            {dead_always, dead_if_later, dead_if_earlier} <= '0;
             valid          <= 1'b0;
             overrun_out    <= 1'b0;
             code_out       <= '0;
@@ -176,6 +184,9 @@ module readout #(
             last_code      <= '0;
         end else begin
             count          <= count + 1'b1;
+            past[1]        <= count;
+            for (int k = 2; k <= 5; k++)
+                past[k] <= past[k-1];
             hold_p         <= 1'b0;
             report         <= 1'b0;
             valid          <= 1'b0;
@@ -183,18 +194,21 @@ module readout #(
 
             coded          <= report;
             hit_code       <= code;
-            capture_less_1 <= capture - 1'b1;
-            capture_less_2 <= capture - 2'd2;
             near_last      <= age < (NEAR_BITS+1)'(2 ** NEAR_BITS + 2);
             since_last     <= NEAR_BITS'(elapsed);
 
             stamped        <= coded;
             stamp          <= {own_cycle, hit_code};
             stamp_age      <= (NEAR_BITS+1)'(back) + (NEAR_BITS+1)'(5);
-            in_dead_time   <= near_last && dead_time(since_last, back, later_code);
+            later_code_held <= later_code;
+            {dead_always, dead_if_later, dead_if_earlier}
+                <= near_last ? dead_cases(since_last, back) : 3'b000;
 
             if (age != '1)
                 age <= age + 1'b1;
+
+            // high for the cycle after each edge that leaves hold_p high or the state unlocked
+            clear_p        <= state == UNLOCKED || !lock_2 || (state == IDLE && seen);
 
             case (state)
                 UNLOCKED:
@@ -207,7 +221,6 @@ module readout #(
                         state <= UNLOCKED;
                     end else if (seen) begin
                         snapshot <= q;
-                        capture  <= count - 1'b1;
                         use_rise <= pick_rise;
                         hold_p   <= 1'b1;
                         report   <= 1'b1;
@@ -244,12 +257,9 @@ module readout #(
     // line: 1.67 to 2.30 ns after the edge from ff to ss in the whole-circuit runs. The flag
     // resets about 0.2 ns after that, so clear must outlast half a cycle; ending it at the next
     // rising edge leaves the flag low before either chain samples it after the blanking.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) unlocked_n <= 1'b1;
-        else        unlocked_n <= (state == UNLOCKED);
-    end
-
+    // Clear also stays high while unlocked. It comes from one register, so it cannot glitch
+    // where the unlocked state hands over to the re-arm pulse.
     assign arm   = !hold_p;
-    assign clear = unlocked_n || hold_p;
+    assign clear = clear_p;
 
 endmodule
