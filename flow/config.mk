@@ -6,9 +6,9 @@ SKY130_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export PLATFORM        = sky130hd
 export DESIGN_NICKNAME = sectick
 
-# readout and encoder alone until sectick_digital lands
-export DESIGN_NAME        = readout
-export VERILOG_FILES      = $(SECTICK_ROOT)/rtl/readout.sv $(SECTICK_ROOT)/rtl/encoder.sv
+export DESIGN_NAME        = sectick_digital
+export VERILOG_FILES      = $(addprefix $(SECTICK_ROOT)/rtl/, \
+                              encoder.sv readout.sv histogram.sv calibration.sv sectick_digital.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SECTICK_ROOT)/flow/constraint.sdc
 

@@ -66,11 +66,12 @@ HIT_SETS = {"short": SHORT_PARTS, "full": FULL_PARTS}
 # Each whole-circuit run holds about 2 GB, so two run at once at most.
 RUNS_AT_ONCE = 2
 
-# A report comes up to about five and a half cycles after its hit at ss, so a hit's report is
-# looked for until two cycles past the next hit, which can't report that soon itself, and a run
-# ends six and a half cycles after its last hit.
-REPORT_SLACK = 2
-RUN_TAIL = 6.5 * PERIOD
+# A report comes about five and a half to seven and a half cycles after its hit, later than the
+# next hit, so each hit takes the first report after it that no earlier hit took, within nine
+# and a half cycles (the next hit's report comes after that). A run ends eight and a half
+# cycles after its last hit.
+REPORT_WITHIN = 9.5 * PERIOD
+RUN_TAIL = 8.5 * PERIOD
 
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12
@@ -305,20 +306,20 @@ def evaluate(env, schedule, folder, decision, flag_delay):
     expected, measured = [], []
     missed = copy_state_errors = pair_errors = cycle_errors = 0
     margins, flag_lags = [], []
-    real = [crossing for _, code, crossing in schedule if code is not None]
-
-    def window(crossing):
-        later = [other for other in real if other > crossing]
-        return later[0] + REPORT_SLACK * PERIOD if later else np.inf
+    claimed = set()
+    previous_report = None
 
     for index, (cycle, code, crossing) in enumerate(schedule):
-        window_end = window(crossing if code is not None else schedule[index - 1][2])
-        reports = [when for when in valid_rises if crossing < when < window_end]
+        reports = [when for when in valid_rises
+                   if crossing < when < crossing + REPORT_WITHIN and when not in claimed]
         if code is None:
             # the pair: one report in all, for the first hit, and an overrun shown
             start = schedule[index - 1][2]
-            together = [when for when in valid_rises if start < when < window_end]
-            flagged = any(start < when < window_end for when in over_rises)
+            # reports of hits before the pair can still be coming
+            earlier = claimed - {previous_report}
+            together = [when for when in valid_rises
+                        if start < when < start + REPORT_WITHIN and when not in earlier]
+            flagged = any(start < when < start + REPORT_WITHIN for when in over_rises)
             pair_errors += abs(len(together) - 1) + (0 if flagged else 1)
             lines.append(f"{index:2d} pair second hit  reports for the pair {len(together)}  "
                          f"overrun {int(flagged)}")
@@ -329,6 +330,8 @@ def evaluate(env, schedule, folder, decision, flag_delay):
             missed += 1
             lines.append(f"{index:2d} cycle {cycle:3d} code {code:2d}  reports {len(reports)}")
             continue
+        claimed.add(reports[0])
+        previous_report = reports[0]
         got = bus("l_code", 6, reports[0] + 1e-12)
         cycle_out = bus("l_cycle", 16, reports[0] + 1e-12)
         if got is None or cycle_out is None:
