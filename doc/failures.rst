@@ -414,11 +414,14 @@ Control point search that never settled
    after seven runs. It now stops at 2 ps a cell, times the taps once at reltol 1e-4, and scales
    the cells so that they close the period as the loop makes them.
 
-The wrapping cell is 23 ps long
-   With the cells closing the period, the interval from tap 8 to the next tap 1 is 522 ps at
-   tt, against 491 to 501 ps for the others, and the whole-circuit run shows the same 523 ps.
-   Cell 1 is driven by the dummy cell and is the slow one. Its bin 0 is 1.9 LSB wide after
-   calibration, which is the DNL of 0.9 LSB that the model reports at tt.
+The wrapping interval 23 ps long
+   The interval from tap 8 to the next tap 1 was 523 ps in the whole circuit at tt, against
+   481 to 503 ps for the others, and 554 ps in the first model, whose fit scaled the cells from
+   the dummy's tap 0 to tap 8. Tap 0's buffer drove nothing, so it was fast and its input, cell
+   1's, carried less Miller load than the other cells' inputs. The model's DNL was 0.9 to 1.3 LSB
+   and its rms error 0.55 LSB at ss. Tap 0 now carries a load like the latch array's, and the
+   fit scales the cells from cell 1's input to cell 8's output. At tt the interval is 494 ps in
+   the whole circuit and 490 ps in the model, and DNL falls to 0.28 LSB (tt) and 0.33 LSB (ss).
 
 Records that end too soon
    The line alone first stopped 2.2 ns after its start, and copy 7 at bank 7's top code had
@@ -455,3 +458,25 @@ Ripple adders at the slow corner
    path missed setup by 9.0 ns at the slow corner. The flow's own adder map took it to 4.1 ns
    after routing. The rest is one cycle of arithmetic in the readout, from the captured count
    to the reported cycle and the dead-time compare.
+
+Readout setup at the slow corner (second and third attempts at flow_setup)
+   Registering the code an edge after the decision left -3.20 ns: the sum of code, FLAG_DELAY
+   and the chain choice mapped to a ripple of majority cells. Constant lags for each chain took
+   it to -2.13 ns, where the 16-bit distance to the last report was the next ripple; a
+   saturating age count took it to -1.93 ns. Four paths were then left: the decrements of the
+   captured count, ``clear`` through a falling-edge register against the output budget, the
+   chain choice through an adder after ``q``, and the dead-time compare. A five-deep history of
+   the count, one rising-edge register for ``clear``, a table over the leading tap and the
+   compare split over two edges closed the readout alone at +0.21 ns setup and +0.11 ns hold,
+   with each report two cycles later than before.
+
+The whole logic through the flow (fourth attempt at flow_setup)
+   With ``sectick_digital`` as the top the worst path is the calibration's fine step, from the
+   selected histogram count through the error, its scaling and the bank code's clamp into the
+   bank register, -10.2 ns at the slow corner, with 421 endpoints failing. The encoder between
+   the readout's snapshot and its code register is about 10 ns on its own (-5.9 ns in a
+   separate run). The flow's repair after the clock tree ran for over half an hour without
+   gain and the first routing of 40 % utilisation did not finish in 20 minutes. Repair is now
+   left to placement, the core is at 30 %, and the two paths are to be pipelined: the fine step
+   over three cycles of its own state, and the encoder in two stages ahead of the code
+   register.

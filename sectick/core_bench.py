@@ -9,7 +9,6 @@ import os
 import re
 import resource
 import shutil
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -471,8 +470,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
-        print(f"core bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main(main, "core bench")

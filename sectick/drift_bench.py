@@ -1,7 +1,6 @@
 """Drift bench: bank codes found on the model at 27 C, tap INL of the extracted line at 57 C."""
 
 import os
-import sys
 import time
 
 import numpy as np
@@ -35,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main(main, "drift bench")

@@ -9,7 +9,6 @@ the model's sweep in its folder.
 import os
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -109,42 +108,6 @@ def locked_phases(wave, vdd, reference_node="v(ref_out)", after=SETTLED):
         if later.size == 0:
             raise spice.SimulationError(f"tap{k} has no edge after tap{k - 1}")
         chain.append(later[0])
-    rises, falls = [], []
-    for k in range(1, 9):
-        value = wave[f"v(tap{k})"]
-        up = waves.crossings(time_axis, value, vdd / 2)
-        down = waves.crossings(time_axis, value, vdd / 2, rising=False)
-        up, down = up[up > after], down[down > after]
-        if up.size == 0 or down.size == 0:
-            raise spice.SimulationError(f"tap{k} has no settled edges")
-        rises.append(float((up[-1] - reference[0]) * 1e12 % PERIOD_PS))
-        falls.append(float((down[-1] - reference[0]) * 1e12 % PERIOD_PS))
-    return rises, falls
-
-
-def locked_phases(wave, vdd, reference_node="v(ref_out)", after=SETTLED):
-    """Tap rises and falls (ps after a reference edge) of the open line, as at lock.
-
-    The open line's dummy tap to tap 8 is within a few ps of the period; the cells are scaled
-    by the same factor so that they close the period exactly, as the loop makes them.
-    """
-    time_axis = wave["time"]
-    half = vdd / 2
-    clock = waves.crossings(time_axis, wave[reference_node], half)
-    if clock.size == 0:
-        raise spice.SimulationError(f"{reference_node} never rose")
-    edges = [waves.crossings(time_axis, wave[name], half)
-             for name in ["v(xline.tap0)"] + [f"v(tap{k})" for k in range(1, 9)]]
-    start = edges[0][edges[0] > after]
-    if start.size == 0:
-        raise spice.SimulationError("the dummy tap has no settled edge")
-    chain = [start[0]]
-    for later in edges[1:]:
-        later = later[later > chain[-1]]
-        if later.size == 0:
-            raise spice.SimulationError(f"tap{len(chain)} has no edge after tap{len(chain) - 1}")
-        chain.append(later[0])
-    scale = PERIOD_PS * 1e-12 / (chain[8] - chain[0])
     rises, falls = [], []
     for k in range(1, 9):
         rise = chain[1] + scale * (chain[k] - chain[1])
@@ -370,8 +333,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main(main, "model bench")

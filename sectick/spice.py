@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 # the kit's models need HSPICE compatibility; one thread a run
@@ -66,3 +67,12 @@ def measures(log_text):
                                   log_text, re.MULTILINE):
         values[name.lower()] = float(value)
     return values
+
+
+def command_main(main, name):
+    """Run a command bench's main, and exit non-zero with one line when a simulation fails."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError, IndexError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
