@@ -53,22 +53,24 @@ xload8 tap8 vdd 0 latch_inputs
 save v(vdd) v(ref_in) v(ref_out) v(xline.c0) v(xline.c8) v(xline.tap0)
 + v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 
-* secant on vctrl for a 4 ns line, to 2 ps a cell
-let vc = vector(8)
-let dc = vector(8)
+* Secant on vctrl for a 4 ns line, to 1 ps a cell, at reltol 1e-4: at the default the
+* simulated line delay jumps by several ps as vctrl moves, and the search wandered at ff.
+option reltol=1e-4
+let vc = vector(10)
+let dc = vector(10)
 let vc[0] = 0.61
 let i = 0
-while i < 7
+while i < 9
   let vnow = vc[i]
   alter vctl dc = $&vnow
-  tran 30p 11n
+  tran 20p 11n
   let vhalf = v(vdd)[0]/2
   meas tran ta when v(xline.c0)=$&vhalf rise=2
   meas tran tb when v(xline.c8)=$&vhalf rise=2
   let dc[i] = (tb - ta)/8
   let cell_error = (dc[i] - 500p)*1e12
   set error_found = "$&cell_error"
-  if abs(dc[i] - 500p) < 2p
+  if abs(dc[i] - 500p) < 1p
     break
   end
   if i = 0
@@ -82,9 +84,6 @@ let vfound = vnow
 echo "vctrl_500ps = $&vfound"
 echo "cell_error_ps = $error_found"
 
-* The taps are timed at reltol 1e-4: at the default the simulated line delay jumps by
-* several ps as vctrl moves.
-option reltol=1e-4
 set filetype=binary
 tran 10p 11n
 write dll_taps.raw v(vdd) v(ref_in) v(ref_out) v(xline.c0) v(xline.c8) v(xline.tap0)

@@ -480,3 +480,32 @@ The whole logic through the flow (fourth attempt at flow_setup)
    left to placement, the core is at 30 %, and the two paths are to be pipelined: the fine step
    over three cycles of its own state, and the encoder in two stages ahead of the code
    register.
+
+Coarse step past one LSB at ss
+   With the line fitted exactly at code 0 and at the common code, the calibration at ss jumped
+   from code 0 to code 6 in one pass: its step took 64 counts a code, and at ss a code moves
+   every fine bin by about 98. Every fine bin then held about 1,160 counts and bin 0 only 85, so
+   each later pass failed the half-LSB check and the calibration ended in error. The coarse step
+   now takes 128 counts a code; at ss it goes 0, 3, 4, 5 and converges in 13 passes.
+
+Control point search at ff
+   At the default tolerance the open line's delay at ff scattered by about 10 ps a cell between
+   nearby control voltages, the secant wandered (535, 495, 506, 492, 497, 497, 488 ps) and the
+   core and model benches stopped. The search now runs at reltol 1e-4 and 20 ps steps, and at
+   ff it ends 0.08 ps a cell off in 76 seconds.
+
+Linear steps about the common code
+   Steps taken as central differences about the common code matched the transistors within 2
+   to 5 ps where the codes found stayed near it, but 9.7 ps at tt where bank 2 went to 15. The
+   base was also an extrapolation to code 0, through which the coarse step walks. The base is
+   now the measured line at code 0 and the steps are scaled so that the common code lands where
+   it is measured; the model then matches the transistors at its codes within 3.3, 5.0 and
+   3.5 ps rms at tt, ss and ff (runs of the line alone at the codes found, outside CI).
+
+Copies out of order in the mismatch samples
+   In both fixed-seed mismatch samples at tt the extracted line's copies came out of order:
+   at code 0 copy 2 arrived 55 ps before copy 1 and copy 6 26 ps before copy 5, and at the
+   common code by 91 and 33 ps. No pass of the calibration can then hold every fine bin, and it
+   ended in error after six and seven passes. The nominal line is ordered at every corner. The
+   cause is not yet found: the tap buffers' first stage is minimum size on slow RC edges, and
+   each bank unit is a 1.26 um MIM.

@@ -78,12 +78,15 @@ module calibration #(
     wire pass_failed = any_empty || bin_empty || (!coarse && (out_of_range || bin_range)) ||
                        (coarse && !compared && reference_valid && (mismatch || bin_mismatch));
 
-    // coarse step: about one common code for each 64 counts the widest bin lacks, at least one
+    // Coarse step: one common code for each 128 counts the widest bin lacks, at least one. A
+    // code moves every bin by 50 to 100 counts over the corners, so the step never jumps past
+    // one LSB by more than a code; jumping further leaves bin 0 under half an LSB and every
+    // later pass fails its check.
     logic [4:0] coarse_step;
     logic [5:0] coarse_next;
 
     always_comb begin
-        coarse_step = 5'((LSB_COUNTS - widest) >> 6);
+        coarse_step = 5'((LSB_COUNTS - widest) >> 7);
         if (coarse_step == '0)
             coarse_step = 5'd1;
         coarse_next = 6'(common) + 6'(coarse_step);

@@ -23,8 +23,8 @@ MODEL_RUN = ROOT / "build" / "rtl" / "model_run.vvp"
 PERIOD_PS = 4000.0
 LSB_PS = PERIOD_PS / 64
 
-# The secant in model_dll.sp stops within 2 ps a cell; a larger error means it did not converge.
-CELL_TOLERANCE_PS = 2.0
+# The secant in model_dll.sp stops within 1 ps a cell; a larger error means it did not converge.
+CELL_TOLERANCE_PS = 1.0
 
 # taps are timed once the open line has run a full cycle
 SETTLED = 5e-9
@@ -44,8 +44,9 @@ SWEEP_STEP_PS = 1
 # codes from the linearisation's base to each bank's step, either way
 STEP_CODES = 2
 
-# copy 7 is looked for this long after the straight line's estimate of it
-LATE_MARGIN = 0.4e-9
+# copy 7 is looked for this long after the straight line's estimate of it; a mismatch sample
+# moves single copies by up to about 0.1 ns
+LATE_MARGIN = 1e-9
 
 
 def run_with_include(env, deck, folder, lines, minutes=20):
@@ -98,7 +99,7 @@ def locked_phases(wave, vdd, reference_node="v(ref_out)", after=SETTLED):
     if first.size == 0 or last.size == 0:
         raise spice.SimulationError("the open line has no settled edge")
     line_delay = last[np.argmin(np.abs(last - first[0] - PERIOD_PS * 1e-12))] - first[0]
-    if abs(line_delay * 1e12 - PERIOD_PS) > 12 * CELL_TOLERANCE_PS:
+    if abs(line_delay * 1e12 - PERIOD_PS) > 16 * CELL_TOLERANCE_PS:
         raise spice.SimulationError(f"the open line is {line_delay * 1e12:.1f} ps long")
     scale = PERIOD_PS * 1e-12 / line_delay
     chain = [first[0]]
@@ -147,13 +148,15 @@ def common_code(span_low, span_high):
 
 
 def line_fit(env):
-    """The line's arrivals linearised about a common code near the ideal span, ps.
+    """The line's arrivals as a base and a step for each bank bit, ps.
 
     Delay does not grow in proportion to the bank code: the edges at the taps slow down with the
-    load and the tap buffers take longer. So each bank's step is its central difference about
-    the common code that the two end spans predict, STEP_CODES above and below with the other
-    banks at that code. Each bit's step is its binary share of its bank's, and the base is what
-    that straight line gives with every bit off.
+    load and the tap buffers take longer. The base is the line with every bank at code 0, and
+    each copy's steps are scaled so that every bank at the common code that the two end spans
+    predict lands where that run lands; the banks share that out as their central differences
+    about the common code (STEP_CODES above and below, one bank at a time) do, and each bit takes
+    its binary share of its bank's. So the model is exact at code 0, where the calibration
+    starts, and at the common code, about which it ends.
     """
     folder = env["dir"] / "line"
     ends = line.copy_arrivals(env, folder / "ends", [[0] * line.BANKS,
@@ -171,12 +174,15 @@ def line_fit(env):
     stop = max(line.STOP, latest * 1e-12 + line.HIT_AT + LATE_MARGIN)
     table = line.copy_arrivals(env, folder, settings, stop=stop) * 1e12
     up, down = table[1:1 + line.BANKS], table[1 + line.BANKS:]
-    slope = (up - down) / (2 * STEP_CODES)
+    central = (up - down) / (2 * STEP_CODES)
+    if np.any(central.sum(axis=0) <= 0):
+        raise spice.SimulationError("a copy does not move with the bank codes")
+    scale = (table[0] - ends[0]) / (centre * central.sum(axis=0))
+    slope = central * scale
     step = np.array([[slope[bank] * (1 << bit) for bit in range(line.BANK_BITS)]
                      for bank in range(line.BANKS)])
-    base = table[0] - centre * slope.sum(axis=0)
     wave = waves.read_raw(folder / "line00.raw")
-    return base, step, (wave["time"], wave["v(copy3)"]), centre, stop
+    return ends[0], step, (wave["time"], wave["v(copy3)"]), centre, stop
 
 
 # oscillator
