@@ -270,3 +270,63 @@ results table.
        part of every bin edge the core bench uses, and the model bench measures it at its own
        corner with its own tap and copy edges.
      - Row model_agreement (model bench, every corner).
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+The model bench, the calibration logic and the stock flow were read against the circuits and run
+outside CI at tt, ss and ff before the landing's clean-clone run. Each finding names the run that
+showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - serious
+     - Bank steps taken from code 0 and added missed the extracted line by 33 to 47 ps at the
+       codes found at tt, because the line slows faster than its bank load grows.
+     - The base is the line at code 0 and the steps are scaled so that the common code lands
+       where it is measured.
+     - Row model_agreement (model bench, every corner).
+   * - M2
+     - serious
+     - Tap 0 drove no load, so cell 1 saw less Miller load than cells 2 to 8 and the interval
+       from tap 8 to the next tap 1 was 523 ps in the whole circuit at tt. The model's DNL was
+       0.9 to 1.3 LSB in that bin.
+     - Tap 0 carries a load like the latch array's (delay_line).
+     - Rows dll_lock, dll_phase_error, function and the stretch row dnl.
+   * - M3
+     - serious
+     - The coarse step took 64 counts a code and jumped from code 0 to 6 at ss, past one LSB,
+       leaving bin 0 under half an LSB, so every later pass failed and calibration ended in error.
+     - The coarse step takes 128 counts a code.
+     - Row tap_inl at ss (model bench) and the logic bench's converge cases.
+   * - M4
+     - serious
+     - In the fixed-seed mismatch samples at tt the extracted line's copies arrive out of order
+       by up to 91 ps, so no calibration pass holds every fine bin.
+     - Not found yet; the line's first buffer stage and its MIM units are the suspects.
+     - Row rms_error, in the pending list.
+   * - M5
+     - serious
+     - The calibration's fine step and the encoder are each one cycle of 10 to 15 ns at the
+       slow corner, against the 4 ns period of the logic's clock.
+     - The readout alone now closes; the fine step and the encoder are to be pipelined.
+     - Rows flow_setup and flow_hold, in the pending list.
+   * - M6
+     - minor
+     - The core bench places its hits from the lock run's taps, which come 33 ps (tt) and 55 ps
+       (ss) later than in the whole circuit, so at ss every code of the short set reads one
+       high and only the function row's fitted common offset makes it exact.
+     - Open. The lock run's tap loads are now latch input devices with their drains high and
+       tails off, which did not close the gap; the taps are timed in the whole circuit while the
+       hits come, and tap1_placement_ps prints the gap. Timing them in a short idle run of the
+       whole circuit before the hits, as the bench did before, is the fix, at 4 to 7 CPU minutes
+       a corner.
+     - tap1_placement_ps and hits.txt of the core bench at every corner.

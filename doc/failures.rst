@@ -509,3 +509,20 @@ Copies out of order in the mismatch samples
    ended in error after six and seven passes. The nominal line is ordered at every corner. The
    cause is not yet found: the tap buffers' first stage is minimum size on slow RC edges, and
    each bank unit is a 1.26 um MIM.
+
+Hits placed from the lock run's taps
+   Without the idle whole-circuit run, the core bench places its hits from the taps of its lock
+   run. With grounded gate loads on the taps these came 60 ps later than in the whole circuit
+   at ss; with latch input devices whose drains are high and tails off, 33 ps at tt and 55 ps at
+   ss. At ss every code of the short set then reads one high, and the function row is met only
+   through its fitted common offset. The bench prints the gap as tap1_placement_ps; an idle
+   whole-circuit run before the hits is the fix.
+
+CI time of the model, logic and flow landing
+   The clean-clone run of commit 360c779 took 284.3 CPU minutes in 49.3 minutes, against 200
+   and 35. The core bench's runs summed 92 minutes, the model bench's nine runs 59 (six of them
+   mismatch samples that give no figure while the line's mismatch is open), the dll bench's
+   four lock runs 44 and the flow 15 (32 CPU minutes). The first clean-clone run of the landing,
+   on commit cf3176e, was stopped after the model and core benches failed at ff and in the
+   samples; its flow figures (setup -11.2 ns, hold -0.52 ns, no routing violation) are the
+   first of the whole logic.

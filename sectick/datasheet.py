@@ -22,6 +22,8 @@ NETLIST = {
     "model": "model (schematic DLL, extracted line)", "drift": "extracted line",
     "rtl": "logic simulation", "flow": "routed logic",
 }
+# rows whose bench simulates more than one kind of netlist
+ROW_NETLIST = {"tap_inl": "extracted line at the codes found on the model"}
 CORNERS = ["tt", "ss", "ff"]
 
 
@@ -86,7 +88,8 @@ def table(values, run):
         least = f"{min(margins):.4g}" if margins else "not measured"
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
         lines.append(f"| {name} | {row['limit']} | {' | '.join(cells)} | {'; '.join(others)} | "
-                     f"{row['unit']} | {least} | {NETLIST.get(row['bench'], row['bench'])} | "
+                     f"{row['unit']} | {least} | "
+                     f"{ROW_NETLIST.get(row['name'], NETLIST.get(row['bench'], row['bench']))} | "
                      f"{row['bench']} bench, {run} |")
     return "\n".join(lines)
 

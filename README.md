@@ -23,90 +23,120 @@ of Solid-State Circuits, 1999, Sections II and III.
 
 ## Results
 
-The figures below come from `signoff sim signoff/sectick.toml BENCH --corner C` runs of this
-commit's circuits, one bench and corner at a time. The RC line is drawn (`layout/rc_line.tcl`) and
-every rc_line figure, in the whole circuit too, is simulated on Magic's resistance and capacitance
-extraction of it; every other block is its schematic. Rows missed or not built yet stand in
-`signoff/pending`, and `doc/failures.rst` records the attempts behind each miss. The ring figures
-at every corner were taken again by this landing's CI run and read the same.
+The table and every figure below whose paragraph names no other run come from the clean-clone
+`.ci/run` of commit 360c779 (empty HOME), which runs `signoff run` on `signoff/sectick.toml` and `signoff/rcline.toml`. The RC line is drawn
+(`layout/rc_line.tcl`) and every rc_line figure, in the whole circuit and the model too, is
+simulated on Magic's resistance and capacitance extraction of it; every other block is its
+schematic. The model rows are figures of the real-number model fitted at each corner, except
+tap_inl, which is measured on the extracted line at the codes that the calibration found on the
+model. The table is made from that run's `values.csv` by `sectick/datasheet.py`, and
+`doc/datasheet.md` carries the same one. Rows missed stand in `signoff/pending`, and
+`doc/failures.rst` records the attempts behind each miss.
 
-| row | limit | tt | ss | ff | netlist | status |
-|---|---|---|---|---|---|---|
-| dll_lock (cycles) | at most 100 | 88 | 77 | 59 | schematic | met |
-| dll_phase_error (ps) | at most 20 | 3.8 | 1.6 | 0.5 | schematic | met |
-| dll_wander (ps peak to peak) | at most 31.25 | 17.6 | 13.4 | 15.1 | schematic | met |
-| dll_lock_cold (cycles, ss at -40 C) | at most 80 | | 52 | | schematic | met |
-| dll_short_edge_cold (ns, ss at -40 C) | at most 3.6 | | 3.43 | | schematic | met |
-| long_edge_swing (V) | at least 1.45 | 1.87 | 1.70 | 2.03 | schematic | met |
-| long_edge_swing_hot (V, ff at 105 C) | at least 1.45 | | | 2.03 | schematic | met |
-| tap_duty_low, tap_duty_high | 0.25 to 0.75 | 0.50-0.50 | 0.50-0.50 | 0.50-0.51 | schematic | met |
-| cell_mismatch (ps, sigma of 30, at the taps) | at most 15 | 9.62 | | | schematic | met |
-| detector_offset (ps, three sigma of 30) | at most 8 | 6.26 | | | schematic | met |
-| span_min (ps) | at most 306 | 187.6 | 243.3 | 146.9 | extracted | met |
-| span_max (ps) | at least 569 | 941.8 | 1455.8 | 619.3 | extracted | met |
-| ring_low (MHz) | at most 20 | 12.1 | 11.9 | 12.5 | schematic | met |
-| ring_high (MHz) | at least 60 | 76.8 | 75.3 | 78.5 | schematic | met |
-| ring_start (ns) | at most 100 | 43.9 | 45.5 | 40.8 | schematic | met |
-| function_typ (LSB) | at most 1 | 1 | | | extracted line | met |
-| function (LSB) | at most 1 | 1 | 1 | 1 | extracted line | met |
-| power (mW) | at most 1.5 | 1.23 | | | extracted line | met |
-| copy_states (copies) | 0 | 0 | 0 | 0 | extracted line | met |
-| dead_time_pair, hit_cycle (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted line | met |
-| flag_margin (LSB) | at least 4 | 16.5 | 18.6 | 14.9 | extracted line | met |
-| tap_inl, rms_error, model_agreement, dnl, tap_inl_drift | | | | | | not built, pending |
-| logic_bench, logic_reset, flow rows | | | | | | not built, pending |
+| row | limit | tt | ss | ff | other | unit | least margin | simulated | run |
+|---|---|---|---|---|---|---|---|---|---|
+| dll_lock | at most 100 | 88 | 77 | 64 |  | cycles | 12 | schematic | dll bench, clean-clone CI run of 360c779 |
+| dll_phase_error | at most 20 | 3.45 | 2.019 | 1.331 |  | ps | 16.55 | schematic | dll bench, clean-clone CI run of 360c779 |
+| dll_wander | at most 31.25 | 17.6 | 11.93 | 18.63 |  | ps | 12.62 | schematic | dll bench, clean-clone CI run of 360c779 |
+| cell_mismatch | at most 15 |  |  |  | 6.961 (tt, sigma of 30 samples) | ps | 8.039 | schematic | dll_mismatch bench, clean-clone CI run of 360c779 |
+| span_min | at most 306 | 187.6 | 243.2 | 146.9 |  | ps | 62.76 | extracted line | rcline bench, clean-clone CI run of 360c779 |
+| span_max | at least 569 | 941.8 | 1456 | 619.3 |  | ps | 50.28 | extracted line | rcline bench, clean-clone CI run of 360c779 |
+| ring_low | at most 20 | 12.1 | 11.94 | 12.52 |  | MHz | 7.483 | schematic | ring bench, clean-clone CI run of 360c779 |
+| ring_high | at least 60 | 76.83 | 75.28 | 78.51 |  | MHz | 15.28 | schematic | ring bench, clean-clone CI run of 360c779 |
+| ring_start | at most 100 | 43.91 | 45.47 | 40.84 |  | ns | 54.53 | schematic | ring bench, clean-clone CI run of 360c779 |
+| function_typ | at most 1 | 0 |  |  |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| function | at most 1 | 0 | 0 | 0 |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| power | at most 1.5 | 1.269 |  |  |  | mW | 0.2314 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| tap_inl | at most 0.5 | 0.0593 | 0.0424 | 0.0088 |  | LSB | 0.4407 | extracted line at the codes found on the model | model bench, clean-clone CI run of 360c779 |
+| rms_error | at most 0.6 |  |  |  |  | LSB | not measured | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
+| model_agreement | at most 8 | 0.77 | 2.552 | 2.31 |  | ps | 5.448 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
+| dnl (stretch) | at most 0.5 | 0.248 | 0.2 | 0.216 |  | LSB | 0.252 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
+| tap_inl_drift (stretch) | at most 0.5 | 0.1032 |  |  |  | LSB | 0.3968 | extracted line | drift bench, clean-clone CI run of 360c779 |
+| logic_bench | at most 0 | 0 |  |  |  | failures | 0 | logic simulation | rtl bench, clean-clone CI run of 360c779 |
+| logic_reset | at most 0 | 0 |  |  |  | outputs | 0 | logic simulation | rtl bench, clean-clone CI run of 360c779 |
+| flow_routed | at most 0 | 0 |  |  |  | violations | 0 | routed logic | flow bench, clean-clone CI run of 360c779 |
+| flow_setup | at least 0 | -9.749 |  |  |  | ns | -9.749 | routed logic | flow bench, clean-clone CI run of 360c779 |
+| flow_hold | at least 0 | -0.5255 |  |  |  | ns | -0.5255 | routed logic | flow bench, clean-clone CI run of 360c779 |
+| copy_states | at most 0 | 0 | 0 | 0 |  | copies | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| dead_time_pair | at most 0 | 0 | 0 | 0 |  | errors | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| hit_cycle | at most 0 | 0 | 0 | 0 |  | hits | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| dll_lock_cold | at most 80 |  |  |  | 52 (ss temp=-40) | cycles | 28 | schematic | dll bench, clean-clone CI run of 360c779 |
+| dll_short_edge_cold | at most 3.6 |  |  |  | 3.432 (ss temp=-40) | ns | 0.1681 | schematic | dll_range bench, clean-clone CI run of 360c779 |
+| long_edge_swing | at least 1.45 | 1.867 | 1.7 | 2.029 |  | V | 0.2501 | schematic | dll_range bench, clean-clone CI run of 360c779 |
+| long_edge_swing_hot | at least 1.45 |  |  |  | 2.026 (ff temp=105) | V | 0.5762 | schematic | dll_range bench, clean-clone CI run of 360c779 |
+| tap_duty_low | at least 0.25 | 0.5026 | 0.4961 | 0.5035 |  |  | 0.2461 | schematic | dll bench, clean-clone CI run of 360c779 |
+| tap_duty_high | at most 0.75 | 0.5038 | 0.5 | 0.5051 |  |  | 0.2449 | schematic | dll bench, clean-clone CI run of 360c779 |
+| flag_margin | at least 4 | 23.77 | 21.02 | 25.4 |  | LSB | 17.02 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| detector_offset | at most 8 |  |  |  | -7.721, 6.256 (tt, 3sigma of 30 samples) | ps | 1.744 | schematic | pd_offset bench, clean-clone CI run of 360c779 |
 
-The goal phase_error_with_offset_ps (at most 20 ps) is the worst phase error plus the detector's
-offset, 3.8 + 6.3 = 10.1 ps.
+In that run sectick's sign-off was SIGNOFF OPEN: 28 of its 31 rows were met, and the three open
+rows stand in `signoff/pending` (rms_error, with no figure from any mismatch sample, and
+flow_setup and flow_hold of the whole logic). The goal phase_error_with_offset_ps was 9.71 ps
+(at most 20), and the three planted faults (two in the hit oscillator, one in the calibration
+logic) were each caught by their row. rcline's sign-off was SIGNOFF PASS. The stretch rows dnl (0.20 to 0.25 LSB) and
+tap_inl_drift (0.10 LSB) were met.
 
 The DLL is a line of half-cells: a starved inverter, a static inverter that sharpens its slow
-node, and a driver, so that the tap buffers and the detector see edges of about 80 ps (76 ps from
-10 to 90 % at cell 4 in the dll_mismatch run at tt). The dll bench locks it from reset, runs until
-the lock flag and then 40 more cycles, and reads lock and wander from vctrl and the measured delay
-gain. The dll_range bench holds vctrl at each compliance edge, 0.5 V inside each rail, and prints
-the line delay, the smallest tap swing and the pump's tracking currents there. Each dll figure
-above is one `signoff sim` run at the corner's own temperature (`--at temp=27`, `105` or `-40`),
-and the slow-cold and fast-hot rows runs at ss, -40 C and ff, 105 C. At lock the delay gain is
-18.1, 11.7 and 25.1 ps/mV at tt, ss and ff, and the tracking current, a replica of the control
-leg, steps the line by 2.2, 1.7 and 3.1 ps a cycle. The DLL draws 1.10 mW at tt in the dll bench,
-clock buffer and tap loads included (0.94 mW at ss, 1.37 mW at ff). cell_mismatch and
-detector_offset are 30-sample runs at tt (`--samples 30 -j 2`). The detector alone draws 49.5 uA
-at 250 MHz and its systematic offset at tt is within the bisection's 0.24 ps step (pd_offset, no
-mismatch).
+node, and a driver, so that the tap buffers and the detector see edges of about 80 ps. Tap 0,
+the dummy cell's, now carries a load like the latch array's, so that cell 1 drives the same
+Miller load as the others. Before that the interval from tap 8 to the next tap 1 was 523 ps in
+the whole circuit at tt; with it the intervals are 494 to 504 ps (the core bench's tt run in
+CI, taps timed while the hits come). The dll bench locks the DLL from reset, runs until the lock flag and then 40 more
+cycles, and reads lock and wander from vctrl and the measured delay gain. The dll_range bench
+holds vctrl at each compliance edge, 0.5 V inside each rail. cell_mismatch and detector_offset
+are 30-sample runs at tt.
 
-The whole-circuit figures come from `signoff sim signoff/sectick.toml core --corner C` at tt, ss
-and ff with the short hit set that CI runs (codes 31 and 63, a pair inside the dead time and one
-hit after it). The bench took 40, 33 and 59 minutes with other runs beside it, of which the whole-
-circuit run was 23, 18 and 30 CPU minutes and the bench in all 39, 32 and 57 CPU minutes. Every
-hit is reported in its own cycle. Each code that is one LSB off (20 and 43 at every corner) has a
-copy 1 to 19 ps from a tap's decision point, from the uneven fine bins of a common bank code (span
-430.1, 415.3 and 425.0 ps against 437.5 ps); the per-tap trim of the calibration removes that. At
-tt the latch decides 25.9 ps after a tap's mid-rail crossing, tap 1 decides 1140 ps after the
-logic clock and copy 7 reaches the flag 194 ps later, and the smallest flag margin against
-FLAG_DELAY = 31 is 16.5 LSB. Power is 1.23 mW at tt (1.05 mW at ss and 1.53 mW at ff, where the
-power row does not apply).
+The model bench fits the model at each corner and runs the calibration logic on it in Icarus.
+In CI it found its codes in 15, 12 and 20 passes at tt, ss and ff, and at those codes the
+extracted line's tap INL is 0.059, 0.042 and 0.009 LSB, while the model's 64 bin edges lie
+within 0.77, 2.55 and 2.31 ps rms of the transistors' (the open line's tap crossings, the
+latch's decision offset, and the copy arrivals of the extracted line at the codes found). Over a
+1 ps sweep of one period the calibrated model reads an rms error of 0.31, 0.30 and 0.32 LSB,
+quantisation included, and a DNL of 0.25, 0.20 and 0.22 LSB (stretch row met). The drift
+bench's codes found at 27 C keep the tap INL at 0.10 LSB at 57 C (stretch row met). No
+fixed-seed mismatch sample gives an rms error: the extracted line's copies come out of order by
+up to 90 ps there, and the calibration ends in error (see `signoff/pending` and
+doc/failures.rst). The model's jitter is a 1 ps placeholder and its wander the dll bench's
+figure, not yet a `.noise` estimate. One model run costs about 6 CPU minutes at tt, mostly the
+line alone at 17 settings and the DLL's control point search.
 
-The full sweep at ss (`make sweep CORNER=ss`: codes 0, 9, 18, 29 to 31, 35, 44, 53 and 61 to 63,
-the pair and one more hit, in two whole-circuit runs) reported every hit in its own cycle, the
-pair as one report and an overrun, and a smallest flag margin of 16.7 LSB. Codes 29 to 31 and 61
-to 63 read exactly. Five of its fourteen converted hits (9, 18, 35, 43 and 44) read one LSB low,
-each with a copy 1 to 9 ps from a tap's decision point, and the other nine exactly. The bench
-took 67 CPU minutes.
+The whole-circuit bench trims every tap by the calibration on the model fitted at its own corner
+(hits.txt in each run's folder lists the codes), locks the
+DLL alone from reset beside it, and converts codes 31 and 63, a pair inside the dead time and
+one hit after it, from that locked state. In CI every hit was reported in its own cycle with no
+copy-state, pair or cycle error, at a smallest flag margin of 23.8, 21.0 and 25.4 LSB at
+tt, ss and ff. The codes read exactly at tt and ff; at ss all three read one
+high because the hits were placed from the lock run's taps, which come 55 ps later than the
+whole circuit's (34 ps at tt, 25 ps at ff), and the function row's fitted common offset absorbs that (see
+the design review, M6). Power is 1.27 mW at tt (1.08 mW at ss and 1.57 mW at ff, where the
+row does not apply). The bench took 29, 25 and 38 minutes beside the other runs, of
+which the whole-circuit run was 17.9, 14.2 and 24.0 CPU minutes.
 
-The crossings (`make crossings`, doc/crossings.rst) meet every dll, ring, latch, span and
-detector row at all five crossings. There the line's long edge is 4.38 ns at fast-hot, low
-supply, just under the 4.4 ns the architecture budgets for it and above the 4 ns period, and its
-short edge is 3.43 ns at slow-cold.
+The logic bench (`rtl`) runs every case without a failure and the reset test of
+`sectick_digital` leaves no output unknown. The stock flow routes `sectick_digital` with no
+violation, but misses setup by 9.7 ns at the slow corner and hold by 0.53 ns: the calibration's
+fine step and the encoder are each one long cycle (see `signoff/pending`). The readout alone,
+pipelined so that each report comes two cycles later than before, closed at +0.21 ns setup and
++0.11 ns hold in its own flow run. The picture is the routed
+`sectick_digital` of that CI run, drawn by `layout/render.py` from its final GDS.
 
-CI's time. The half-cell line costs the simulator about twice the Newton iterations at ff that it
-costs at ss, so a whole-circuit run costs about 16 CPU seconds a nanosecond at ff against 9 at tt
-on a quiet machine. In this commit's separate runs the core bench took 39, 32 and 57 CPU minutes
-at tt, ss and ff, the four dll runs 9 to 17 each, the 30 dll_mismatch samples 21 and the 30
-pd_offset samples 15. The clean-clone `.ci/run` of this landing (empty HOME) ended with exit 0,
-SIGNOFF OPEN for sectick with only the eight rows of the model, logic and flow parts open, all
-pending, and SIGNOFF PASS for rcline. It took 210.7 CPU minutes in 65.4 minutes, over the 200
-CPU minutes CI may take (a `make sweep` ran beside it for its first half hour). The core bench's
-lock and idle runs, 12 to 27 CPU minutes a corner before the first hit, are the next saving.
+![routed logic](doc/flow_layout.png)
+
+The full sweep at ss (`make sweep CORNER=ss`) was last run at the previous landing, on a common
+bank code and before tap 0's load: every hit came in its own cycle, the pair gave one report and
+an overrun, codes 29 to 31 and 61 to 63 read exactly and five of fourteen read one LSB low. The
+crossings (`make crossings`, doc/crossings.rst) were also run at the previous landing, where
+every dll, ring, latch, span and detector row was met at all five crossings; neither has been
+rerun with tap 0's load or the two-cycle-later report.
+
+CI's time. The clean-clone run took 284.3 CPU minutes in 49.3 minutes on this machine's 8
+cores, over the 200 CPU minutes and 35 minutes it may take. Summed over each bench's runs, by
+the times of their files, the core bench took 92 minutes (its whole-circuit runs 18, 14 and 24
+CPU minutes), the model bench's nine runs 59, the dll bench's four lock runs 44, the
+dll_mismatch and pd_offset samples 16 and 15, the flow 15 (32 CPU minutes on four cores), and
+the other benches under 8 each. The model bench's sample runs (about 6 CPU minutes each, giving
+no figure while the line's mismatch is open), the flow's routing and the dll bench's lock tail
+are the next savings.
 
 The line's copy spacings at each corner's trim code lie within 57.7 to 63.4 ps (rcline,
 extracted). The drawn line is 10,211 um2 and is clean in both DRC decks and matches its

@@ -86,8 +86,8 @@ once the banks above it are fixed, by up to 8 - k codes a pass and in either dir
 pass is checked, and a failed pass is retried at the next oscillator setting. A calibration
 takes at most 64 passes; it ends with `error` if it runs out of passes or loses lock.
 
-At tt the model calibrates in 12 passes, about 12 x 8,192 hits at one hit in 13.5 cycles, or
-5.3 ms.
+In the clean-clone CI run of commit 360c779 the model calibrated in 15, 12 and 20 passes at tt,
+ss and ff. At one hit in 13.5 reference cycles, 15 passes of 8,192 hits take 6.6 ms.
 
 ## Results
 
@@ -99,10 +99,48 @@ extracted line, except tap_inl, which is measured on the extracted line at the c
 calibration found on the model.
 
 <!-- results table: made by `python3 -m sectick.datasheet VALUES RUN` from the sign-off run it names -->
-RESULTS_TABLE
+| row | limit | tt | ss | ff | other | unit | least margin | simulated | run |
+|---|---|---|---|---|---|---|---|---|---|
+| dll_lock | at most 100 | 88 | 77 | 64 |  | cycles | 12 | schematic | dll bench, clean-clone CI run of 360c779 |
+| dll_phase_error | at most 20 | 3.45 | 2.019 | 1.331 |  | ps | 16.55 | schematic | dll bench, clean-clone CI run of 360c779 |
+| dll_wander | at most 31.25 | 17.6 | 11.93 | 18.63 |  | ps | 12.62 | schematic | dll bench, clean-clone CI run of 360c779 |
+| cell_mismatch | at most 15 |  |  |  | 6.961 (tt, sigma of 30 samples) | ps | 8.039 | schematic | dll_mismatch bench, clean-clone CI run of 360c779 |
+| span_min | at most 306 | 187.6 | 243.2 | 146.9 |  | ps | 62.76 | extracted line | rcline bench, clean-clone CI run of 360c779 |
+| span_max | at least 569 | 941.8 | 1456 | 619.3 |  | ps | 50.28 | extracted line | rcline bench, clean-clone CI run of 360c779 |
+| ring_low | at most 20 | 12.1 | 11.94 | 12.52 |  | MHz | 7.483 | schematic | ring bench, clean-clone CI run of 360c779 |
+| ring_high | at least 60 | 76.83 | 75.28 | 78.51 |  | MHz | 15.28 | schematic | ring bench, clean-clone CI run of 360c779 |
+| ring_start | at most 100 | 43.91 | 45.47 | 40.84 |  | ns | 54.53 | schematic | ring bench, clean-clone CI run of 360c779 |
+| function_typ | at most 1 | 0 |  |  |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| function | at most 1 | 0 | 0 | 0 |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| power | at most 1.5 | 1.269 |  |  |  | mW | 0.2314 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| tap_inl | at most 0.5 | 0.0593 | 0.0424 | 0.0088 |  | LSB | 0.4407 | extracted line at the codes found on the model | model bench, clean-clone CI run of 360c779 |
+| rms_error | at most 0.6 |  |  |  |  | LSB | not measured | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
+| model_agreement | at most 8 | 0.77 | 2.552 | 2.31 |  | ps | 5.448 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
+| dnl (stretch) | at most 0.5 | 0.248 | 0.2 | 0.216 |  | LSB | 0.252 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
+| tap_inl_drift (stretch) | at most 0.5 | 0.1032 |  |  |  | LSB | 0.3968 | extracted line | drift bench, clean-clone CI run of 360c779 |
+| logic_bench | at most 0 | 0 |  |  |  | failures | 0 | logic simulation | rtl bench, clean-clone CI run of 360c779 |
+| logic_reset | at most 0 | 0 |  |  |  | outputs | 0 | logic simulation | rtl bench, clean-clone CI run of 360c779 |
+| flow_routed | at most 0 | 0 |  |  |  | violations | 0 | routed logic | flow bench, clean-clone CI run of 360c779 |
+| flow_setup | at least 0 | -9.749 |  |  |  | ns | -9.749 | routed logic | flow bench, clean-clone CI run of 360c779 |
+| flow_hold | at least 0 | -0.5255 |  |  |  | ns | -0.5255 | routed logic | flow bench, clean-clone CI run of 360c779 |
+| copy_states | at most 0 | 0 | 0 | 0 |  | copies | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| dead_time_pair | at most 0 | 0 | 0 | 0 |  | errors | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| hit_cycle | at most 0 | 0 | 0 | 0 |  | hits | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| dll_lock_cold | at most 80 |  |  |  | 52 (ss temp=-40) | cycles | 28 | schematic | dll bench, clean-clone CI run of 360c779 |
+| dll_short_edge_cold | at most 3.6 |  |  |  | 3.432 (ss temp=-40) | ns | 0.1681 | schematic | dll_range bench, clean-clone CI run of 360c779 |
+| long_edge_swing | at least 1.45 | 1.867 | 1.7 | 2.029 |  | V | 0.2501 | schematic | dll_range bench, clean-clone CI run of 360c779 |
+| long_edge_swing_hot | at least 1.45 |  |  |  | 2.026 (ff temp=105) | V | 0.5762 | schematic | dll_range bench, clean-clone CI run of 360c779 |
+| tap_duty_low | at least 0.25 | 0.5026 | 0.4961 | 0.5035 |  |  | 0.2461 | schematic | dll bench, clean-clone CI run of 360c779 |
+| tap_duty_high | at most 0.75 | 0.5038 | 0.5 | 0.5051 |  |  | 0.2449 | schematic | dll bench, clean-clone CI run of 360c779 |
+| flag_margin | at least 4 | 23.77 | 21.02 | 25.4 |  | LSB | 17.02 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
+| detector_offset | at most 8 |  |  |  | -7.721, 6.256 (tt, 3sigma of 30 samples) | ps | 1.744 | schematic | pd_offset bench, clean-clone CI run of 360c779 |
 <!-- end of results table -->
 
 ## Curves
+
+The first three curves come from runs of `make curves` (benches/curves.toml) made before tap 0
+got its load in the delay line; the DNL, INL and transfer curves come from the model bench's tt
+run in the clean-clone CI run of commit 360c779.
 
 Lock from reset at tt (dll bench, schematic):
 
