@@ -526,3 +526,10 @@ CI time of the model, logic and flow landing
    on commit cf3176e, was stopped after the model and core benches failed at ff and in the
    samples; its flow figures (setup -11.2 ns, hold -0.52 ns, no routing violation) are the
    first of the whole logic.
+
+End run cut at ss
+   Reading the CI run's waveforms at ss, the line's end run with every bank at its top code
+   stopped at 5.0 ns with copy 7 at 1.02 V: its mid-rail crossing, at 4.984 ns, was found with
+   16 ps to spare, and in both mismatch samples it was not found. The end run now lasts 5.6 ns.
+   The nominal runs near the trim codes end about 1.1 ns after copy 7's crossing, with every
+   copy at the rail and edges of 120 ps.

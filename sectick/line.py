@@ -16,9 +16,10 @@ TOP_CODE = 2 ** BANK_BITS - 1
 COPIES = 8
 
 # The hit crosses mid-rail near 0.45 ns. Copy 7 comes at most about 2 ns later near the trim
-# codes, and up to 3.7 ns later with every bank at its top code at ss.
+# codes, and up to 4.6 ns later with every bank at its top code at ss, where it had not reached
+# the rail at 5 ns.
 STOP = 2.7e-9
-LONG_STOP = 5e-9
+LONG_STOP = 5.6e-9
 HIT_AT = 0.45e-9
 STEP = 20e-12
 
