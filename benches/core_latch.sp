@@ -15,6 +15,12 @@ xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xlatch tap copy vpwr q vref vpwr 0 hit_latch
 cq q 0 6f
 
+* the hit flag: the same cell with its data high, on the same copy, into its wire, cleared
+* before the copy comes as the readout clears it
+vclear clear_b 0 pwl(0 0 0.3n 0 0.35n {vdd})
+xflag vpwr copy clear_b flag vref vpwr 0 hit_latch
+cflag flag 0 6f
+
 * The recorded tap edge crosses mid-rail at 1 ns; the decision is read at 2.4 ns.
 .tran 2p 2.5n
 
@@ -27,6 +33,9 @@ reset
 run
 let half = v(vpwr)[0] / 2
 set half = "$&half"
+meas tran flag_at trig v(copy) val=$half rise=1 targ v(flag) val=$half rise=1
+let flag_delay_ps = flag_at * 1e12
+echo "flag_delay_ps = $&flag_delay_ps"
 meas tran q_low find v(q) at=2.4n
 set read_low = "$&q_low"
 alterparam skew = 150p

@@ -41,10 +41,11 @@ def replay_source(name, node, time_axis, value, vdd, skew=""):
 
 
 def decision(env, tap, copy, folder):
-    """Decision offset and aperture of a latch, in seconds.
+    """Decision offset and aperture of a latch, and the hit flag's delay, in seconds.
 
     The offset is the copy's mid-rail crossing less the tap's at which the latch reads the tap
     high; tap and copy are (time, value) records of one tap and one copy at the latch inputs.
+    The flag delay runs from the copy's mid-rail crossing to the flag's.
     """
     vdd = env["vdd"]
     folder = Path(folder)
@@ -59,6 +60,7 @@ def decision(env, tap, copy, folder):
     try:
         low, high = values["end_low_v"], values["end_high_v"]
         offset, aperture = values["decision_offset_ps"], values["aperture_ps"]
+        flag = values["flag_delay_ps"]
     except KeyError as missing:
         raise spice.SimulationError(f"decision run: no {missing}") from None
     if not (low < vdd / 2 < high):
@@ -68,4 +70,6 @@ def decision(env, tap, copy, folder):
         raise spice.SimulationError(f"decision run: offset {offset:.1f} ps at the window's edge")
     if not 0 <= aperture < 10:
         raise spice.SimulationError(f"decision run: aperture {aperture:.3f} ps")
-    return offset * 1e-12, aperture * 1e-12
+    if not 0 < flag < 1000:
+        raise spice.SimulationError(f"decision run: flag delay {flag:.1f} ps")
+    return offset * 1e-12, aperture * 1e-12, flag * 1e-12

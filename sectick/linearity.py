@@ -95,6 +95,18 @@ def code_density(counts):
     return _density(CODES * counts / counts.sum())
 
 
+def hit_density(codes, least=16 * CODES):
+    """Widths, DNL and INL (as code_density) from the codes of hits at random phases.
+
+    This is the calibration's own view of the bins. A code's width is only as good as its count,
+    so fewer than `least` hits are refused.
+    """
+    codes = _codes(codes)
+    if codes.size < least:
+        raise ValueError(f"{codes.size} hits are too few for a code density of {CODES} codes")
+    return code_density(np.bincount(codes, minlength=CODES))
+
+
 def sweep_density(phases_ps, codes, period_ps=PERIOD_PS):
     """Widths, DNL and INL (as code_density) from a sweep of hit phases and their codes.
 

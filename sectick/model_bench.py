@@ -1,20 +1,19 @@
 """Model bench: fits the real-number model to this corner's blocks, calibrates it, judges it.
 
-signoff runs this once for each corner and mismatch sample. The decks are the plain files
-benches/model_*.sp and benches/line_alone.sp, each with a generated include. It prints
-tap_inl_lsb, rms_error_lsb, dnl_lsb and edge_rms_ps, and leaves model_params.txt, the codes and
-the model's sweep in its folder.
+signoff runs this once for each corner and mismatch sample. It leaves model_params.txt, the
+codes and the model's random hits in its folder.
 """
 
 import os
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from sectick import latch, linearity, line, spice, waves
+from sectick import circuit, latch, linearity, line, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -23,23 +22,21 @@ MODEL_RUN = ROOT / "build" / "rtl" / "model_run.vvp"
 PERIOD_PS = 4000.0
 LSB_PS = PERIOD_PS / 64
 
-# The secant in model_dll.sp stops within 1 ps a cell; a larger error means it did not converge.
-CELL_TOLERANCE_PS = 1.0
-
-# taps are timed once the open line has run a full cycle
-SETTLED = 5e-9
-
-# Copy 7's arrival to the flag at the synchroniser, and the lock time, from the core and dll
-# benches at each corner; the model bench does not run the flag path or the loop.
-FLAG_PS = {"tt": 1000.0, "ss": 1250.0, "ff": 800.0}
-LOCK_CYCLES = {"tt": 88, "ss": 77, "ff": 59}
-
-# Wander is the dll bench's peak-to-peak figure at each corner. Jitter of one decision is a
-# placeholder of 1 ps rms until a .noise estimate of the tap and copy buffers is run.
-WANDER_PS = {"tt": 17.6, "ss": 13.4, "ff": 15.1}
+# Jitter of one decision is a placeholder of 1 ps rms until a .noise estimate of the tap and
+# copy buffers is run.
 JITTER_PS = 1.0
 
-SWEEP_STEP_PS = 1
+# The lock run lasts this many cycles from reset: lock comes within 100, and the cycles after
+# it give the wander trace.
+LOCK_RUN_CYCLES = 124
+
+# random hits on the calibrated model, for code density and rms error
+HITS = 65536
+
+# The whole circuit's run for the bin edges: idle from the lock run's state, then one hit at
+# the middle of a cycle, recorded until every copy is at the rail.
+EDGE_HIT_CYCLE = 6
+EDGE_RECORD = 4e-9
 
 # codes from the linearisation's base to each bank's step, either way
 STEP_CODES = 2
@@ -58,82 +55,6 @@ def run_with_include(env, deck, folder, lines, minutes=20):
             f".include {env['header']}", f".include {env['netlist']}"]
     (folder / f"{deck}.inc").write_text("\n".join(head + lines) + "\n")
     return spice.run(folder, deck, minutes)
-
-
-# DLL
-
-def tap_phases(wave, vdd, reference_node="v(ref_out)", after=SETTLED):
-    """Rising and falling mid-rail phase of each tap after a reference edge, ps."""
-    time_axis = wave["time"]
-    reference = waves.crossings(time_axis, wave[reference_node], vdd / 2)
-    if reference.size == 0:
-        raise spice.SimulationError("the reference never rose")
-    rises, falls = [], []
-    for k in range(1, 9):
-        value = wave[f"v(tap{k})"]
-        up = waves.crossings(time_axis, value, vdd / 2)
-        down = waves.crossings(time_axis, value, vdd / 2, rising=False)
-        up, down = up[up > after], down[down > after]
-        if up.size == 0 or down.size == 0:
-            raise spice.SimulationError(f"tap{k} has no settled edges")
-        rises.append(float((up[-1] - reference[0]) * 1e12 % PERIOD_PS))
-        falls.append(float((down[-1] - reference[0]) * 1e12 % PERIOD_PS))
-    return rises, falls
-
-
-def locked_phases(wave, vdd, reference_node="v(ref_out)", after=SETTLED):
-    """Tap rises and falls (ps after a reference edge) of the open line, as at lock.
-
-    The open line's cells close the period within a few ps (cell 1's input to cell 8's output);
-    the cells are scaled by the same factor so that they close it exactly, as the loop makes
-    them. The tap buffers are left as they are.
-    """
-    time_axis = wave["time"]
-    half = vdd / 2
-    clock = waves.crossings(time_axis, wave[reference_node], half)
-    if clock.size == 0:
-        raise spice.SimulationError(f"{reference_node} never rose")
-    first = waves.crossings(time_axis, wave["v(xline.c0)"], half)
-    first = first[first > after]
-    last = waves.crossings(time_axis, wave["v(xline.c8)"], half)
-    if first.size == 0 or last.size == 0:
-        raise spice.SimulationError("the open line has no settled edge")
-    line_delay = last[np.argmin(np.abs(last - first[0] - PERIOD_PS * 1e-12))] - first[0]
-    if abs(line_delay * 1e12 - PERIOD_PS) > 16 * CELL_TOLERANCE_PS:
-        raise spice.SimulationError(f"the open line is {line_delay * 1e12:.1f} ps long")
-    scale = PERIOD_PS * 1e-12 / line_delay
-    chain = [first[0]]
-    for k in range(1, 9):
-        later = waves.crossings(time_axis, wave[f"v(tap{k})"], half)
-        later = later[later > chain[-1]]
-        if later.size == 0:
-            raise spice.SimulationError(f"tap{k} has no edge after tap{k - 1}")
-        chain.append(later[0])
-    rises, falls = [], []
-    for k in range(1, 9):
-        rise = chain[1] + scale * (chain[k] - chain[1])
-        # the fall a cycle before, since the record ends before the last rises fall
-        down = waves.crossings(time_axis, wave[f"v(tap{k})"], half, rising=False)
-        down = down[down < chain[k]]
-        if down.size == 0:
-            raise spice.SimulationError(f"tap{k} has no fall before its rise")
-        high = PERIOD_PS * 1e-12 - (chain[k] - down[-1])
-        rises.append(float((rise - clock[0]) * 1e12 % PERIOD_PS))
-        falls.append(float((rise + high - clock[0]) * 1e12 % PERIOD_PS))
-    return rises, falls
-
-
-def dll_fit(env):
-    folder = env["dir"] / "dll"
-    values = spice.measures(run_with_include(env, "model_dll", folder, []))
-    if "vctrl_500ps" not in values or "cell_error_ps" not in values:
-        raise spice.SimulationError("model_dll printed no control point")
-    if abs(values["cell_error_ps"]) > CELL_TOLERANCE_PS:
-        raise spice.SimulationError(f"model_dll: the control point search ended "
-                                    f"{values['cell_error_ps']:.2f} ps a cell off")
-    wave = waves.read_raw(folder / "dll_taps.raw")
-    rises, falls = locked_phases(wave, env["vdd"])
-    return values["vctrl_500ps"], rises, falls, (wave["time"], wave["v(tap4)"])
 
 
 # line alone
@@ -197,22 +118,28 @@ def oscillator(env):
 
 # parameter file
 
-def parameter_lines(env, rises, falls, decision_ps, aperture_ps, base, step, osc_mhz):
-    corner = env["corner"]
-    lines = [f"# generated by sectick/model_bench.py at corner {corner}, sample "
-             f"{os.environ.get('SIGNOFF_SEED', 'none')}",
+def parameter_lines(env, found):
+    """The model's parameter table, every figure from this corner's and sample's runs."""
+    lines = [f"# generated by sectick/model_bench.py at corner {env['corner']}, sample "
+             f"{os.environ.get('SIGNOFF_SEED') or 'none'}",
              f"period_ps 0 0 0 {PERIOD_PS}"]
-    lines += [f"tap_rise {k} 0 0 {value:.3f}" for k, value in enumerate(rises, 1)]
-    lines += [f"tap_fall {k} 0 0 {value:.3f}" for k, value in enumerate(falls, 1)]
-    lines += [f"decision_ps 0 0 0 {decision_ps:.3f}", f"aperture_ps 0 0 0 {aperture_ps:.3f}"]
-    lines += [f"copy_base {j} 0 0 {value:.3f}" for j, value in enumerate(base)]
+    lines += [f"tap_rise {k} 0 0 {value:.3f}" for k, value in enumerate(found["rises"], 1)]
+    lines += [f"tap_fall {k} 0 0 {value:.3f}" for k, value in enumerate(found["falls"], 1)]
+    lines += [f"decision_ps 0 0 0 {found['decision_ps']:.3f}",
+              f"aperture_ps 0 0 0 {found['aperture_ps']:.3f}"]
+    lines += [f"copy_base {j} 0 0 {value:.3f}" for j, value in enumerate(found["base"])]
+    step = found["step"]
     lines += [f"copy_step {bank + 1} {bit} {j} {step[bank][bit][j]:.4f}"
               for bank in range(line.BANKS) for bit in range(line.BANK_BITS) for j in range(8)]
+    wander = found["wander"]
     lines += [f"jitter_ps 0 0 0 {JITTER_PS:.3f}",
-              f"wander_ps 0 0 0 {WANDER_PS.get(corner, WANDER_PS['tt']):.3f}",
-              f"flag_ps 0 0 0 {FLAG_PS.get(corner, FLAG_PS['tt']):.1f}",
-              f"lock_cycles 0 0 0 {LOCK_CYCLES.get(corner, LOCK_CYCLES['tt'])}"]
-    lines += [f"osc_mhz {setting} 0 0 {value:.4f}" for setting, value in enumerate(osc_mhz)]
+              f"wander_points 0 0 0 {len(wander)}",
+              f"wander_step_ns 0 0 0 {PERIOD_PS / 1000:.3f}"]
+    lines += [f"wander_point {index} 0 0 {value:.3f}" for index, value in enumerate(wander)]
+    lines += [f"flag_ps 0 0 0 {found['flag_ps']:.1f}",
+              f"lock_cycles 0 0 0 {found['lock_cycles']}"]
+    lines += [f"osc_mhz {setting} 0 0 {value:.4f}"
+              for setting, value in enumerate(found["osc_mhz"])]
     return lines
 
 
@@ -245,7 +172,7 @@ def run_model(params, seed, sweep, folder, minutes=10):
     if not MODEL_RUN.is_file():
         raise spice.SimulationError(f"{MODEL_RUN} is missing: run make rtl first")
     command = ["vvp", "-n", str(MODEL_RUN), f"+params={params}", f"+seed={seed}",
-               f"+sweep={sweep}", f"+step={SWEEP_STEP_PS}"]
+               f"+sweep={sweep}", f"+hits={HITS}"]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                                 timeout=minutes * 60)
@@ -259,13 +186,51 @@ def run_model(params, seed, sweep, folder, minutes=10):
 
 # transistor edges at the codes found
 
-def transistor_edges(env, found):
-    """Bin edges of the extracted line at the codes found, with the fit's DLL taps, ps."""
-    copies = line.copy_arrivals(env, env["dir"] / "check", [found["codes"]],
-                                stop=found["stop"] + LATE_MARGIN)[0] * 1e12
-    edges = {(j, k): (found["rises"][k - 1] + found["decision_ps"] - copies[j]) % PERIOD_PS
+def line_copies(env, found):
+    """Copy arrivals of the extracted line alone at the codes found, ps after the hit."""
+    return line.copy_arrivals(env, env["dir"] / "check", [found["codes"]],
+                              stop=found["stop"] + LATE_MARGIN)[0] * 1e12
+
+
+def circuit_edges(env, found):
+    """Bin edges of the whole circuit at the codes found, ps, and what they are made of.
+
+    One hit at the middle of a cycle, from the lock run's state: each tap's rise in the hit's
+    cycle at the latch inputs against the logic clock, each copy's arrival at the latch clocks
+    after the hit, and the latch's decision point from this run's tap 4 and copy 3 edges.
+    """
+    folder = env["dir"] / "circuit"
+    crossing = circuit.REF_DELAY + (EDGE_HIT_CYCLE + 0.5) * circuit.PERIOD
+    lines = circuit.run_lines(env, found["codes"], found["state"], [crossing],
+                              crossing + EDGE_RECORD)
+    circuit.run_deck(env, "core_run", folder, lines, 60, core=True,
+                     owner="sectick/model_bench.py")
+    wave = waves.read_raw(folder / "core.raw")
+    time_axis = wave["time"]
+    vdd = env["vdd"]
+
+    hit = waves.crossings(time_axis, wave["v(hit_in)"], vdd / 2)
+    hit = hit[hit > crossing - 0.2e-9]
+    if hit.size == 0:
+        raise spice.SimulationError("the whole circuit's hit never rose")
+    copies = []
+    for j in range(8):
+        rises = waves.crossings(time_axis, wave[f"v(xcore.copy{j})"], vdd / 2)
+        rises = rises[rises > hit[0]]
+        if rises.size == 0:
+            raise spice.SimulationError(f"copy {j} did not arrive in the whole circuit")
+        copies.append((rises[0] - hit[0]) * 1e12)
+
+    cycle_start = circuit.REF_DELAY + EDGE_HIT_CYCLE * circuit.PERIOD - 0.5 * circuit.PERIOD
+    phases, clock = circuit.tap_phases(time_axis, wave, vdd, cycle_start,
+                                       until=cycle_start + 1.5 * circuit.PERIOD)
+    taps = [((phase - clock) * 1e12) % PERIOD_PS for phase in phases]
+    decision, _, _ = latch.decision(env, (time_axis, wave["v(xcore.tap4)"]),
+                                    (time_axis, wave["v(xcore.copy3)"]), folder / "latch")
+    decision *= 1e12
+    edges = {(j, k): (taps[k - 1] + decision - copies[j]) % PERIOD_PS
              for j in range(8) for k in range(1, 9)}
-    return edges, copies
+    return edges, {"taps": taps, "copies": copies, "decision_ps": decision}
 
 
 def edge_rms(model, transistors):
@@ -279,16 +244,22 @@ def edge_rms(model, transistors):
 
 def fit(env):
     """This corner's blocks simulated and the model's parameter file written from them."""
-    vctrl, rises, falls, tap_record = dll_fit(env)
-    base, step, copy_record, centre, stop = line_fit(env)
-    decision, aperture = latch.decision(env, tap_record, copy_record, env["dir"] / "latch")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        locking = pool.submit(circuit.lock, env, env["dir"] / "lock", LOCK_RUN_CYCLES,
+                              "sectick/model_bench.py")
+        base, step, copy_record, centre, stop = line_fit(env)
+        locked = locking.result()
+    decision, aperture, flag = latch.decision(env, locked["tap_record"], copy_record,
+                                              env["dir"] / "latch")
     osc_mhz = oscillator(env)
-    found = {"vctrl": vctrl, "rises": rises, "falls": falls, "decision_ps": decision * 1e12,
-             "aperture_ps": aperture * 1e12, "base": base, "step": step, "osc_mhz": osc_mhz,
-             "params": env["dir"] / "model_params.txt", "centre": centre, "stop": stop}
-    found["params"].write_text("\n".join(parameter_lines(
-        env, rises, falls, found["decision_ps"], found["aperture_ps"], base, step,
-        osc_mhz)) + "\n")
+    found = {"vctrl": locked["vctrl"], "rises": locked["rises"], "falls": locked["falls"],
+             "decision_ps": decision * 1e12,
+             "aperture_ps": aperture * 1e12, "flag_ps": flag * 1e12, "base": base, "step": step,
+             "osc_mhz": osc_mhz, "params": env["dir"] / "model_params.txt", "centre": centre,
+             "stop": stop, "lock_cycles": locked["lock_cycles"], "wander": locked["wander"],
+             "state": locked["state"], "lock_phases": locked["phases"],
+             "clock_lag": locked["clock_lag"]}
+    found["params"].write_text("\n".join(parameter_lines(env, found)) + "\n")
     return found
 
 
@@ -301,9 +272,9 @@ def calibrate(env, seed):
         raise spice.SimulationError(f"calibration on the model ended in {status} after "
                                     f"{passes} passes")
     found.update(codes=codes, passes=passes, edges=edges)
-    caption = (f"# model sweep after calibration at {env['corner']}, sample "
-               f"{os.environ.get('SIGNOFF_SEED', 'none')}: model fitted to the schematic DLL and "
-               f"the extracted line (model bench)")
+    caption = (f"# random hits on the model after calibration at {env['corner']}, sample "
+               f"{os.environ.get('SIGNOFF_SEED') or 'none'}: model fitted to the schematic DLL "
+               f"and the extracted line (model bench)")
     found["sweep"].write_text(caption + "\n" + found["sweep"].read_text())
     return found
 
@@ -311,20 +282,31 @@ def calibrate(env, seed):
 def main():
     env = spice.environment()
     started = time.time()
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    sample = os.environ.get("SIGNOFF_SEED") or ""
+    seed = int(sample or 1)
 
     found = calibrate(env, seed)
-    edges, copies = transistor_edges(env, found)
-    phases, sweep_codes = linearity.read_sweep(found["sweep"])
-    density = linearity.sweep_density(phases, sweep_codes)
+    copies = line_copies(env, found)
+    phases, hit_codes = linearity.read_sweep(found["sweep"])
+    density = linearity.hit_density(hit_codes)
 
     print(f"tap_inl_lsb = {np.max(np.abs(linearity.tap_inl(copies))):.4f}")
-    print(f"rms_error_lsb = {linearity.rms_error(phases, sweep_codes):.4f}")
+    print(f"rms_error_lsb = {linearity.rms_error(phases, hit_codes):.4f}")
     print(f"dnl_lsb = {np.max(np.abs(density.dnl)):.4f}")
     print(f"inl_lsb = {np.max(np.abs(density.inl)):.4f}")
     model_inl = linearity.tap_inl(line.predicted(found["base"], found["step"], found["codes"]))
     print(f"model_tap_inl_lsb = {np.max(np.abs(model_inl)):.4f}")
-    print(f"edge_rms_ps = {edge_rms(found['edges'], edges):.3f}")
+
+    # the whole circuit's bin edges, at the corner alone: model_agreement takes no samples
+    if not sample:
+        edges, parts = circuit_edges(env, found)
+        print(f"edge_rms_ps = {edge_rms(found['edges'], edges):.3f}")
+        print(f"circuit_decision_offset_ps = {parts['decision_ps']:.2f}")
+        model_taps = [(rise - found["rises"][0]) for rise in found["rises"]]
+        circuit_taps = [(tap - parts["taps"][0]) for tap in parts["taps"]]
+        print(f"tap_shape_rms_ps = {np.sqrt(np.mean(np.square(np.subtract(model_taps, circuit_taps)))):.2f}")
+        print(f"tap1_model_less_circuit_ps = {found['rises'][0] - parts['taps'][0]:.2f}")
+
     print(f"calibration_passes = {found['passes']}")
     for bank, code in enumerate(found["codes"], 1):
         print(f"bank{bank}_code = {code}")
@@ -332,6 +314,10 @@ def main():
     print(f"line_base_code = {found['centre']}")
     print(f"decision_offset_ps = {found['decision_ps']:.2f}")
     print(f"aperture_ps = {found['aperture_ps']:.4f}")
+    print(f"flag_delay_ps = {found['flag_ps']:.1f}")
+    print(f"lock_cycles = {found['lock_cycles']}")
+    wander = found["wander"]
+    print(f"wander_pp_ps = {max(wander) - min(wander):.2f}")
     for setting, value in enumerate(found["osc_mhz"]):
         print(f"osc{setting}_mhz = {value:.3f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")

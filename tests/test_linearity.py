@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from sectick.linearity import (
+    hit_density,
     CODES, LSB_PS, PERIOD_PS, TAPS, code_density, fine_widths, fold, hits_needed, peak,
     read_sweep, rms_error, sweep_caption, sweep_density, tap_inl, width_tolerance,
 )
@@ -316,3 +317,28 @@ def test_read_sweep_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_sweep(path)
+
+
+def test_hit_density_of_even_random_hits_is_flat():
+    codes = np.repeat(np.arange(CODES), 20)
+    density = hit_density(codes)
+    assert np.allclose(density.widths, 1.0)
+    assert np.allclose(density.dnl, 0.0)
+
+
+def test_hit_density_sees_a_wide_and_a_narrow_code():
+    # code 10 gets half as many hits again, code 11 half as few, the rest even
+    counts = np.full(CODES, 100)
+    counts[10], counts[11] = 150, 50
+    codes = np.repeat(np.arange(CODES), counts)
+    density = hit_density(codes)
+    assert density.dnl[10] == pytest.approx(0.5)
+    assert density.dnl[11] == pytest.approx(-0.5)
+    assert density.inl[10] == pytest.approx(0.5)
+    assert density.inl[11] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("codes", [[], [3] * 100, list(range(CODES)) * 20 + [64], ["a"] * 2000])
+def test_hit_density_refuses_too_few_or_garbled_hits(codes):
+    with pytest.raises(ValueError):
+        hit_density(codes)
