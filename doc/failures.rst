@@ -399,7 +399,7 @@ Superposition from code zero
    33 to 47 ps later than the model said, so the 64 bin edges disagreed by 42 ps rms. The line
    is slower than its bank load alone predicts, because heavier taps give slower edges and the
    tap buffers take longer to switch. The steps are now taken about the common code that the
-   two end spans predict, four codes up or down on one bank at a time.
+   two end spans predict, two codes up or down on one bank at a time.
 
 Latch decision with light tap loads
    The first open-line deck loaded each tap with eight latch inputs and 10 fF, as the dll
@@ -411,8 +411,10 @@ Latch decision with light tap loads
 Control point search that never settled
    Searched to 0.2 ps a cell at the default tolerance, the open line's delay jumped by about
    a picosecond from one control voltage to the next and the search ended 1 ps a cell off
-   after seven runs. It now stops at 2 ps a cell, times the taps once at reltol 1e-4, and scales
-   the cells so that they close the period as the loop makes them.
+   after seven runs. It then stopped at 1 ps a cell, timed the taps once at reltol 1e-4, and
+   scaled the cells so that they closed the period as the loop makes them. The open-line search
+   has since gone: the model takes its taps from a closed-loop lock run (see "Model taps from
+   the open line" below).
 
 The wrapping interval 23 ps long
    The interval from tap 8 to the next tap 1 was 523 ps in the whole circuit at tt, against

@@ -152,7 +152,8 @@ def lock(env, folder, cycles, owner="sectick/circuit.py"):
             "rises": [((rise - clock) * 1e12) % (PERIOD * 1e12) for rise in rises],
             "falls": [((fall - clock) * 1e12) % (PERIOD * 1e12) for fall in falls],
             "vctrl": float(np.mean(wave["v(vctrl)"][inside])),
-            "tap_record": (time_axis, wave["v(tap4)"])}
+            "tap_record": (time_axis, wave["v(tap4)"]),
+            "cell_record": (time_axis, wave["v(xline.c4)"])}
 
 
 # whole circuit

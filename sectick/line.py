@@ -49,7 +49,7 @@ def include_lines(env, settings, temp=None, stop=STOP):
                 lines.append(f"alter {name} dc = {value}")
         level = wanted
         lines.append(f"tran {STEP} {stop}")
-        lines.append(f"write line{index:02d}.raw v(hit_in) " +
+        lines.append(f"write line{index:02d}.raw v(hit_in) v(xrc.tap3) " +
                      " ".join(f"v(copy{j})" for j in range(COPIES)))
         lines.append("destroy all")
     lines += [".endc"]

@@ -119,3 +119,21 @@ def value_at(changes, seconds):
             break
         value = new
     return value
+
+
+def rise_time(time, value, low, high, after=0.0):
+    """10-90 style time of the first rise after a time between two levels, and the slope at
+    their middle (V/s)."""
+    start = crossings(time, value, low)
+    start = start[start > after]
+    if start.size == 0:
+        raise ValueError(f"no rise through {low:.3f} after {after:.3e} s")
+    stop = crossings(time, value, high)
+    stop = stop[stop > start[0]]
+    middle = crossings(time, value, (low + high) / 2)
+    middle = middle[middle > start[0]]
+    if stop.size == 0 or middle.size == 0:
+        raise ValueError(f"the rise after {start[0]:.3e} s never reaches {high:.3f}")
+    i = int(np.searchsorted(time, middle[0]))
+    slope = (value[i] - value[i - 1]) / (time[i] - time[i - 1])
+    return float(stop[0] - start[0]), float(slope)
