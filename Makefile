@@ -32,14 +32,17 @@ crossings: rtl build/layout/rc_line.gds
 	done; done
 	$(PYTHON) -m sectick.crossings build/crossings > doc/crossings.rst
 
-# datasheet curves outside CI: the curve benches into build/curves, then doc/*.png from there
-SWEEP ?= tests/cases/model_sweep_test_inl.txt
-.PHONY: curves plots
+# datasheet curves outside CI: the curve benches into build/curves, their data and a model run's
+# hits kept in doc/data (HITS names that run's hits.txt, RUN_NAME the run), and doc/*.png from there
+.PHONY: curves collect plots
 curves: build/layout/rc_line.gds
 	$(PYTHON) -m sectick.plots run --out build/curves
 
+collect:
+	$(PYTHON) -m sectick.plots collect --runs build/curves --hits $(HITS) --run-name "$(RUN_NAME)"
+
 plots:
-	$(PYTHON) -m sectick.plots draw --runs build/curves --sweep $(SWEEP) --doc doc
+	$(PYTHON) -m sectick.plots draw --data doc/data --doc doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -61,7 +64,8 @@ layout: build/layout/rc_line.gds doc/rc_line_layout.png
 
 build/layout/rc_line.gds: layout/rc_line.tcl
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rc_line.tcl < /dev/null
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rc_line.tcl \
+		< /dev/null > magic.log 2>&1 && test -s rc_line.gds || { tail -n 40 magic.log; exit 1; }
 
 doc/rc_line_layout.png: build/layout/rc_line.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/rc_line.gds $@
