@@ -57,7 +57,7 @@ cosc iosc 0 20f
 
 .control
 set filetype=binary
-save v(ref_in) v(ref_out) v(vctrl) v(xline.c4) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(xdetector.xsteer.a_1283_21#) v(xdetector.xsteer.a_1108_47#) v(xdetector.xsteer.a_543_47#) v(xdetector.xsteer.a_761_289#) v(xdetector.xmiddle.a_1283_21#) v(xdetector.xmiddle.a_1108_47#) v(xdetector.xmiddle.a_543_47#) v(xdetector.xmiddle.a_761_289#) v(xdetector.xtrack.a_1283_21#) v(xdetector.xtrack.a_1108_47#) v(xdetector.xtrack.a_543_47#) v(xdetector.xtrack.a_761_289#) v(xdetector.xlock1.a_1283_21#) v(xdetector.xlock1.a_1108_47#) v(xdetector.xlock1.a_543_47#) v(xdetector.xlock1.a_761_289#) v(xdetector.xlock2.a_1283_21#) v(xdetector.xlock2.a_1108_47#) v(xdetector.xlock2.a_543_47#) v(xdetector.xlock2.a_761_289#) v(xdetector.steer) v(xdetector.middle) v(xdetector.track) v(xdetector.lock1) v(locked)
+save v(ref_in) v(ref_out) v(vctrl) v(vbn) v(vbp) v(xline.c4) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(xdetector.xsteer.a_1283_21#) v(xdetector.xsteer.a_1108_47#) v(xdetector.xsteer.a_543_47#) v(xdetector.xsteer.a_761_289#) v(xdetector.xmiddle.a_1283_21#) v(xdetector.xmiddle.a_1108_47#) v(xdetector.xmiddle.a_543_47#) v(xdetector.xmiddle.a_761_289#) v(xdetector.xtrack.a_1283_21#) v(xdetector.xtrack.a_1108_47#) v(xdetector.xtrack.a_543_47#) v(xdetector.xtrack.a_761_289#) v(xdetector.xlock1.a_1283_21#) v(xdetector.xlock1.a_1108_47#) v(xdetector.xlock1.a_543_47#) v(xdetector.xlock1.a_761_289#) v(xdetector.xlock2.a_1283_21#) v(xdetector.xlock2.a_1108_47#) v(xdetector.xlock2.a_543_47#) v(xdetector.xlock2.a_761_289#) v(xdetector.steer) v(xdetector.middle) v(xdetector.track) v(xdetector.lock1) v(locked)
 run
 write lock.raw
 .endc

@@ -42,6 +42,11 @@ FLAG_NET = {"steer": "xdetector.steer", "middle": "xdetector.middle", "track": "
 # the wander trace starts this many cycles after the lock flag, once the last gear change is over
 WANDER_FROM = 2
 
+# Analog nodes a core run takes from the lock run besides the flags. The starving biases ride on
+# the cells' switching, and from their operating point they took about five cycles to settle,
+# moving tap 8 by 100 ps.
+ANALOG_STATE = ["vctrl", "vbn", "vbp"]
+
 
 def run_deck(env, deck, folder, lines, minutes=40, core=False, owner="sectick/circuit.py"):
     """Copy benches/DECK.sp into folder, write DECK.inc with lines, run it, return the log."""
@@ -127,7 +132,8 @@ def lock(env, folder, cycles, owner="sectick/circuit.py"):
         raise spice.SimulationError(f"lock after {lock_cycles} cycles leaves no locked cycles "
                                     f"in a lock run of {cycles}")
 
-    state = {"vctrl": float(np.interp(snapshot, time_axis, wave["v(vctrl)"]))}
+    state = {name: float(np.interp(snapshot, time_axis, wave[f"v({name})"]))
+             for name in ANALOG_STATE}
     for flag in DLL_FLAGS:
         names = [f"xdetector.{FLAG_INSTANCE[flag]}.{node}" for node in FLOP_NODES] + [FLAG_NET[flag]]
         for name in names:
@@ -135,7 +141,7 @@ def lock(env, folder, cycles, owner="sectick/circuit.py"):
     if state["locked"] < vdd / 2:
         raise spice.SimulationError("the DLL lost locked in its lock run")
     for name, value in state.items():
-        if name != "vctrl" and 0.1 * vdd < value < 0.9 * vdd:
+        if name not in ANALOG_STATE and 0.1 * vdd < value < 0.9 * vdd:
             raise spice.SimulationError(f"lock run: {name} is mid-swing ({value:.2f} V) where "
                                         f"the core runs take their state")
 
@@ -194,9 +200,10 @@ def run_lines(env, bank_codes, state, crossings, stop):
         points.append(f"{stop:.6e} 0")
     lines = timing_params(0) + [f".param run_stop={stop:.6e}"] + bank_sources(env, bank_codes)
     lines += ["vhit hit_src 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
-    lines.append(f".ic v(xcore.vctrl)={state['vctrl']:.6f}")
     for name, value in state.items():
-        if name != "vctrl":
+        if name in ANALOG_STATE:
+            lines.append(f".ic v(xcore.{name})={value:.6f}")
+        else:
             node = name if name == "locked" else f"xcore.{name}"
             lines.append(f".ic v({node})={value:.4f}")
     return lines

@@ -39,7 +39,8 @@ def include_lines(env, settings, temp=None, stop=STOP):
              f".include {ROOT}/spice/latch_array.spice"]
     lines += [f"vbank{tap}_{bit} b{tap}_{bit} 0 0"
               for tap in range(1, BANKS + 1) for bit in range(BANK_BITS)]
-    lines += [".control", "set filetype=binary"]
+    # At the default tolerance the copies came 2.4 to 2.9 ps late against reltol 1e-4 (tt).
+    lines += [".control", "set filetype=binary", "option reltol=1e-4"]
     if temp is not None:
         lines.append(f"option temp={temp}")
     level = bank_levels([0] * BANKS, 0.0)
