@@ -1,6 +1,7 @@
-// Calibration of the model by the logic, then a fine sweep of hit phase at the codes found
+// Calibration of the model by the logic, then random hits at the codes found
 
-`timescale 1ps / 1ps
+// Hit phases are written to 0.001 ps, so the hits are placed to 1 fs.
+`timescale 1ps / 1fs
 
 module model_run;
 
@@ -13,7 +14,7 @@ module model_run;
     logic        clear, arm, calibrate, osc_enable;
     logic [1:0]  osc_select;
     logic [34:0] bank;
-    logic        valid, overrun_out, done, error;
+    logic        valid, overrun_out, done, error, saturated;
     logic [5:0]  code;
     logic [15:0] cycle;
 
@@ -24,7 +25,8 @@ module model_run;
 
     sectick_digital digital (
         .clk, .rst_n, .q, .flag, .overrun, .locked, .clear, .arm, .bank, .osc_enable,
-        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error
+        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error,
+        .saturated
     );
 
     // last report
@@ -35,6 +37,9 @@ module model_run;
             reported = code;
 
     int step = 1;
+    int hits = 32768;
+    int seed = 1;
+    int hit_state;
     int fd;
 
     // +trace prints each pass's banks and histogram as a comment line
@@ -56,9 +61,15 @@ module model_run;
 
         if (!$value$plusargs("sweep=%s", sweep_file))
             sweep_file = "";
+        // +step is still taken from the model bench's command line, but the hits no longer step
         void'($value$plusargs("step=%d", step));
         if (step < 1)
             $fatal(1, "model_run: +step must be at least 1 ps");
+        void'($value$plusargs("hits=%d", hits));
+        if (hits < 1)
+            $fatal(1, "model_run: +hits must be at least 1");
+        void'($value$plusargs("seed=%d", seed));
+        hit_state = seed + 1000003;
 
         // reset, lock, calibration
         repeat (4) @(posedge clk);
@@ -73,15 +84,20 @@ module model_run;
             $display("code %0d %0d", k, bank[5*(k-1) +: 5]);
         $display("passes %0d", digital.calibration.passes);
         $display("setting %0d", osc_select);
-        if (done) $display("status ok");
-        else      $display("status error");
+        if (done && saturated) $display("status saturated");
+        else if (done)         $display("status ok");
+        else                   $display("status error");
 
-        // one hit every twelve cycles, each a little later in its cycle
+        // Hits at random phase and at random times, 12 to 24 cycles apart, so that the DLL's
+        // wander enters the codes as the random error it is.
         if (sweep_file != "") begin
+            real phase;
             fd = $fopen(sweep_file, "w");
             if (fd == 0)
                 $fatal(1, "model_run: can't write %s", sweep_file);
-            for (int phase = 0; phase < int'(model.period_ps); phase += step) begin
+            for (int hit = 0; hit < hits; hit++) begin
+                phase = $dist_uniform(hit_state, 0, int'(model.period_ps) * 1000 - 1) / 1000.0;
+                repeat ($dist_uniform(hit_state, 0, 12)) @(posedge clk);
                 @(posedge clk);
                 #(phase);
                 hit_in   = 1'b1;
@@ -89,8 +105,8 @@ module model_run;
                 #(model.period_ps / 2.0) hit_in = 1'b0;
                 repeat (11) @(posedge clk);
                 if (reported < 0)
-                    $fatal(1, "model_run: the hit at phase %0d ps was not reported", phase);
-                $fdisplay(fd, "%0d %0d", phase, reported);
+                    $fatal(1, "model_run: the hit at phase %.3f ps was not reported", phase);
+                $fdisplay(fd, "%.3f %0d", phase, reported);
             end
             $fclose(fd);
         end

@@ -22,8 +22,6 @@ module sectick_model (
     output logic        locked
 );
 
-    // The whole DLL wanders as one slow sine of this period and a seeded phase.
-    localparam real WANDER_PERIOD = 2.0e6;
     // the flag latch resets this long after copy 7 falls with clear high
     localparam real FLAG_RESET = 200.0;
 
@@ -36,7 +34,9 @@ module sectick_model (
     real copy_base [0:7];
     real copy_step [1:7][0:4][0:7];
     real jitter_ps;
-    real wander_ps;
+    int  wander_points;
+    real wander_step_ps;
+    real wander_point [0:511];
     real flag_ps;
     real osc_mhz [0:3];
     int  lock_cycles;
@@ -46,7 +46,7 @@ module sectick_model (
 
     int  seed = 1;
     int  noise_state;
-    real wander_phase;
+    int  wander_start;
     bit  loaded = 1'b0;
 
     // reading the parameter file
@@ -86,8 +86,31 @@ module sectick_model (
         return i == text.len();
     endfunction
 
+    // Lines are split here into line_fields rather than by $sscanf, which in a Verilator build
+    // gives -1 when a line has fewer fields than conversions.
+    string line_fields [0:5];
+
+    function automatic int split(string line);
+        int count = 0;
+        int first = -1;
+        bit space;
+        for (int i = 0; i <= line.len(); i++) begin
+            space = (i == line.len()) || line[i] == " " || line[i] == 8'd9 ||
+                    line[i] == 8'd10 || line[i] == 8'd13;
+            if (!space && first < 0)
+                first = i;
+            if (space && first >= 0) begin
+                if (count < 6)
+                    line_fields[count] = line.substr(first, i - 1);
+                count++;
+                first = -1;
+            end
+        end
+        return count;
+    endfunction
+
     // Each parameter has a slot, so that a missing or repeated one can be named.
-    localparam int SLOTS = 315;
+    localparam int SLOTS = 828;
 
     function automatic int slot(string name, int a, int b, int c);
         bit scalar = (a == 0 && b == 0 && c == 0);
@@ -101,7 +124,9 @@ module sectick_model (
         if (name == "copy_step")   return (a >= 1 && a <= 7 && b >= 0 && b <= 4 && c >= 0 && c <= 7) ?
                                           27 + 40 * (a - 1) + 8 * b + c : -2;
         if (name == "jitter_ps")   return scalar ? 307 : -2;
-        if (name == "wander_ps")   return scalar ? 308 : -2;
+        if (name == "wander_points")  return scalar ? 308 : -2;
+        if (name == "wander_step_ns") return scalar ? 315 : -2;
+        if (name == "wander_point")   return (a >= 0 && a <= 511 && b == 0 && c == 0) ? 316 + a : -2;
         if (name == "flag_ps")     return scalar ? 309 : -2;
         if (name == "osc_mhz")     return (a >= 0 && a <= 3 && b == 0 && c == 0) ? 310 + a : -2;
         if (name == "lock_cycles") return scalar ? 314 : -2;
@@ -118,10 +143,12 @@ module sectick_model (
         if (index <= 306) return $sformatf("copy_step %0d %0d %0d", (index - 27) / 40 + 1,
                                            ((index - 27) % 40) / 8, (index - 27) % 8);
         if (index == 307) return "jitter_ps 0 0 0";
-        if (index == 308) return "wander_ps 0 0 0";
+        if (index == 308) return "wander_points 0 0 0";
         if (index == 309) return "flag_ps 0 0 0";
         if (index <= 313) return $sformatf("osc_mhz %0d 0 0", index - 310);
-        return "lock_cycles 0 0 0";
+        if (index == 314) return "lock_cycles 0 0 0";
+        if (index == 315) return "wander_step_ns 0 0 0";
+        return $sformatf("wander_point %0d 0 0", index - 316);
     endfunction
 
     task automatic read_parameters(input string file);
@@ -129,7 +156,7 @@ module sectick_model (
         int    number = 0;
         string line;
         string name;
-        string text_a, text_b, text_c, text_value, extra;
+        string text_a, text_b, text_c, text_value;
         int    count;
         int    a, b, c;
         int    index;
@@ -144,14 +171,18 @@ module sectick_model (
 
         while ($fgets(line, fd) > 0) begin
             number++;
-            // a sixth field or none at all
-            count = $sscanf(line, "%s %s %s %s %s %s", name, text_a, text_b, text_c, text_value, extra);
-            if (count <= 0)
+            count = split(line);
+            if (count == 0)
                 continue;
+            name = line_fields[0];
             if (name[0] == "#")
                 continue;
             if (count != 5)
                 $fatal(1, "model: %s line %0d doesn't parse: %s", file, number, line);
+            text_a     = line_fields[1];
+            text_b     = line_fields[2];
+            text_c     = line_fields[3];
+            text_value = line_fields[4];
             if (!is_integer(text_a) || !is_integer(text_b) || !is_integer(text_c) ||
                 !is_number(text_value))
                 $fatal(1, "model: %s line %0d doesn't parse: %s", file, number, line);
@@ -177,16 +208,28 @@ module sectick_model (
             else if (index <= 26)  copy_base[a] = value;
             else if (index <= 306) copy_step[a][b][c] = value;
             else if (index == 307) jitter_ps = value;
-            else if (index == 308) wander_ps = value;
+            else if (index == 308) wander_points = int'(value);
             else if (index == 309) flag_ps = value;
             else if (index <= 313) osc_mhz[a] = value;
-            else                   lock_cycles = int'(value);
+            else if (index == 314) lock_cycles = int'(value);
+            else if (index == 315) wander_step_ps = 1000.0 * value;
+            else                   wander_point[a] = value;
         end
         $fclose(fd);
 
-        for (int i = 0; i < SLOTS; i++)
+        for (int i = 0; i < 316; i++)
             if (!seen[i])
                 $fatal(1, "model: %s has no parameter %s", file, slot_name(i));
+
+        // the wander trace: exactly points 0 to N-1
+        if (wander_points < 2 || wander_points > 512)
+            $fatal(1, "model: wander_points %0d is not 2 to 512", wander_points);
+        if (wander_step_ps <= 0.0)
+            $fatal(1, "model: wander_step_ns is not positive");
+        for (int i = 0; i < 512; i++)
+            if (seen[316 + i] != (i < wander_points))
+                $fatal(1, "model: %s %s parameter %s", file,
+                       seen[316 + i] ? "has a surplus" : "has no", slot_name(316 + i));
 
         // values the model can run with
         if (period_ps <= 0.0 || period_ps != 2.0 * $floor(period_ps / 2.0))
@@ -198,8 +241,8 @@ module sectick_model (
         for (int s = 0; s < 4; s++)
             if (osc_mhz[s] <= 0.0)
                 $fatal(1, "model: osc_mhz %0d is %f", s, osc_mhz[s]);
-        if (lock_cycles < 1 || aperture_ps < 0.0 || jitter_ps < 0.0 || wander_ps < 0.0)
-            $fatal(1, "model: lock_cycles, aperture, jitter or wander out of range");
+        if (lock_cycles < 1 || aperture_ps < 0.0 || jitter_ps < 0.0)
+            $fatal(1, "model: lock_cycles, aperture or jitter out of range");
     endtask
 
     // reference clock and lock
@@ -217,7 +260,7 @@ module sectick_model (
         build_intervals();
         build_slots();
         noise_state  = seed;
-        wander_phase = 6.283185307 * ($dist_uniform(noise_state, 0, 999999) / 1.0e6);
+        wander_start = $dist_uniform(noise_state, 0, wander_points - 1);
         first_edge   = period_ps / 2.0;
         loaded       = 1'b1;
         forever #(period_ps / 2.0) clk = ~clk;
@@ -293,21 +336,28 @@ module sectick_model (
     always @(arm) if (!arm) fired = 1'b0;
 
     // The ring runs at its setting's frequency and the ripple counter gives a rising edge every
-    // four periods, the first two periods after calibrate rises.
+    // four periods, the first two periods after calibrate rises. A free ring's phase against the
+    // reference wanders by far more than a period over four of its own, so each edge is moved by
+    // a seeded random part of a reference period; the folded counts then spread as for
+    // uncorrelated hits. A ring pulled onto the reference keeps its exact edges.
     function automatic real osc_frequency(int setting);
         return osc_pulled[setting] > 0.0 ? osc_pulled[setting] : osc_mhz[setting];
     endfunction
 
     initial begin
         real next_edge;
+        real edge_time;
         wait (loaded);
         forever begin
             wait (calibrate === 1'b1 && osc_enable === 1'b1);
             next_edge = $realtime + 2.0e6 / osc_frequency(osc_select);
             while (calibrate === 1'b1 && osc_enable === 1'b1) begin
-                #(next_edge - $realtime);
+                edge_time = next_edge;
+                if (osc_pulled[osc_select] == 0.0)
+                    edge_time += period_ps * $dist_uniform(noise_state, 0, 999999) / 1.0e6;
+                #(edge_time - $realtime);
                 if (calibrate === 1'b1 && osc_enable === 1'b1)
-                    source_edge(next_edge);
+                    source_edge(edge_time);
                 next_edge = next_edge + 4.0e6 / osc_frequency(osc_select);
             end
         end
@@ -319,8 +369,17 @@ module sectick_model (
         return t - period_ps * $floor(t / period_ps);
     endfunction
 
+    // the trace's common phase offset of the taps, linear between points and repeated
+    real wander_place;
+    int  wander_index;
+
     function real wander(real t);
-        return 0.5 * wander_ps * $sin(6.283185307 * t / WANDER_PERIOD + wander_phase);
+        wander_place = t / wander_step_ps;
+        wander_index = $rtoi($floor(wander_place));
+        wander_place = wander_place - wander_index;
+        wander_index = (wander_index + wander_start) % wander_points;
+        return wander_point[wander_index] + wander_place *
+               (wander_point[(wander_index + 1) % wander_points] - wander_point[wander_index]);
     endfunction
 
     // copy j's delay from the hit at the present bank codes

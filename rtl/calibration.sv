@@ -1,17 +1,18 @@
 // Code-density calibration of the RC line's capacitor banks.
 // Each pass runs the hit oscillator, divided by four, through the line and folds 8192 reported
-// codes into eight fine bins. The common code of all seven banks first steps up from 0 until the
-// widest of fine bins 1..7 reaches one LSB (1024 counts); then bank k, from tap 7 back to tap 1,
-// moves either way until fine bin 8-k, which measures spacing k, is nearest 1024 counts.
-// A pass that fails its check is repeated at the next oscillator setting, and losing lock, four
-// failed passes in a row or running out of passes ends the calibration with an error.
+// codes into eight fine bins. We first check the hit source by comparing passes at two oscillator
+// settings, then step the common code of all seven banks up from 0 until the widest of fine bins
+// 1..7 reaches one LSB (1024 counts). Bank k, from tap 7 back to tap 1, then moves either way until
+// fine bin 8-k, which measures spacing k, is nearest 1024 counts, and a last pass checks the result.
+// The arithmetic of a step is spread over several registered cycles, since a pass takes thousands.
 
 `timescale 1ps / 1ps
 
 module calibration #(
-    parameter int PASSES   = 64,
-    parameter int SETTLE   = 32,  // cycles from a bank or setting change to the first counted hit
-    parameter int DEADBAND = 8    // counts, about 0.5 ps
+    parameter int PASSES    = 64,
+    parameter int SETTLE    = 32,  // cycles from a bank or setting change to the first counted hit
+    parameter int DEADBAND  = 16,  // counts, about 1 ps
+    parameter int RAIL_BAND = 96   // counts, three sigma of a bin's count at 8192 hits
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -25,30 +26,30 @@ module calibration #(
     output logic             osc_enable,
     output logic [1:0]       osc_select,
     output logic             done,
-    output logic             error
+    output logic             error,
+    output logic             saturated
 );
 
     localparam logic [13:0] LSB_COUNTS = 14'd1024;
-    localparam int          MISMATCH   = 256;  // counts between two settings that shows a beat
+    localparam logic [13:0] LOW_COUNTS = 14'd512;
+    localparam logic [13:0] HIGH_COUNTS = 14'd2048;
+    localparam logic [13:0] DEGENERATE = 14'd7168;  // 7/8 of the hits in one bin
+    localparam logic [13:0] MISMATCH   = 14'd256;   // counts between two settings that show a beat
+    localparam logic [13:0] RAIL_LOW   = LSB_COUNTS - 14'(RAIL_BAND);
+    localparam logic [13:0] RAIL_HIGH  = LSB_COUNTS + 14'(RAIL_BAND);
 
-    typedef enum logic [2:0] {IDLE, SETTLING, COLLECT, CHECK, STEP} state_t;
+    typedef enum logic [3:0] {
+        IDLE, SETTLING, COLLECT, CHECK, DECIDE,
+        COARSE_STEP, COARSE_CODE, COARSE_CLAMP,
+        FINE_SELECT, FINE_ERROR, FINE_DECIDE, FINE_SCALE, FINE_LIMIT, FINE_CODE, FINE_CLAMP
+    } state_t;
+
+    typedef enum logic [1:0] {SOURCE, COARSE, FINE, FINAL} phase_t;
 
     state_t state;
+    phase_t phase;
 
     logic lock_1, lock_2;
-
-    logic [6:0]       passes;
-    logic [2:0]       failures;
-    logic [5:0]       wait_count;
-    logic             coarse;
-    logic             compared;
-    logic             reference_valid;
-    logic [7:0][13:0] reference;
-    logic [4:0]       common;
-    logic [2:0]       tap;
-    logic             have_previous;
-    logic [4:0]       previous_code;
-    logic signed [14:0] previous_error;
 
     // lock synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -56,108 +57,121 @@ module calibration #(
         else        {lock_1, lock_2} <= {locked, lock_1};
     end
 
-    // Pass checks, one bin a cycle. The same selected count feeds the fine step, with the
-    // index on the tap's fine bin.
+    logic [6:0]       passes;
+    logic [2:0]       failures;
+    logic [5:0]       wait_count;
+    logic             reference_valid;
+    logic [1:0]       reference_setting;
+    logic [7:0][13:0] reference;
+    logic             out_of_range;
+    logic             degenerate;
+    logic             mismatch;
+    logic             railed;
+    logic [13:0]      widest;
+
+    // pass checks, one bin a cycle
     logic [2:0]  index;
     logic [13:0] examined;
     logic [13:0] against;
-    logic        any_empty;
-    logic        out_of_range;
-    logic        mismatch;
-    logic [13:0] widest;
+    logic [4:0]  examined_code;
 
-    wire [2:0] selected = (state == STEP) ? 3'(4'd8 - 4'(tap)) : index;
+    assign examined      = counts[index];
+    assign against       = reference[index];
+    assign examined_code = bank[3'd7 - index];
 
-    assign examined = counts[selected];
-    assign against  = reference[selected];
+    wire fine_bin      = (index != 3'd0);
+    wire bin_range     = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
+    wire bin_degenerate = (examined > DEGENERATE);
+    wire bin_mismatch  = (examined > against + MISMATCH) || (against > examined + MISMATCH);
+    wire bin_railed    = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
+                                      (examined_code == 5'd0 && examined > RAIL_HIGH));
 
-    wire bin_empty    = (examined == '0);
-    wire bin_range    = (examined < LSB_COUNTS / 2) || (examined > LSB_COUNTS * 2);
-    wire bin_mismatch = (examined > against + 14'(MISMATCH)) || (against > examined + 14'(MISMATCH));
-
-    wire pass_failed = any_empty || bin_empty || (!coarse && (out_of_range || bin_range)) ||
-                       (coarse && !compared && reference_valid && (mismatch || bin_mismatch));
-
-    // Coarse step: one common code for each 128 counts the widest bin lacks, at least one. A
-    // code moves every bin by 50 to 100 counts over the corners, so the step never jumps past
-    // one LSB by more than a code; jumping further leaves bin 0 under half an LSB and every
-    // later pass fails its check.
+    // coarse step
+    logic [4:0] common;
     logic [4:0] coarse_step;
     logic [5:0] coarse_next;
 
+    // fine step
+    logic [2:0]  tap;
+    logic [13:0] sample;
+    logic [4:0]  current;
+    logic        below;
+    logic [13:0] magnitude;
+    logic [13:0] scaled;
+    logic [4:0]  limit;
+    logic [4:0]  amount;
+    logic [5:0]  raised;
+    logic [5:0]  lowered;
+    logic        have_previous;
+    logic        previous_below;
+    logic [13:0] previous_magnitude;
+    logic [4:0]  previous_code;
+    logic [4:0]  previous_amount;
+
+    // A code of bank k alone moves fine bin 8-k by these counts on the three corner tables:
+    //   bank        1     2     3     4     5     6     7
+    //   ss         13.3  13.5  15.1  17.5  21.8  32.9  63.7
+    //   tt          7.6   8.4   9.9  12.3  16.7  24.9  49.1
+    //   ff          4.6   5.6   7.2   9.6  13.2  19.9  43.7
+    // so the error is divided by about their middle, 8, 8, 10.7, 12.8, 16, 25.6 and 51.2, with two
+    // shifts and one add. A step too long at ss or too short at ff is halved after each crossing.
+    logic [13:0] first_share;
+    logic [13:0] second_share;
+
     always_comb begin
-        coarse_step = 5'((LSB_COUNTS - widest) >> 7);
-        if (coarse_step == '0)
-            coarse_step = 5'd1;
-        coarse_next = 6'(common) + 6'(coarse_step);
-        if (coarse_next > 6'd31)
-            coarse_next = 6'd31;
+        case (tap)
+            3'd7:    begin first_share = magnitude >> 6; second_share = magnitude >> 8; end
+            3'd6:    begin first_share = magnitude >> 5; second_share = magnitude >> 7; end
+            3'd5:    begin first_share = magnitude >> 4; second_share = '0;             end
+            3'd4:    begin first_share = magnitude >> 4; second_share = magnitude >> 6; end
+            3'd3:    begin first_share = magnitude >> 4; second_share = magnitude >> 5; end
+            default: begin first_share = magnitude >> 3; second_share = '0;             end
+        endcase
     end
 
-    // Fine step on tap k: fine bin 8-k against one LSB. A common code step moves every spacing by
-    // about 50 counts and bank k alone moves spacing k by 1/(8-k) of that, so the step is the
-    // error times (8-k)/64 codes, at least one and at most 8-k. Taking 64 for 50 keeps it short of
-    // the target at every corner.
-    logic [3:0]         reach;
-    logic signed [14:0] fine_error;
-    logic [13:0]        magnitude;
-    logic [13:0]        previous_magnitude;
-    logic [17:0]        scaled;
-    logic [3:0]         amount;
-    logic [4:0]         current;
-    logic [5:0]         raised;
-    logic [5:0]         lowered;
-
-    always_comb begin
-        reach      = 4'd8 - 4'(tap);
-        fine_error = $signed({1'b0, examined}) - $signed({1'b0, LSB_COUNTS});
-        magnitude  = fine_error < 0 ? 14'(-fine_error) : 14'(fine_error);
-        previous_magnitude = previous_error < 0 ? 14'(-previous_error) : 14'(previous_error);
-        scaled     = (18'(magnitude) * 18'(reach)) >> 6;
-        if (scaled == '0)
-            amount = 4'd1;
-        else if (scaled > 18'(reach))
-            amount = reach;
-        else
-            amount = 4'(scaled);
-        current = bank[tap - 3'd1];
-        raised  = 6'(current) + 6'(amount);
-        lowered = 6'(current) - 6'(amount);
-        if (raised > 6'd31)
-            raised = 6'd31;
-        if (current < 5'(amount))
-            lowered = '0;
-    end
-
-    wire crossed = have_previous && ((fine_error < 0) != (previous_error < 0));
-    wire at_rail = (fine_error < 0) ? (current == 5'd31) : (current == 5'd0);
+    wire crossed = have_previous && (below != previous_below);
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state           <= IDLE;
-            passes          <= '0;
-            failures        <= '0;
-            wait_count      <= '0;
-            coarse          <= 1'b0;
-            compared        <= 1'b0;
-            reference_valid <= 1'b0;
-            reference       <= '0;
-            index           <= '0;
-            any_empty       <= 1'b0;
-            out_of_range    <= 1'b0;
-            mismatch        <= 1'b0;
-            widest          <= '0;
-            common          <= '0;
-            tap             <= 3'd7;
-            have_previous   <= 1'b0;
-            previous_code   <= '0;
-            previous_error  <= '0;
-            bank            <= '0;
-            osc_select      <= 2'd2;
-            clear_histogram <= 1'b0;
-            done            <= 1'b0;
-            error           <= 1'b0;
+            state              <= IDLE;
+            phase              <= SOURCE;
+            passes             <= '0;
+            failures           <= '0;
+            wait_count         <= '0;
+            reference_valid    <= 1'b0;
+            reference_setting  <= '0;
+            reference          <= '0;
+            index              <= '0;
+            out_of_range       <= 1'b0;
+            degenerate         <= 1'b0;
+            mismatch           <= 1'b0;
+            railed             <= 1'b0;
+            widest             <= '0;
+            common             <= '0;
+            coarse_step        <= '0;
+            coarse_next        <= '0;
+            tap                <= 3'd7;
+            sample             <= '0;
+            current            <= '0;
+            below              <= 1'b0;
+            magnitude          <= '0;
+            scaled             <= '0;
+            limit              <= 5'd31;
+            amount             <= '0;
+            raised             <= '0;
+            lowered            <= '0;
+            have_previous      <= 1'b0;
+            previous_below     <= 1'b0;
+            previous_magnitude <= '0;
+            previous_code      <= '0;
+            previous_amount    <= '0;
+            bank               <= '0;
+            osc_select         <= 2'd2;
+            clear_histogram    <= 1'b0;
+            done               <= 1'b0;
+            error              <= 1'b0;
+            saturated          <= 1'b0;
         end else begin
             clear_histogram <= 1'b0;
 
@@ -168,20 +182,17 @@ module calibration #(
                 case (state)
                     IDLE:
                         if (start) begin
-                            done  <= 1'b0;
-                            error <= !lock_2;
+                            done      <= 1'b0;
+                            saturated <= 1'b0;
+                            error     <= !lock_2;
                             if (lock_2) begin
+                                phase           <= SOURCE;
                                 passes          <= '0;
                                 failures        <= '0;
-                                coarse          <= 1'b1;
-                                compared        <= 1'b0;
                                 reference_valid <= 1'b0;
                                 common          <= '0;
                                 bank            <= '0;
                                 tap             <= 3'd7;
-                                have_previous   <= 1'b0;
-                                // The comparison pass steps up to the fastest setting,
-                                // which the rest of the passes keep.
                                 osc_select      <= 2'd2;
                                 wait_count      <= '0;
                                 state           <= SETTLING;
@@ -205,97 +216,198 @@ module calibration #(
                         if (full && !clear_histogram) begin
                             passes       <= passes + 1'b1;
                             index        <= '0;
-                            any_empty    <= 1'b0;
                             out_of_range <= 1'b0;
+                            degenerate   <= 1'b0;
                             mismatch     <= 1'b0;
+                            railed       <= 1'b0;
                             widest       <= '0;
                             state        <= CHECK;
                         end
 
-                    // A failed pass is repeated at the next setting up. Before the coarse step is
-                    // done, bin 0 is wide by design, so the first code is collected at two
-                    // settings and the two histograms must agree instead.
                     CHECK: begin
                         wait_count   <= '0;
                         index        <= index + 1'b1;
-                        any_empty    <= any_empty || bin_empty;
                         out_of_range <= out_of_range || bin_range;
+                        degenerate   <= degenerate || bin_degenerate;
                         mismatch     <= mismatch || bin_mismatch;
-                        if (index != '0 && examined > widest)
+                        railed       <= railed || bin_railed;
+                        if (fine_bin && examined > widest)
                             widest <= examined;
-
-                        if (index == 3'd7) begin
-                            if (pass_failed) begin
-                                failures        <= failures + 1'b1;
-                                osc_select      <= osc_select + 1'b1;
-                                reference       <= counts;
-                                reference_valid <= !(any_empty || bin_empty);
-                                if (failures == 3'd3) begin
-                                    error <= 1'b1;
-                                    state <= IDLE;
-                                end else begin
-                                    state <= SETTLING;
-                                end
-                            end else begin
-                                failures <= '0;
-                                if (coarse && !compared && !reference_valid) begin
-                                    reference       <= counts;
-                                    reference_valid <= 1'b1;
-                                    osc_select      <= osc_select + 1'b1;
-                                    state           <= SETTLING;
-                                end else begin
-                                    compared <= 1'b1;
-                                    state    <= STEP;
-                                end
-                            end
-                        end
+                        if (index == 3'd7)
+                            state <= DECIDE;
                     end
 
-                    // One tap a cycle. A tap that ends on the code just measured hands the
-                    // same histogram to the next tap, since bank k does not move the spacings
-                    // above it.
-                    STEP: begin
-                        wait_count <= '0;
-                        if (coarse) begin
-                            if (widest >= LSB_COUNTS) begin
-                                coarse        <= 1'b0;
-                                tap           <= 3'd7;
-                                have_previous <= 1'b0;
-                            end else if (common == 5'd31) begin
-                                error <= 1'b1;
-                                state <= IDLE;
-                            end else begin
-                                common <= 5'(coarse_next);
-                                bank   <= {7{5'(coarse_next)}};
-                                state  <= SETTLING;
-                            end
-                        end else if (magnitude <= 14'(DEADBAND) || at_rail ||
-                                     (crossed && magnitude <= previous_magnitude)) begin
+                    // The source check passes once two settings in a row give histograms that
+                    // agree, and keeps the faster of the two. A source locked to the reference
+                    // puts nearly every hit in one bin, and a beating one moves between passes.
+                    // Later passes hold bins 1..7 to 0.5 to 2 LSB. A failed pass is repeated at
+                    // the next setting up, and four in a row end the calibration.
+                    DECIDE:
+                        case (phase)
+                            SOURCE:
+                                if (degenerate || (reference_valid && mismatch)) begin
+                                    failures          <= failures + 1'b1;
+                                    osc_select        <= osc_select + 1'b1;
+                                    reference         <= counts;
+                                    reference_setting <= osc_select;
+                                    reference_valid   <= !degenerate;
+                                    if (failures == 3'd3) begin
+                                        error <= 1'b1;
+                                        state <= IDLE;
+                                    end else begin
+                                        state <= SETTLING;
+                                    end
+                                end else if (!reference_valid) begin
+                                    reference         <= counts;
+                                    reference_setting <= osc_select;
+                                    reference_valid   <= 1'b1;
+                                    osc_select        <= osc_select + 1'b1;
+                                    state             <= SETTLING;
+                                end else begin
+                                    failures <= '0;
+                                    if (reference_setting > osc_select)
+                                        osc_select <= reference_setting;
+                                    phase <= COARSE;
+                                    state <= COARSE_STEP;
+                                end
+
+                            COARSE:
+                                state <= COARSE_STEP;
+
+                            default:
+                                if (out_of_range) begin
+                                    failures   <= failures + 1'b1;
+                                    osc_select <= osc_select + 1'b1;
+                                    if (failures == 3'd3) begin
+                                        error <= 1'b1;
+                                        state <= IDLE;
+                                    end else begin
+                                        state <= SETTLING;
+                                    end
+                                end else begin
+                                    failures <= '0;
+                                    if (phase == FINAL) begin
+                                        saturated <= railed;
+                                        done      <= 1'b1;
+                                        state     <= IDLE;
+                                    end else begin
+                                        state <= FINE_SELECT;
+                                    end
+                                end
+                        endcase
+
+                    // Coarse step: one common code for each 64 counts the widest bin lacks, at
+                    // least one. A code moves the widest bin by 46 to 96 counts over the corners,
+                    // so the step ends at most half the shortfall past one LSB.
+                    COARSE_STEP:
+                        if (widest >= LSB_COUNTS) begin
+                            phase         <= FINE;
+                            tap           <= 3'd7;
                             have_previous <= 1'b0;
+                            limit         <= 5'd31;
+                            state         <= FINE_SELECT;
+                        end else if (common == 5'd31) begin
+                            error <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            coarse_step <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
+                            state       <= COARSE_CODE;
+                        end
+
+                    COARSE_CODE: begin
+                        coarse_next <= 6'(common) + 6'(coarse_step);
+                        state       <= COARSE_CLAMP;
+                    end
+
+                    COARSE_CLAMP: begin
+                        common <= (coarse_next > 6'd31) ? 5'd31 : 5'(coarse_next);
+                        bank   <= {7{(coarse_next > 6'd31) ? 5'd31 : 5'(coarse_next)}};
+                        state  <= SETTLING;
+                    end
+
+                    // Fine step on tap k, one operation a cycle: the count of fine bin 8-k, its
+                    // distance from one LSB, the scaled step, its limit, the moved code and the
+                    // rails. The tap is left when its bin is inside the deadband, when its bank
+                    // is at the rail it is pushed against, or when the bin crosses one LSB on a
+                    // one-code move, at the better of the two codes.
+                    FINE_SELECT: begin
+                        sample  <= counts[3'(4'd8 - 4'(tap))];
+                        current <= bank[tap - 3'd1];
+                        state   <= FINE_ERROR;
+                    end
+
+                    FINE_ERROR: begin
+                        below     <= (sample < LSB_COUNTS);
+                        magnitude <= (sample < LSB_COUNTS) ? LSB_COUNTS - sample : sample - LSB_COUNTS;
+                        state     <= FINE_DECIDE;
+                    end
+
+                    FINE_DECIDE:
+                        if (magnitude <= 14'(DEADBAND)) begin
+                            amount <= '0;
+                            state  <= FINE_CLAMP;
+                        end else if (crossed && previous_amount == 5'd1) begin
+                            if (magnitude > previous_magnitude)
+                                current <= previous_code;
+                            amount <= '0;
+                            state  <= FINE_CLAMP;
+                        end else begin
+                            if (crossed)
+                                limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
+                            state <= FINE_SCALE;
+                        end
+
+                    FINE_SCALE: begin
+                        scaled <= first_share + second_share;
+                        state  <= FINE_LIMIT;
+                    end
+
+                    FINE_LIMIT: begin
+                        if (scaled == '0)
+                            amount <= 5'd1;
+                        else if (scaled > 14'(limit))
+                            amount <= limit;
+                        else
+                            amount <= 5'(scaled);
+                        state <= FINE_CODE;
+                    end
+
+                    FINE_CODE: begin
+                        raised  <= 6'(current) + 6'(amount);
+                        lowered <= 6'(current) - 6'(amount);
+                        state   <= FINE_CLAMP;
+                    end
+
+                    // A zero amount leaves the tap at the code in current. Where that is the
+                    // code just measured, the next tap takes the same histogram, since bank k
+                    // does not move the spacings above it.
+                    FINE_CLAMP:
+                        if (amount == '0 || (below ? current == 5'd31 : current == 5'd0)) begin
+                            have_previous <= 1'b0;
+                            limit         <= 5'd31;
+                            bank[tap - 3'd1] <= current;
                             if (tap == 3'd1) begin
-                                done  <= 1'b1;
-                                state <= IDLE;
+                                phase <= FINAL;
+                                state <= SETTLING;
                             end else begin
                                 tap <= tap - 1'b1;
-                            end
-                        end else if (crossed) begin
-                            bank[tap - 3'd1] <= previous_code;
-                            have_previous    <= 1'b0;
-                            if (tap == 3'd1) begin
-                                done  <= 1'b1;
-                                state <= IDLE;
-                            end else begin
-                                tap   <= tap - 1'b1;
-                                state <= SETTLING;
+                                if (current == bank[tap - 3'd1])
+                                    state <= FINE_SELECT;
+                                else
+                                    state <= SETTLING;
                             end
                         end else begin
-                            previous_code    <= current;
-                            previous_error   <= fine_error;
-                            have_previous    <= 1'b1;
-                            bank[tap - 3'd1] <= (fine_error < 0) ? 5'(raised) : 5'(lowered);
-                            state            <= SETTLING;
+                            have_previous      <= 1'b1;
+                            previous_below     <= below;
+                            previous_magnitude <= magnitude;
+                            previous_code      <= current;
+                            previous_amount    <= amount;
+                            if (below)
+                                bank[tap - 3'd1] <= raised[5] ? 5'd31 : raised[4:0];
+                            else
+                                bank[tap - 3'd1] <= lowered[5] ? 5'd0 : lowered[4:0];
+                            state <= SETTLING;
                         end
-                    end
 
                     default:
                         state <= IDLE;

@@ -1,8 +1,9 @@
-# Icarus builds of the Sectick logic and its benches
+# Icarus and Verilator builds of the Sectick logic and its benches
 
-IVERILOG ?= iverilog
-VVP      ?= vvp
-IVFLAGS  := -g2012 -Wall
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+VERILATOR ?= verilator
+IVFLAGS   := -g2012 -Wall
 
 RTL_DIR   := build/rtl
 RTL_CORE    := rtl/encoder.sv rtl/readout.sv
@@ -36,8 +37,20 @@ $(RTL_DIR)/model_run.vvp: $(RTL_DIGITAL) $(RTL_MODEL) model/model_run.sv | $(RTL
 $(RTL_DIR)/tb_calibration.vvp: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibration.sv | $(RTL_DIR)
 	$(IVERILOG) $(IVFLAGS) -s tb_calibration -o $@ $^
 
+# The logic bench's cases run in a Verilator build, since a calibration takes about 5 s a pass
+# in Icarus. The bench is two-state there; the reset test stays in Icarus.
+VERILATOR_DIR   := $(RTL_DIR)/verilator
+VERILATOR_FLAGS := --binary --timing --top-module tb_calibration -Wno-fatal -Wno-lint -Wno-style \
+                   -Wno-ZERODLY --build-jobs 2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1"
+
+$(VERILATOR_DIR)/Vtb_calibration: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibration.sv | $(RTL_DIR)
+	$(VERILATOR) $(VERILATOR_FLAGS) -Mdir $(VERILATOR_DIR) $^ > $(RTL_DIR)/verilator.log 2>&1 || \
+		{ tail -20 $(RTL_DIR)/verilator.log; exit 1; }
+	cat $^ | sha256sum | cut -d' ' -f1 > $(VERILATOR_DIR)/sources.sha256
+
 .PHONY: rtl rtl-check rtl-synth
-rtl: $(RTL_DIR)/sectick_logic.vvp $(RTL_DIR)/model_run.vvp $(RTL_DIR)/tb_calibration.vvp
+rtl: $(RTL_DIR)/sectick_logic.vvp $(RTL_DIR)/model_run.vvp $(RTL_DIR)/tb_calibration.vvp \
+     $(VERILATOR_DIR)/Vtb_calibration
 
 # the placed logic through Yosys, as a check that it synthesises
 rtl-synth: | $(RTL_DIR)

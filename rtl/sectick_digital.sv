@@ -28,7 +28,8 @@ module sectick_digital #(
     output logic                  overrun_out,
     input  logic                  start,
     output logic                  done,
-    output logic                  error
+    output logic                  error,
+    output logic                  saturated    // with done: a bank ended at its rail, off target
 );
 
     logic [63:0]      snapshot;
@@ -82,7 +83,7 @@ module sectick_digital #(
         .rst_n          (rst_n),
         .locked         (locked),
         .start          (start),
-        .counts           (counts),
+        .counts         (counts),
         .full           (full),
         .clear_histogram(clear_histogram),
         .bank           (bank_codes),
@@ -90,7 +91,8 @@ module sectick_digital #(
         .osc_enable     (osc_enable),
         .osc_select     (osc_select),
         .done           (done),
-        .error          (error)
+        .error          (error),
+        .saturated      (saturated)
     );
 
     assign bank = bank_codes;

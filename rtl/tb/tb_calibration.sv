@@ -4,7 +4,8 @@
 
 module tb_calibration;
 
-    localparam real TOLERANCE = 1.0;   // ps a spacing may miss by beyond the best codes' own miss
+    localparam real INL_LIMIT = 0.5;       // LSB
+    localparam int  WATCHDOG  = 50000000;  // cycles, 64 passes at the slowest setting and more
 
     logic        rst_n = 1'b0;
     logic        hit_in = 1'b0;
@@ -15,7 +16,7 @@ module tb_calibration;
     logic        clear, arm, calibrate, osc_enable;
     logic [1:0]  osc_select;
     logic [34:0] bank;
-    logic        valid, overrun_out, done, error;
+    logic        valid, overrun_out, done, error, saturated;
     logic [5:0]  code;
     logic [15:0] cycle;
 
@@ -26,7 +27,8 @@ module tb_calibration;
 
     sectick_digital digital (
         .clk, .rst_n, .q, .flag, .overrun, .locked, .clear, .arm, .bank, .osc_enable,
-        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error
+        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error,
+        .saturated
     );
 
     int failures = 0;
@@ -67,9 +69,24 @@ module tb_calibration;
         return delay;
     endfunction
 
-    function automatic real spacing_error(int k);
-        real miss = copy_at(k) - copy_at(k - 1) - model.period_ps / 64.0;
-        return miss < 0.0 ? -miss : miss;
+    // tap INL of the eight copies at the trial codes, one offset fitted and the slope held at 1 LSB
+    function automatic real tap_inl();
+        real lsb = model.period_ps / 64.0;
+        real deviation [0:7];
+        real mean = 0.0;
+        real worst = 0.0;
+        for (int j = 0; j < 8; j++) begin
+            deviation[j] = copy_at(j) - lsb * j;
+            mean += deviation[j] / 8.0;
+        end
+        for (int j = 0; j < 8; j++) begin
+            real miss = (deviation[j] - mean) / lsb;
+            if (miss < 0.0)
+                miss = -miss;
+            if (miss > worst)
+                worst = miss;
+        end
+        return worst;
     endfunction
 
     task automatic reset_and_lock();
@@ -92,46 +109,39 @@ module tb_calibration;
         #(1000) hit_in = 1'b0;
     endtask
 
-    // Converged codes against the best codes, found tap by tap from tap 7 by trying all 32 codes
-    // of each bank, since bank k alone sets spacing k once the banks above it are fixed.
+    // The calibration is judged on the model's own copy delays at the codes found: it must end
+    // with done, and the tap INL must be within 0.5 LSB. The status lines feed the bench's figures.
     task automatic converge();
-        int  found [1:7];
-        int  best [1:7];
-        real best_error [1:7];
-        real miss, best_miss;
+        bit railed = 1'b0;
+        real inl;
         reset_and_lock();
         pulse_start();
-        wait (done === 1'b1 || error === 1'b1);
+        fork
+            wait (done === 1'b1 || error === 1'b1);
+            #(WATCHDOG * model.period_ps);
+        join_any
+        disable fork;
+        check(done === 1'b1 || error === 1'b1, "calibration ends within the watchdog's cycles");
         check(done === 1'b1 && error === 1'b0, "calibration ends with done");
         check(digital.calibration.passes <= 64, "at most 64 passes");
 
         for (int k = 1; k <= 7; k++) begin
-            found[k] = bank[5*(k-1) +: 5];
-            trial[k] = 0;
+            trial[k] = bank[5*(k-1) +: 5];
+            railed |= (trial[k] == 0 || trial[k] == 31);
         end
-        for (int k = 7; k >= 1; k--) begin
-            best_miss = 1.0e9;
-            for (int c = 0; c < 32; c++) begin
-                trial[k] = c;
-                miss = spacing_error(k);
-                if (miss < best_miss) begin
-                    best_miss = miss;
-                    best[k]   = c;
-                end
-            end
-            trial[k] = best[k];
-        end
-        for (int k = 1; k <= 7; k++)
-            best_error[k] = spacing_error(k);
-        for (int k = 1; k <= 7; k++)
-            trial[k] = found[k];
-        for (int k = 7; k >= 1; k--) begin
-            $display("tap %0d code %0d best %0d spacing error %.2f ps, best %.2f ps", k, found[k],
-                     best[k], spacing_error(k), best_error[k]);
-            check(spacing_error(k) <= best_error[k] + TOLERANCE,
-                  $sformatf("spacing %0d within %.1f ps of the best codes", k, TOLERANCE));
-        end
-        $display("passes %0d, setting %0d", digital.calibration.passes, osc_select);
+        check(!saturated || railed, "saturated only with a bank at a rail");
+        for (int k = 7; k >= 1; k--)
+            $display("tap %0d code %0d spacing %.2f ps", k, trial[k], copy_at(k) - copy_at(k - 1));
+        inl = tap_inl();
+        if (done === 1'b1)
+            check(inl <= INL_LIMIT, $sformatf("tap INL %.3f LSB within %.1f LSB", inl, INL_LIMIT));
+
+        $display("setting %0d", osc_select);
+        if (done === 1'b1) $display("calibration = done");
+        else                $display("calibration = error");
+        $display("saturated = %0d", saturated);
+        $display("passes = %0d", digital.calibration.passes);
+        $display("tap_inl_lsb = %.4f", inl);
     endtask
 
     // start before lock: refused with an error, and the oscillator never runs
@@ -166,18 +176,22 @@ module tb_calibration;
         check(!done_seen, "no done after loss of lock");
     endtask
 
-    // the first setting beats with the reference: the pass is repeated at the next one
+    // The first setting is locked to the reference, so its pass puts every hit in one bin and
+    // fails. The next two settings agree, and the faster of them is kept.
     task automatic beat_one();
         model.pull_oscillator(2, 6);
         reset_and_lock();
         pulse_start();
         wait (digital.calibration.passes == 1);
-        repeat (10) @(posedge clk);
+        repeat (20) @(posedge clk);
         check(osc_select == 2'd3 && calibrate === 1'b1 && error === 1'b0,
-              "beating pass repeated at the next setting");
-        wait (digital.calibration.passes == 2);
-        repeat (10) @(posedge clk);
-        check(digital.calibration.failures == 0 && error === 1'b0, "next setting's pass accepted");
+              "degenerate pass repeated at the next setting");
+        check(digital.calibration.failures == 1, "degenerate pass counted as failed");
+        wait (digital.calibration.passes == 3);
+        repeat (20) @(posedge clk);
+        check(digital.calibration.failures == 0 && error === 1'b0 && calibrate === 1'b1,
+              "the next two settings agree");
+        check(osc_select == 2'd3, "the faster agreeing setting kept");
     endtask
 
     // every setting beats: error, no done
