@@ -44,8 +44,7 @@ module model_run;
 
     // +trace prints each pass's banks and histogram as a comment line
     always @(posedge clk)
-        if ($test$plusargs("trace") && digital.calibration.state == digital.calibration.CHECK &&
-            digital.calibration.index == 3'd7) begin
+        if ($test$plusargs("trace") && digital.calibration.state == digital.calibration.DECIDE) begin
             string line;
             line = $sformatf("# pass %0d setting %0d banks", digital.calibration.passes, osc_select);
             for (int k = 1; k <= 7; k++)

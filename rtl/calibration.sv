@@ -69,17 +69,14 @@ module calibration #(
     logic             railed;
     logic [13:0]      widest;
 
-    // pass checks, one bin a cycle
-    logic [2:0]  index;
+    // Pass checks, one bin a cycle: bin i is selected into registers while bin i-1 is judged.
+    logic [3:0]  index;
+    logic [2:0]  examined_bin;
     logic [13:0] examined;
     logic [13:0] against;
     logic [4:0]  examined_code;
 
-    assign examined      = counts[index];
-    assign against       = reference[index];
-    assign examined_code = bank[3'd7 - index];
-
-    wire fine_bin      = (index != 3'd0);
+    wire fine_bin      = (examined_bin != 3'd0);
     wire bin_range     = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
     wire bin_degenerate = (examined > DEGENERATE);
     wire bin_mismatch  = (examined > against + MISMATCH) || (against > examined + MISMATCH);
@@ -117,6 +114,8 @@ module calibration #(
     // shifts and one add. A step too long at ss or too short at ff is halved after each crossing.
     logic [13:0] first_share;
     logic [13:0] second_share;
+    logic [13:0] first_part;
+    logic [13:0] second_part;
 
     always_comb begin
         case (tap)
@@ -143,6 +142,10 @@ module calibration #(
             reference_setting  <= '0;
             reference          <= '0;
             index              <= '0;
+            examined_bin       <= '0;
+            examined           <= '0;
+            against            <= '0;
+            examined_code      <= '0;
             out_of_range       <= 1'b0;
             degenerate         <= 1'b0;
             mismatch           <= 1'b0;
@@ -156,6 +159,8 @@ module calibration #(
             current            <= '0;
             below              <= 1'b0;
             magnitude          <= '0;
+            first_part         <= '0;
+            second_part        <= '0;
             scaled             <= '0;
             limit              <= 5'd31;
             amount             <= '0;
@@ -225,15 +230,23 @@ module calibration #(
                         end
 
                     CHECK: begin
-                        wait_count   <= '0;
-                        index        <= index + 1'b1;
-                        out_of_range <= out_of_range || bin_range;
-                        degenerate   <= degenerate || bin_degenerate;
-                        mismatch     <= mismatch || bin_mismatch;
-                        railed       <= railed || bin_railed;
-                        if (fine_bin && examined > widest)
-                            widest <= examined;
-                        if (index == 3'd7)
+                        wait_count <= '0;
+                        index      <= index + 1'b1;
+                        if (index != 4'd8) begin
+                            examined_bin  <= index[2:0];
+                            examined      <= counts[index[2:0]];
+                            against       <= reference[index[2:0]];
+                            examined_code <= bank[3'd7 - index[2:0]];
+                        end
+                        if (index != 4'd0) begin
+                            out_of_range <= out_of_range || bin_range;
+                            degenerate   <= degenerate || bin_degenerate;
+                            mismatch     <= mismatch || bin_mismatch;
+                            railed       <= railed || bin_railed;
+                            if (fine_bin && examined > widest)
+                                widest <= examined;
+                        end
+                        if (index == 4'd8)
                             state <= DECIDE;
                     end
 
@@ -354,11 +367,13 @@ module calibration #(
                         end else begin
                             if (crossed)
                                 limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
-                            state <= FINE_SCALE;
+                            first_part  <= first_share;
+                            second_part <= second_share;
+                            state       <= FINE_SCALE;
                         end
 
                     FINE_SCALE: begin
-                        scaled <= first_share + second_share;
+                        scaled <= first_part + second_part;
                         state  <= FINE_LIMIT;
                     end
 

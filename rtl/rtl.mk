@@ -38,10 +38,13 @@ $(RTL_DIR)/tb_calibration.vvp: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibration
 	$(IVERILOG) $(IVFLAGS) -s tb_calibration -o $@ $^
 
 # The logic bench's cases run in a Verilator build, since a calibration takes about 5 s a pass
-# in Icarus. The bench is two-state there; the reset test stays in Icarus.
+# in Icarus. The bench is two-state there; the reset test stays in Icarus. Every delay in the
+# bench and the model is positive, so zero delays are left out of the schedule, which saves
+# about a seventh of the run time.
 VERILATOR_DIR   := $(RTL_DIR)/verilator
-VERILATOR_FLAGS := --binary --timing --top-module tb_calibration -Wno-fatal -Wno-lint -Wno-style \
-                   -Wno-ZERODLY --build-jobs 2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1"
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay --top-module tb_calibration \
+                   -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY --build-jobs 2 \
+                   -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1"
 
 $(VERILATOR_DIR)/Vtb_calibration: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibration.sv | $(RTL_DIR)
 	$(VERILATOR) $(VERILATOR_FLAGS) -Mdir $(VERILATOR_DIR) $^ > $(RTL_DIR)/verilator.log 2>&1 || \

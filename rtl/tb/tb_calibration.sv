@@ -117,7 +117,7 @@ module tb_calibration;
         reset_and_lock();
         pulse_start();
         fork
-            wait (done === 1'b1 || error === 1'b1);
+            @(posedge done or posedge error);
             #(WATCHDOG * model.period_ps);
         join_any
         disable fork;
