@@ -30,18 +30,19 @@ module calibration #(
     output logic             saturated
 );
 
-    localparam logic [13:0] LSB_COUNTS = 14'd1024;
-    localparam logic [13:0] LOW_COUNTS = 14'd512;
+    localparam logic [13:0] LSB_COUNTS  = 14'd1024;
+    localparam logic [13:0] LOW_COUNTS  = 14'd512;
     localparam logic [13:0] HIGH_COUNTS = 14'd2048;
-    localparam logic [13:0] DEGENERATE = 14'd7168;  // 7/8 of the hits in one bin
-    localparam logic [13:0] MISMATCH   = 14'd256;   // counts between two settings that show a beat
-    localparam logic [13:0] RAIL_LOW   = LSB_COUNTS - 14'(RAIL_BAND);
-    localparam logic [13:0] RAIL_HIGH  = LSB_COUNTS + 14'(RAIL_BAND);
+    localparam logic [13:0] DEGENERATE  = 14'd7168;  // 7/8 of the hits in one bin
+    localparam logic [13:0] MISMATCH    = 14'd256;   // counts between two settings that show a beat
+    localparam logic [13:0] RAIL_LOW    = LSB_COUNTS - 14'(RAIL_BAND);
+    localparam logic [13:0] RAIL_HIGH   = LSB_COUNTS + 14'(RAIL_BAND);
 
     typedef enum logic [3:0] {
         IDLE, SETTLING, COLLECT, CHECK, DECIDE,
         COARSE_STEP, COARSE_CODE, COARSE_CLAMP,
-        FINE_SELECT, FINE_ERROR, FINE_DECIDE, FINE_SCALE, FINE_LIMIT, FINE_CODE, FINE_CLAMP
+        FINE_SELECT, FINE_ERROR, FINE_DECIDE, FINE_SCALE, FINE_LIMIT, FINE_CODE, FINE_CLAMP,
+        FINE_WRITE
     } state_t;
 
     typedef enum logic [1:0] {SOURCE, COARSE, FINE, FINAL} phase_t;
@@ -76,12 +77,12 @@ module calibration #(
     logic [13:0] against;
     logic [4:0]  examined_code;
 
-    wire fine_bin      = (examined_bin != 3'd0);
-    wire bin_range     = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
+    wire fine_bin       = (examined_bin != 3'd0);
+    wire bin_range      = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
     wire bin_degenerate = (examined > DEGENERATE);
-    wire bin_mismatch  = (examined > against + MISMATCH) || (against > examined + MISMATCH);
-    wire bin_railed    = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
-                                      (examined_code == 5'd0 && examined > RAIL_HIGH));
+    wire bin_mismatch   = (examined > against + MISMATCH) || (against > examined + MISMATCH);
+    wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
+                                       (examined_code == 5'd0 && examined > RAIL_HIGH));
 
     // coarse step
     logic [4:0] common;
@@ -99,19 +100,24 @@ module calibration #(
     logic [4:0]  amount;
     logic [5:0]  raised;
     logic [5:0]  lowered;
+    logic [4:0]  target;
+    logic        leave;
     logic        have_previous;
     logic        previous_below;
     logic [13:0] previous_magnitude;
     logic [4:0]  previous_code;
     logic [4:0]  previous_amount;
 
-    // A code of bank k alone moves fine bin 8-k by these counts on the three corner tables:
+    // A code of bank k alone moves fine bin 8-k by these counts on the three corner tables, as a
+    // mean over the bank's range with the others at the corner's trim code (its largest single
+    // step is about 1.5 times the mean):
     //   bank        1     2     3     4     5     6     7
     //   ss         13.3  13.5  15.1  17.5  21.8  32.9  63.7
     //   tt          7.6   8.4   9.9  12.3  16.7  24.9  49.1
     //   ff          4.6   5.6   7.2   9.6  13.2  19.9  43.7
-    // so the error is divided by about their middle, 8, 8, 10.7, 12.8, 16, 25.6 and 51.2, with two
-    // shifts and one add. A step too long at ss or too short at ff is halved after each crossing.
+    // The error is divided by about the middle row, 8, 8, 10.7, 12.8, 16, 25.6 and 51.2, with two
+    // shifts and one add. A step that overshoots (bank 1 at ss by 1.7 times) is halved after
+    // each crossing of one LSB, and one that falls short (bank 1 at ff) only takes more passes.
     logic [13:0] first_share;
     logic [13:0] second_share;
     logic [13:0] first_part;
@@ -166,6 +172,8 @@ module calibration #(
             amount             <= '0;
             raised             <= '0;
             lowered            <= '0;
+            target             <= '0;
+            leave              <= 1'b0;
             have_previous      <= 1'b0;
             previous_below     <= 1'b0;
             previous_magnitude <= '0;
@@ -357,13 +365,13 @@ module calibration #(
 
                     FINE_DECIDE:
                         if (magnitude <= 14'(DEADBAND)) begin
-                            amount <= '0;
-                            state  <= FINE_CLAMP;
+                            target <= current;
+                            leave  <= 1'b1;
+                            state  <= FINE_WRITE;
                         end else if (crossed && previous_amount == 5'd1) begin
-                            if (magnitude > previous_magnitude)
-                                current <= previous_code;
-                            amount <= '0;
-                            state  <= FINE_CLAMP;
+                            target <= (magnitude > previous_magnitude) ? previous_code : current;
+                            leave  <= 1'b1;
+                            state  <= FINE_WRITE;
                         end else begin
                             if (crossed)
                                 limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
@@ -393,20 +401,29 @@ module calibration #(
                         state   <= FINE_CLAMP;
                     end
 
-                    // A zero amount leaves the tap at the code in current. Where that is the
-                    // code just measured, the next tap takes the same histogram, since bank k
-                    // does not move the spacings above it.
-                    FINE_CLAMP:
-                        if (amount == '0 || (below ? current == 5'd31 : current == 5'd0)) begin
+                    FINE_CLAMP: begin
+                        if (below)
+                            target <= raised[5] ? 5'd31 : raised[4:0];
+                        else
+                            target <= lowered[5] ? 5'd0 : lowered[4:0];
+                        leave <= 1'b0;
+                        state <= FINE_WRITE;
+                    end
+
+                    // A step that can't move the code leaves the tap at its rail. Where the tap
+                    // is left at the code just measured, the next tap takes the same histogram,
+                    // since bank k does not move the spacings above it.
+                    FINE_WRITE: begin
+                        bank[tap - 3'd1] <= target;
+                        if (leave || target == current) begin
                             have_previous <= 1'b0;
                             limit         <= 5'd31;
-                            bank[tap - 3'd1] <= current;
                             if (tap == 3'd1) begin
                                 phase <= FINAL;
                                 state <= SETTLING;
                             end else begin
                                 tap <= tap - 1'b1;
-                                if (current == bank[tap - 3'd1])
+                                if (target == current)
                                     state <= FINE_SELECT;
                                 else
                                     state <= SETTLING;
@@ -417,12 +434,9 @@ module calibration #(
                             previous_magnitude <= magnitude;
                             previous_code      <= current;
                             previous_amount    <= amount;
-                            if (below)
-                                bank[tap - 3'd1] <= raised[5] ? 5'd31 : raised[4:0];
-                            else
-                                bank[tap - 3'd1] <= lowered[5] ? 5'd0 : lowered[4:0];
-                            state <= SETTLING;
+                            state              <= SETTLING;
                         end
+                    end
 
                     default:
                         state <= IDLE;

@@ -57,6 +57,23 @@ module tb_calibration;
         if (done) done_seen = 1'b1;
     end
 
+    // +trace prints each pass's banks and histogram as a comment line
+    bit trace = 1'b0;
+
+    initial trace = $test$plusargs("trace");
+
+    always @(posedge clk)
+        if (trace && digital.calibration.state == digital.calibration.DECIDE) begin
+            string line;
+            line = $sformatf("# pass %0d setting %0d banks", digital.calibration.passes, osc_select);
+            for (int k = 1; k <= 7; k++)
+                line = {line, $sformatf(" %0d", bank[5*(k-1) +: 5])};
+            line = {line, " counts"};
+            for (int f = 0; f < 8; f++)
+                line = {line, $sformatf(" %0d", digital.counts[f])};
+            $display("%s", line);
+        end
+
     // copy j's delay from the model's parameters at the trial bank codes
     int trial [1:7];
 
