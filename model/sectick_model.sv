@@ -226,10 +226,12 @@ module sectick_model (
             $fatal(1, "model: wander_points %0d is not 2 to 512", wander_points);
         if (wander_step_ps <= 0.0)
             $fatal(1, "model: wander_step_ns is not positive");
-        for (int i = 0; i < 512; i++)
-            if (seen[316 + i] != (i < wander_points))
-                $fatal(1, "model: %s %s parameter %s", file,
-                       seen[316 + i] ? "has a surplus" : "has no", slot_name(316 + i));
+        for (int i = 0; i < 512; i++) begin
+            if (seen[316 + i] && i >= wander_points)
+                $fatal(1, "model: %s has a surplus parameter %s", file, slot_name(316 + i));
+            if (!seen[316 + i] && i < wander_points)
+                $fatal(1, "model: %s has no parameter %s", file, slot_name(316 + i));
+        end
 
         // values the model can run with
         if (period_ps <= 0.0 || period_ps != 2.0 * $floor(period_ps / 2.0))

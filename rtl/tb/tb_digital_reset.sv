@@ -12,7 +12,7 @@ module tb_digital_reset;
     logic        start = 1'b0;
     logic [63:0] q = 64'h0f0f_0f0f_0f0f_0f0f;
 
-    logic        clear, arm, calibrate, osc_enable, valid, overrun_out, done, error;
+    logic        clear, arm, calibrate, osc_enable, valid, overrun_out, done, error, saturated;
     logic [1:0]  osc_select;
     logic [34:0] bank;
     logic [5:0]  code;
@@ -20,11 +20,12 @@ module tb_digital_reset;
 
     sectick_digital dut (
         .clk, .rst_n, .q, .flag, .overrun, .locked, .clear, .arm, .bank, .osc_enable,
-        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error
+        .osc_select, .calibrate, .valid, .code, .cycle, .overrun_out, .start, .done, .error,
+        .saturated
     );
 
-    wire [70:0] outputs = {clear, arm, bank, osc_enable, osc_select, calibrate, valid, code, cycle,
-                           overrun_out, done, error};
+    wire [71:0] outputs = {clear, arm, bank, osc_enable, osc_select, calibrate, valid, code, cycle,
+                           overrun_out, done, error, saturated};
 
     always #2000 clk = ~clk;
 
