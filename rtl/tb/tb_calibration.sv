@@ -92,12 +92,13 @@ module tb_calibration;
         real deviation [0:7];
         real mean = 0.0;
         real worst = 0.0;
+        real miss;
         for (int j = 0; j < 8; j++) begin
             deviation[j] = copy_at(j) - lsb * j;
             mean += deviation[j] / 8.0;
         end
         for (int j = 0; j < 8; j++) begin
-            real miss = (deviation[j] - mean) / lsb;
+            miss = (deviation[j] - mean) / lsb;
             if (miss < 0.0)
                 miss = -miss;
             if (miss > worst)
