@@ -34,9 +34,11 @@ LOCK_RUN_CYCLES = 124
 HITS = 65536
 
 # The whole circuit's run for the bin edges: idle from the lock run's state, then one hit at
-# the middle of a cycle, recorded until every copy is at the rail.
-EDGE_HIT_CYCLE = 6
-EDGE_SETTLE = 2
+# the middle of a cycle, recorded until every copy is at the rail. From the lock run's state the
+# cells' starved nodes take about five cycles to settle, so the taps are timed from cycle 6, over
+# six cycles, which also averages the loop's wander of about 20 ps from cycle to cycle.
+EDGE_HIT_CYCLE = 12
+EDGE_SETTLE = 6
 EDGE_RECORD = 4e-9
 
 # codes from the linearisation's base to each bank's step, either way
