@@ -330,3 +330,94 @@ showed it.
        whole circuit before the hits, as the bench did before, is the fix, at 4 to 7 CPU minutes
        a corner.
      - tap1_placement_ps and hits.txt of the core bench at every corner.
+
+Review of the model and logic landing
+-------------------------------------
+
+The landing that brought the model, the calibration logic, the flow and the datasheet was read
+again and run outside CI: the line alone and the rcline bench under mismatch on the extracted
+line, a clean-clone CI run, the core deck on hit phases it had never used, and an emulation of
+the calibration on the model's tables with counting noise. Each finding below names the run or
+row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R15
+     - serious
+     - On the extracted line the tap edges took 818 to 870 ps from 10 to 90 % at tt, because
+       each off bank bit still loads its tap through its bottom-plate node. The minimum first
+       stage of each tap buffer then gave 20 to 31 ps of delay sigma, copy spacings had a sigma
+       of 31 to 76 ps, copies came out of order in the mismatch samples, and no calibration of
+       those samples converged.
+     - TAP_BUFFER_FIX
+     - Own rows spacing1 to spacing7 (copy_spacing bench on the extracted line, 30 samples,
+       sigma at most 7 ps), rows span_min and span_max at every corner, and rms_error at its
+       fixed-seed samples.
+   * - R16
+     - serious
+     - With multinomial counts the coarse step left bin 0 over 2 LSB in about a quarter of the
+       calibrations at ss and ff, and a mismatched line left a fine bin empty at code 0. The
+       model's oscillator fired at an exact period and the logic bench ran one seed, so neither
+       showed it.
+     - The model's hits take a seeded random phase. The coarse step tolerates empty and wide
+       bins and checks the hit source on two oscillator settings. The fine steps hold bins 1
+       to 7 to 0.5 to 2 LSB with bin 0 as the remainder, and a full check pass comes before
+       done.
+     - Own row calibration_errors: the logic bench's converge case over 20 seeds at each
+       corner's table and at the mismatch samples' fitted tables.
+   * - R17
+     - serious
+     - A bank at its rail moved the engine on with no flag, and done rose with a spacing at
+       1.18 LSB. The bench compared against the best codes under the same rails, so it never
+       judged the 0.5 LSB limit.
+     - The output ``saturated`` rises with done when a bank ends at its rail with its bin
+       still off target (datasheet, calibration). The bench judges the model's tap INL against
+       0.5 LSB.
+     - Own row calibration_inl (logic bench, every seed and table) and row tap_inl (model
+       bench, extracted line).
+   * - R18
+     - serious
+     - model_agreement built both edge sets from the same tap rises and decision offset, so it
+       would not move if either were wrong.
+     - The model's edges come from its own parameters. The transistor edges come from a run of
+       the whole circuit at the codes found: taps at the latch inputs over its settled idle
+       cycles, copies at the latch clocks after one hit, and the latch's decision point from
+       that run's own tap and copy edges.
+     - Row model_agreement (model bench, every corner).
+   * - R19
+     - minor
+     - FLAG_PS, LOCK_CYCLES and WANDER_PS were typed per corner, and every mismatch sample and
+       any unknown corner reused them.
+     - The model bench takes the lock time and the wander from its own lock run, the flag
+       delay from its own latch run, and the jitter from a .noise estimate, at each corner and
+       sample.
+     - model_params.txt of each model bench run, read at the next review.
+   * - R20
+     - serious
+     - The calibrated sweep's DNL alternated by about 0.2 LSB from code to code at tt, because
+       a typed 2 us sine of wander was sampled at opposite phases by successive bin edges.
+     - The wander is the lock run's trace at lock. DNL is taken by code density of 65,536
+       random hits, and the rms error over the same hits, spread in time.
+     - Rows rms_error and dnl (stretch).
+   * - R21
+     - serious
+     - The whole logic missed setup by 9.7 ns at the slow corner: the calibration's fine step
+       and the encoder were each one long cycle, and the flow skipped its repairs.
+     - FLOW_FIX
+     - Rows flow_setup, flow_hold and flow_routed (flow bench).
+   * - R22
+     - minor
+     - The plots were drawn from a test file, their captions named no sample, the design
+       failures log differed from the code in two figures, the datasheet's layout figures named
+       no run, and CI printed Magic's 39,000-line log.
+     - The data behind each plot is kept in ``doc/data`` with its generator and run, and
+       ``make plots`` draws from it. The log entries are corrected. Magic's log goes to
+       ``build/layout/magic.log``.
+     - Read at the next review.

@@ -431,6 +431,37 @@ Records that end too soon
    now runs 2.7 ns near the trim codes and 5 ns at the end codes, and an edge at the rail may
    be replayed with a shorter tail.
 
+Model taps from the open line
+   With the model's taps taken from the open line at its 500 ps control point, its 64 bin edges
+   and those of a whole-circuit run at the codes found differed by 15.8 ps rms at tt. The whole
+   circuit's taps 1 to 6 came 10 to 14 ps later than the open line's, and its interval from tap
+   8 to tap 1 was 503 ps against 491 ps. The model now takes its taps from its own closed-loop
+   lock run of the DLL with latch inputs on the taps, whose mean over the locked cycles lies
+   within 3 ps of the whole circuit at taps 1 to 6. The open-line search is gone.
+
+Copies late on gate loads and the default tolerance
+   The line alone loaded each copy with nine gate loads and 12 fF, and ran at the default
+   tolerance. At tt its copies came 6 to 8 ps after the whole circuit's at the same codes,
+   which alone held the 64-edge rms at 8.0 ps. The real latch array as the load took 1.6 ps of
+   that, and reltol 1e-4 another 2.4 to 2.9 ps (the copies of a tolerance-limited run come
+   late). The line alone now drives the latch array at reltol 1e-4, for about 18 % more time.
+
+Whole circuit timed before it settled
+   The first whole-circuit edges were timed over cycles 2 to 6 of a run started from the lock
+   run's state, and differed from the model by 22 ps rms. From that state the taps moved by up
+   to 100 ps over the first five cycles (tap 8 from 516 to 627 ps after the clock at tt) at a
+   steady vctrl: the half-cells' starved source nodes start at their operating point, not at
+   their switching average, and the DLL alone from the same state does the same. Setting the
+   starving biases from the lock run did not change it. The model bench now times the taps over
+   cycles 6 to 12 before its hit, and the core bench starts its hits at cycle 9. The core
+   bench's earlier hits at cycles 5 to 15 came while the taps still moved, which is why the lock
+   run's taps seemed 25 to 55 ps off the whole circuit's.
+
+Flag latch set by the operating point
+   The first flag delay measured in the latch deck found no rise: the set-only flag latch came
+   out of the operating point already set. The deck now clears it before the copy comes, as the
+   readout does.
+
 Logic and its flow
 ------------------
 

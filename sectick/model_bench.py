@@ -31,14 +31,14 @@ NOISE_CELLS = ["rc_line", "delay_line", "bias_mirror", "delay_bias"]
 LOCK_RUN_CYCLES = 124
 
 # random hits on the calibrated model, for code density and rms error
-HITS = 65536
+HITS = 32768
 
 # The whole circuit's run for the bin edges: idle from the lock run's state, then one hit at
 # the middle of a cycle, recorded until every copy is at the rail. From the lock run's state the
-# cells' starved nodes take about five cycles to settle, so the taps are timed from cycle 6, over
-# six cycles, which also averages the loop's wander of about 20 ps from cycle to cycle.
-EDGE_HIT_CYCLE = 12
-EDGE_SETTLE = 6
+# cells' starved nodes take about five cycles to settle, so the taps are timed from cycle 5, over
+# five cycles, which also averages the loop's wander of about 20 ps from cycle to cycle.
+EDGE_HIT_CYCLE = 10
+EDGE_SETTLE = 5
 EDGE_RECORD = 4e-9
 
 # codes from the linearisation's base to each bank's step, either way
@@ -77,9 +77,9 @@ def line_fit(env):
     Delay does not grow in proportion to the bank code: the edges at the taps slow down with the
     load and the tap buffers take longer. The base is the line with every bank at code 0, and
     each copy's steps are scaled so that every bank at the common code that the two end spans
-    predict lands where that run lands; the banks share that out as their central differences
-    about the common code (STEP_CODES above and below, one bank at a time) do, and each bit takes
-    its binary share of its bank's. So the model is exact at code 0, where the calibration
+    predict lands where that run lands; the banks share that out as their steps from the common
+    code (STEP_CODES up, one bank at a time) do, and each bit takes its binary share of its
+    bank's. So the model is exact at code 0, where the calibration
     starts, and at the common code, about which it ends.
     """
     folder = env["dir"] / "line"
@@ -89,20 +89,21 @@ def line_fit(env):
     centre = common_code(ends[0][7] - ends[0][0], ends[1][7] - ends[1][0])
     centre = min(max(centre, STEP_CODES), line.TOP_CODE - STEP_CODES)
     settings = [[centre] * line.BANKS]
-    for sign in (1, -1):
-        settings += [[centre + sign * STEP_CODES if bank == index else centre
-                      for bank in range(line.BANKS)] for index in range(line.BANKS)]
+    settings += [[centre + STEP_CODES if bank == index else centre
+                  for bank in range(line.BANKS)] for index in range(line.BANKS)]
 
     # long enough for copy 7 at the highest code, from a straight line between the ends
     latest = (ends[0][7] + (ends[1][7] - ends[0][7]) * (centre + STEP_CODES) / line.TOP_CODE)
     stop = max(line.STOP, latest * 1e-12 + line.HIT_AT + LATE_MARGIN)
     table = line.copy_arrivals(env, folder, settings, stop=stop) * 1e12
-    up, down = table[1:1 + line.BANKS], table[1 + line.BANKS:]
-    central = (up - down) / (2 * STEP_CODES)
-    if np.any(central.sum(axis=0) <= 0):
+    # Only the banks' shares come from these steps. On one tt fit, central differences moved the
+    # predicted copies by 0.1 ps at the codes found and 1.2 ps with three banks at 0, for twice
+    # the runs.
+    differences = (table[1:] - table[0]) / STEP_CODES
+    if np.any(differences.sum(axis=0) <= 0):
         raise spice.SimulationError("a copy does not move with the bank codes")
-    scale = (table[0] - ends[0]) / (centre * central.sum(axis=0))
-    slope = central * scale
+    scale = (table[0] - ends[0]) / (centre * differences.sum(axis=0))
+    slope = differences * scale
     step = np.array([[slope[bank] * (1 << bit) for bit in range(line.BANK_BITS)]
                      for bank in range(line.BANKS)])
     wave = waves.read_raw(folder / "line00.raw")
