@@ -403,7 +403,7 @@ row that now covers it.
      - serious
      - The calibrated sweep's DNL alternated by about 0.2 LSB from code to code at tt, because
        a typed 2 us sine of wander was sampled at opposite phases by successive bin edges.
-     - The wander is the lock run's trace at lock. DNL is taken by code density of 65,536
+     - The wander is the lock run's trace at lock. DNL is taken by code density of 32,768
        random hits, and the rms error over the same hits, spread in time.
      - Rows rms_error and dnl (stretch).
    * - R21
