@@ -147,7 +147,7 @@ schematic in LVS (`signoff run signoff/rcline.toml`).
 ## Using it
 
 The sign-off is `signoff`, a tool this project needs on the machine (with ngspice, Icarus
-Verilog, Magic and the sky130A PDK under `$PDK_ROOT`). Its last line is its verdict, and only
+Verilog, Verilator, Magic and the sky130A PDK under `$PDK_ROOT`). Its last line is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in
 `signoff/pending` with its reason.
 
@@ -159,34 +159,41 @@ Verilog, Magic and the sky130A PDK under `$PDK_ROOT`). Its last line is its verd
 | `make bench BENCH=dll CORNER=ss` | one bench at one corner while designing |
 | `make crossings` | each block's short bench at the corner crossings, outside CI, into `doc/crossings.rst` |
 | `make flow` | the logic through the PDK's stock OpenROAD flow on sky130hd, and the picture of its layout |
-| `make curves`, `make plots SWEEP=FILE` | the datasheet's curve decks outside CI (`benches/curves.toml`), then its PNGs from them and a model sweep |
+| `make curves`, `make collect HITS=FILE RUN_NAME=...`, `make plots` | the datasheet's curve decks outside CI (`benches/curves.toml`), their data and a model run's hits kept in `doc/data`, then the PNGs drawn from there |
 
 The model bench (`sectick/model_bench.py`) fits the real-number model (`model/sectick_model.sv`)
-at its corner and mismatch sample. It times the open DLL at the control voltage where its cells
-close the 4 ns period (`benches/model_dll.sp`), takes the extracted line's copy arrivals about
-the common code that its two end spans predict, with each bank two codes up and down
-(`benches/line_alone.sp`), finds where a latch decides between that run's tap and copy edges
-(`benches/core_latch.sp`) and times the hit oscillator at its four rates (`benches/model_osc.sp`).
-It writes these into `model_params.txt`, runs the calibration logic on the model in Icarus
-(`model/model_run.sv`), applies the codes found to the extracted line, and prints the tap INL
-there, the model's rms error, DNL and INL over a 1 ps sweep of one period, and the rms difference
-of the 64 bin edges between the model and the transistors. The drift bench finds the codes the
-same way at 27 C and times the line at 57 C.
+at its corner and mismatch sample from that sample's own runs. A lock run of the DLL from reset
+with latch inputs on its taps (`benches/core_lock.sp`) gives the taps' mean rises and falls over
+the locked cycles, the lock time and the wander trace, cycle by cycle. The extracted line's
+copies come from runs at code 0, at the top code, at the common code that the two end spans
+predict and with each bank two codes above it (`benches/line_alone.sp`, copies loaded by the
+latch array). A latch run finds where a latch decides between the lock run's tap edge and the
+line's copy edge, and how long the hit flag takes (`benches/core_latch.sp`). A `.noise` run
+(`benches/model_noise.sp`) gives the estimated jitter of one decision, and `benches/model_osc.sp`
+times the hit oscillator. The bench writes these into `model_params.txt`, runs the calibration
+logic on the model in Icarus (`model/model_run.sv`), applies the codes found to the extracted
+line, and prints the tap INL there. The model's rms error, DNL and INL come from 32,768 hits at
+random phases and times after calibration. At each corner without mismatch it also runs the
+whole circuit from the lock run's state at the codes found, and prints the rms difference of the
+64 bin edges between the model and that run. The drift bench finds the codes the same way at
+27 C and times the line at 57 C.
 
 The whole-circuit bench (`sectick/core_bench.py`) runs the plain decks `benches/core_*.sp`,
 each with an include that it writes for the run. It trims every tap by the calibration on the
-model fitted at its own corner, as the model bench does, and beside that locks the DLL alone
-from reset. It then runs the whole circuit from that locked state, times the taps at the latches
-and takes the supply power over the idle cycles before the first hit, and converts the hits.
+model fitted at its own corner, as the model bench does, and takes the DLL's state from that
+fit's lock run. An idle run of the whole circuit from that state times its taps at the latches
+before the first hit, and the hits are placed at bin centres from those taps. The hit run then
+converts them, and the supply power is taken over its settled idle cycles before the first hit.
 A whole-circuit run costs about 9 CPU seconds a nanosecond on the extracted line, so CI converts
 a short set at each corner and `make sweep` the full one. `hits.txt` in its run folder names the
 copy and tap behind every code that is off.
 
-The logic bench (`sectick/rtl_bench.py`) runs the calibration logic around the model in Icarus
-on hand-written parameter files with the tilts of tt, ss and ff, and its not-locked, lock-lost,
-beating, close-hit and overrun cases, then the reset test of `sectick_digital`. The flow bench
-(`sectick/flow_bench.py`) takes `sectick_digital` through the stock flow with the slow and fast
-corners and a 5 % derate.
+The logic bench (`sectick/rtl_bench.py`) runs the calibration logic around the model: the
+converge case over 20 seeds at each model table in `tests/cases` (tt, ss, ff and the fitted
+tables of the mismatch samples) in Verilator, with the model's tap INL judged against 0.5 LSB,
+and its not-locked, lock-lost, beating, close-hit and overrun cases. The reset test of
+`sectick_digital` runs in Icarus. The flow bench (`sectick/flow_bench.py`) takes
+`sectick_digital` through the stock flow with the slow and fast corners and a 5 % derate.
 
 ## Layout of the repository
 
