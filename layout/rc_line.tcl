@@ -70,11 +70,12 @@ proc rails {x0 x1 y} {
     }
 }
 
-# One stage of nf fingers, columns from x, source columns even. wp = 0 draws an nfet alone.
-# The gate contact sits over column 0 in the gap; drains are joined by m1 straps.
+# One stage of nf fingers of gate length l, columns from x, source columns even. wp = 0 draws an
+# nfet alone. The gate contact sits over column 0 in the gap; drains are joined by m1 straps.
 # Returns the x of the last column.
-proc stage {x y wn wp nf} {
-    global pitch nbase pbase gate_y
+proc stage {x y wn wp nf {l 0.15}} {
+    global nbase pbase gate_y
+    set pitch [expr {0.28 + $l}]
     set wn [expr {double($wn) / $nf}]
     set wp [expr {double($wp) / $nf}]
     set last [expr {$x + $nf * $pitch}]
@@ -94,7 +95,7 @@ proc stage {x y wn wp nf} {
     }
     for {set i 0} {$i < $nf} {incr i} {
         set g [expr {$x + $i * $pitch + 0.14}]
-        rect poly $g [expr {$ny0 - 0.13}] [expr {$g + 0.15}] $top
+        rect poly $g [expr {$ny0 - 0.13}] [expr {$g + $l}] $top
     }
     rect poly [expr {$x - 0.165}] [expr {$gy - 0.165}] [expr {$last - 0.14}] [expr {$gy + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$gy - 0.085}] [expr {$x + 0.085}] [expr {$gy + 0.085}]
@@ -132,13 +133,15 @@ proc stage {x y wn wp nf} {
     return $last
 }
 
-# inverter chain from x: sizes as {wn wp nf} a stage; returns the x of the output strap
+# inverter chain from x: sizes as {wn wp nf ?l?} a stage; returns the x of the output strap
 proc chain {x y sizes} {
-    global pitch gate_y
+    global gate_y
     set gy [expr {$y + $gate_y}]
     foreach size $sizes {
-        lassign $size wn wp nf
-        set last [stage $x $y $wn $wp $nf]
+        lassign $size wn wp nf l
+        if {$l eq ""} {set l 0.15}
+        set pitch [expr {0.28 + $l}]
+        set last [stage $x $y $wn $wp $nf $l]
         set out_left [expr {$x + $pitch - 0.115}]
         set x [expr {$last + 2 * $pitch}]
         rect m1 $out_left [expr {$gy - 0.145}] [expr {$x + 0.115}] [expr {$gy + 0.145}]
@@ -177,7 +180,7 @@ proc track {x y0 y1} {
 }
 
 # geometry of the line
-set body {22.1 1.67 2.21 2.77 3.75 5.11 8.31 14.95}
+set body {18.5 1.62 2.15 2.57 3.47 4.62 7.55 12.45}
 set tap_poly 0.4
 set head 1.2
 
@@ -365,7 +368,7 @@ for {set k 0} {$k < 8} {incr k} {
     set buffer_x [expr {$X(5) + 2.4}]
     stack $drop $gy m1 m4
     rect m1 $drop [expr {$gy - 0.145}] $buffer_x [expr {$gy + 0.145}]
-    set copy_x [chain $buffer_x $base {{0.42 0.84 1} {0.7 1.4 1} {2 4 2} {6 12 6}}]
+    set copy_x [chain $buffer_x $base {{3 0.84 2 0.3} {0.7 1.4 1} {2 4 2} {6 12 6}}]
     pin copy$k m1 [expr {$copy_x - 0.4}] [expr {$gy - 0.145}] $copy_x [expr {$gy + 0.145}]
     set rail_end [expr {$copy_x + 1.0}]
     rails [expr {$X(1) - 1.2}] $rail_end $base

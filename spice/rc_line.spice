@@ -37,21 +37,21 @@ xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 * It gives tap 0 an edge already shaped by poly, so every tap buffer sees much the same slew
 * and the buffers add no corner-dependent tilt; without it the first spacing ran 30 % long at
 * ss and 20 % short at ff. Its driver end is the line's only contact head: 10 licons.
-* about 1.1 kohm, 1.4 times segment 7
-xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=22.1 r={rcp1/10}
+* about 0.9 kohm, 1.5 times segment 7
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=18.5 r={rcp1/10}
 
 * segments
 * Lengths were fitted on the extracted line for the least tilt of spacing at each corner's own
 * trim code over tt, ss and ff together; bank k moves only the spacings up to k, so the far
 * segments are the long ones.
 * w=1, the narrowest with three licons across, keeps the poly load small
-xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=1.67 r={tap_poly}
-xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=2.21 r={tap_poly}
-xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=2.77 r={tap_poly}
-xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=3.75 r={tap_poly}
-xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=5.11 r={tap_poly}
-xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=8.31 r={tap_poly}
-xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=14.95 r={tap_poly}
+xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=1.62 r={tap_poly}
+xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=2.15 r={tap_poly}
+xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=2.57 r={tap_poly}
+xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=3.47 r={tap_poly}
+xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=4.62 r={tap_poly}
+xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=7.55 r={tap_poly}
+xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=12.45 r={tap_poly}
 
 * banks, tap 0 a dummy held off so that the launch resistor sees the same tap load
 xbank0 tap0 vss vss vss vss vss vss rc_line_bank
@@ -135,11 +135,15 @@ xm4 bottom4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488
 
 * tap buffer, four stages tapering up by about 3
 .subckt rc_line_buffer tap copy vdd vss
-* minimum, since its gate adds to the fixed tap load that sets the shortest span
-xmn1 stage1 tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the nfet
-xmp1 stage1 tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* fanout under 2, to keep the slow tap edge short
+* A tap takes 0.3 to 0.5 ns from 10 to 50 % at the trim code, so every mV of threshold offset
+* here costs about half a ps. Long channels give the area for matching, and the nfet is made much stronger than
+* the pfet: the rising edge then trips near the nfet's threshold alone, low on the tap edge
+* where it is steepest. It matches better than a balanced stage of twice its gate area.
+* two fingers of 1.5
+xmn1 stage1 tap vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* two fingers of 0.42, only to reset the stage between hits
+xmp1 stage1 tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* small, so that the first stage's falling edge stays sharp
 xmn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * twice the nfet
 xmp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
