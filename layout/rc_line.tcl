@@ -179,8 +179,11 @@ proc track {x y0 y1} {
     rect m2 [expr {$x - 0.14}] [expr {min($y0, $y1)}] [expr {$x + 0.14}] [expr {max($y0, $y1)}]
 }
 
-# geometry of the line
-set body {18.5 1.62 2.15 2.57 3.47 4.62 7.55 12.45}
+# geometry of the line, launch resistor first
+# Segments 1 to 5 are 2 um wide: the kit's poly mismatch goes with the square root of the
+# area, and at 1 um these short segments alone spread their spacings by 4 to 6 ps.
+set body {9.31 3.93 4.9 5.65 7.34 9.56 7.44 11.98}
+set width {1 2 2 2 2 2 1 1}
 set tap_poly 0.4
 set head 1.2
 
@@ -192,11 +195,17 @@ rect li -0.41 [expr {-$head + 0.07}] 1.41 -0.27
 rect mcon -0.33 [expr {-$head + 0.15}] 1.33 -0.35
 rect m1 -0.45 [expr {-$head + 0.05}] 1.45 -0.2
 set taps {}
-foreach length $body {
-    rect poly 0 $s 1 [expr {$s + $length + $tap_poly}]
-    rect npres 0 $s 1 [expr {$s + $length}]
+set edges {}
+foreach length $body w $width next [lrange $width 1 end] {
+    if {$next eq ""} {set next $w}
+    set half [expr {$w / 2.0}]
+    set tap_half [expr {max($w, $next) / 2.0}]
+    rect poly [expr {0.5 - $half}] $s [expr {0.5 + $half}] [expr {$s + $length}]
+    rect npres [expr {0.5 - $half}] $s [expr {0.5 + $half}] [expr {$s + $length}]
     set s [expr {$s + $length}]
+    rect poly [expr {0.5 - $tap_half}] $s [expr {0.5 + $tap_half}] [expr {$s + $tap_poly}]
     lappend taps [expr {$s + $tap_poly / 2.0}]
+    lappend edges [expr {0.5 + $tap_half}]
     set s [expr {$s + $tap_poly}]
 }
 
@@ -304,12 +313,13 @@ for {set k 0} {$k < 8} {incr k} {
     }
     set sy [expr {$Y($near) + 1.225}]
     set track_x [expr {$channel + 0.9 * $level}]
-    rect poly 1 [expr {$ty - $tap_poly / 2.0}] 1.6 [expr {$ty + $tap_poly / 2.0}]
-    rect poly 1.6 [expr {$ty - 0.5}] 2.6 [expr {$ty + 0.5}]
-    rect pc 1.75 [expr {$ty - 0.34}] 2.45 [expr {$ty + 0.34}]
-    rect li 1.67 [expr {$ty - 0.42}] 2.53 [expr {$ty + 0.42}]
-    rect mcon 1.75 [expr {$ty - 0.34}] 2.45 [expr {$ty + 0.34}]
-    rect m1 1.7 [expr {$ty - 0.4}] [expr {$track_x + 0.2}] [expr {$ty + 0.4}]
+    set e [lindex $edges $k]
+    rect poly $e [expr {$ty - $tap_poly / 2.0}] [expr {$e + 0.6}] [expr {$ty + $tap_poly / 2.0}]
+    rect poly [expr {$e + 0.6}] [expr {$ty - 0.5}] [expr {$e + 1.6}] [expr {$ty + 0.5}]
+    rect pc [expr {$e + 0.75}] [expr {$ty - 0.34}] [expr {$e + 1.45}] [expr {$ty + 0.34}]
+    rect li [expr {$e + 0.67}] [expr {$ty - 0.42}] [expr {$e + 1.53}] [expr {$ty + 0.42}]
+    rect mcon [expr {$e + 0.75}] [expr {$ty - 0.34}] [expr {$e + 1.45}] [expr {$ty + 0.34}]
+    rect m1 [expr {$e + 0.7}] [expr {$ty - 0.4}] [expr {$track_x + 0.2}] [expr {$ty + 0.4}]
     via $track_x $ty m1
     rect m2 [expr {$track_x - 0.23}] [expr {min($ty, $sy)}] [expr {$track_x + 0.23}] [expr {max($ty, $sy)}]
     stack $track_x $sy m2 m4
@@ -368,7 +378,7 @@ for {set k 0} {$k < 8} {incr k} {
     set buffer_x [expr {$X(5) + 2.4}]
     stack $drop $gy m1 m4
     rect m1 $drop [expr {$gy - 0.145}] $buffer_x [expr {$gy + 0.145}]
-    set copy_x [chain $buffer_x $base {{3 0.84 2 0.3} {0.7 1.4 1} {2 4 2} {6 12 6}}]
+    set copy_x [chain $buffer_x $base {{3.6 0.84 2 0.3} {0.7 1.4 1} {2 4 2} {6 12 6}}]
     pin copy$k m1 [expr {$copy_x - 0.4}] [expr {$gy - 0.145}] $copy_x [expr {$gy + 0.145}]
     set rail_end [expr {$copy_x + 1.0}]
     rails [expr {$X(1) - 1.2}] $rail_end $base

@@ -14,6 +14,7 @@
 * contacts sit on a side stub and carry only that tap's own charge, so no contact is in series
 * with a segment. The tap poly is in each segment's r, at the kit's poly sheet and narrowing.
 .param tap_poly = {0.4*sw_rp1/(1 - 1e6*(4*sw_polycd - poly_dw))}
+.param tap_poly_wide = {0.4*sw_rp1/(2 - 1e6*(4*sw_polycd - poly_dw))}
 
 * hit driver, fanout about 3 a stage
 * hit selector's inverter drives it
@@ -36,22 +37,26 @@ xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 * launch resistor
 * It gives tap 0 an edge already shaped by poly, so every tap buffer sees much the same slew
 * and the buffers add no corner-dependent tilt; without it the first spacing ran 30 % long at
-* ss and 20 % short at ff. Its driver end is the line's only contact head: 10 licons.
-* about 0.9 kohm, 1.5 times segment 7
-xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=18.5 r={rcp1/10}
+* ss and 20 % short at ff. It is kept short all the same, because it slows every tap's edge
+* and the tap buffers' offsets then cost more time. Its driver end is the line's only contact
+* head: 10 licons.
+* about 0.45 kohm, 0.75 times segment 7
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=9.31 r={rcp1/10}
 
 * segments
 * Lengths were fitted on the extracted line for the least tilt of spacing at each corner's own
 * trim code over tt, ss and ff together; bank k moves only the spacings up to k, so the far
-* segments are the long ones.
-* w=1, the narrowest with three licons across, keeps the poly load small
-xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=1 l=1.62 r={tap_poly}
-xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=1 l=2.15 r={tap_poly}
-xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=1 l=2.57 r={tap_poly}
-xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=1 l=3.47 r={tap_poly}
-xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=1 l=4.62 r={tap_poly}
-xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=7.55 r={tap_poly}
-xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=12.45 r={tap_poly}
+* segments carry the most resistance.
+* Segments 1 to 5 are 2 um wide: poly mismatch goes with the square root of the area, and at
+* 1 um these short segments alone spread their spacings by 4 to 6 ps. 6 and 7 are long enough
+* at w=1, the narrowest with three licons across, which keeps the poly load small.
+xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=2 l=3.93 r={tap_poly_wide}
+xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=2 l=4.9 r={tap_poly_wide}
+xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=2 l=5.65 r={tap_poly_wide}
+xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=2 l=7.34 r={tap_poly_wide}
+xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=2 l=9.56 r={tap_poly_wide}
+xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=7.44 r={tap_poly}
+xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=11.98 r={tap_poly}
 
 * banks, tap 0 a dummy held off so that the launch resistor sees the same tap load
 xbank0 tap0 vss vss vss vss vss vss rc_line_bank
@@ -136,11 +141,12 @@ xm4 bottom4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488
 * tap buffer, four stages tapering up by about 3
 .subckt rc_line_buffer tap copy vdd vss
 * A tap takes 0.3 to 0.5 ns from 10 to 50 % at the trim code, so every mV of threshold offset
-* here costs about half a ps. Long channels give the area for matching, and the nfet is made much stronger than
-* the pfet: the rising edge then trips near the nfet's threshold alone, low on the tap edge
-* where it is steepest. It matches better than a balanced stage of twice its gate area.
-* two fingers of 1.5
-xmn1 stage1 tap vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* here costs about half a ps. Long channels give the area for matching, and the nfet is made
+* much stronger than the pfet: the rising edge then trips near the nfet's threshold alone, low
+* on the tap edge where it is steepest. Its gate is fixed load on the tap, which the banks'
+* on/off ratio pays for, so it is no larger.
+* two fingers of 1.8, the widest that fit under the strip's gate bar
+xmn1 stage1 tap vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.3 ad=0.522 as=1.044 pd=4.18 ps=8.36
 * two fingers of 0.42, only to reset the stage between hits
 xmp1 stage1 tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * small, so that the first stage's falling edge stays sharp
