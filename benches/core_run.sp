@@ -51,6 +51,8 @@ xclear1 a_clear 0 0 vdl vdl clear_b sky130_fd_sc_hd__inv_1
 xclear2 clear_b 0 0 vdl vdl clear sky130_fd_sc_hd__inv_1
 xarm1 a_arm 0 0 vdl vdl arm_b sky130_fd_sc_hd__inv_1
 xarm2 arm_b 0 0 vdl vdl arm sky130_fd_sc_hd__inv_1
+* the logic's clock pin and its route, as the lock run and the dll decks load ref_out
+clogic ref_out 0 30f
 cw_arm arm 0 10f
 cw_clear clear 0 10f
 

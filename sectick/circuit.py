@@ -39,8 +39,11 @@ FLAG_INSTANCE = {"steer": "xsteer", "middle": "xmiddle", "track": "xtrack", "loc
 FLAG_NET = {"steer": "xdetector.steer", "middle": "xdetector.middle", "track": "xdetector.track",
             "lock1": "xdetector.lock1", "locked": "locked"}
 
-# the wander trace starts this many cycles after the lock flag, once the last gear change is over
-WANDER_FROM = 2
+# After the lock flag the tracking gear still removes what the last acquisition steps left, for
+# about 30 cycles at ss (tap 8 moved 45 ps), so the model's taps and wander come from the last
+# cycles of the lock run, after that.
+SETTLE_AFTER_LOCK = 30
+LOCKED_WINDOW = 24
 
 # Analog nodes a core run takes from the lock run besides the flags. The starving biases ride on
 # the cells' switching, and from their operating point they took about five cycles to settle,
@@ -128,9 +131,10 @@ def lock(env, folder, cycles, owner="sectick/circuit.py"):
     vdd = env["vdd"]
     lock_cycles, flag_at = lock_flag_cycles(time_axis, wave["v(locked)"], vdd)
     snapshot = (cycles - 2) * PERIOD
-    if flag_at + (WANDER_FROM + 4) * PERIOD > snapshot:
-        raise spice.SimulationError(f"lock after {lock_cycles} cycles leaves no locked cycles "
-                                    f"in a lock run of {cycles}")
+    settled = snapshot - LOCKED_WINDOW * PERIOD
+    if flag_at + SETTLE_AFTER_LOCK * PERIOD > settled:
+        raise spice.SimulationError(f"lock after {lock_cycles} cycles leaves no settled window "
+                                    f"of {LOCKED_WINDOW} cycles in a lock run of {cycles}")
 
     state = {name: float(np.interp(snapshot, time_axis, wave[f"v({name})"]))
              for name in ANALOG_STATE}
@@ -147,8 +151,7 @@ def lock(env, folder, cycles, owner="sectick/circuit.py"):
 
     phases, clock_lag = tap_phases(time_axis, wave, vdd, snapshot - 8 * PERIOD, prefix="")
 
-    # every locked cycle: the taps' mean phases against the logic clock, and their wander
-    settled = flag_at + WANDER_FROM * PERIOD
+    # the settled locked cycles: the taps' mean phases against the logic clock, and their wander
     rises, clock = tap_phases(time_axis, wave, vdd, settled, prefix="")
     falls, _ = tap_phases(time_axis, wave, vdd, settled, prefix="", rising=False)
     trace = wander_trace(time_axis, wave, vdd, settled)

@@ -26,9 +26,9 @@ LSB_PS = PERIOD_PS / 64
 # the stages of the noise deck, taken alone from their schematics
 NOISE_CELLS = ["rc_line", "delay_line", "bias_mirror", "delay_bias"]
 
-# The lock run lasts this many cycles from reset: lock comes within 100, and the cycles after
-# it give the wander trace.
-LOCK_RUN_CYCLES = 124
+# The lock run lasts this many cycles from reset. Lock comes within 100, and the last 24 cycles,
+# at least 30 after the lock flag, give the taps and the wander trace.
+LOCK_RUN_CYCLES = 130
 
 # random hits on the calibrated model, for code density and rms error
 HITS = 32768

@@ -57,6 +57,7 @@ The analog core is `sectick_core` (`spice/sectick_core.spice`) and the logic is
 | overrun_out | out | a hit was dropped inside the dead time |
 | start | in | starts a calibration |
 | done, error | out | calibration finished, or failed |
+| saturated | out | read with done: a bank ended at its rail with its bin still off target |
 
 ## Operation
 
@@ -79,15 +80,26 @@ tap 1's decision point reads code 16.
 While `locked` is high, `start` begins a calibration. The oscillator, divided by four, sends
 hits that are not correlated with the reference, so each of the eight fine bins (code mod 8)
 collects hits in proportion to its width. A pass is 8,192 hits (N = (z/beta)^2 (M - 1) = 4,645
-is the least that holds each bin to 10 % at z = 2.576 for M = 8). The common bank code is first
-stepped up from 0 until the widest of fine bins 1 to 7 reaches one LSB (1,024 hits). Each tap is
-then stepped from tap 7 back to tap 1, since bank k alone sets the spacing of copies k - 1 and k
-once the banks above it are fixed, by up to 8 - k codes a pass and in either direction. Every
-pass is checked, and a failed pass is retried at the next oscillator setting. A calibration
-takes at most 64 passes; it ends with `error` if it runs out of passes or loses lock.
+is the least that holds each bin to 10 % at z = 2.576 for M = 8), and one LSB is 1,024 of them.
 
-In the clean-clone CI run of commit 360c779 the model calibrated in 15, 12 and 20 passes at tt,
-ss and ff. At one hit in 13.5 reference cycles, 15 passes of 8,192 hits take 6.6 ms.
+The calibration first checks its hit source. A pass at oscillator setting 2 and one at setting 3
+must agree within 256 counts in every fine bin, and no bin may hold 7/8 of the hits, which is
+what an oscillator locked to the reference gives. The common bank code is then stepped up from
+0, by one code for each 64 counts that the widest of fine bins 1 to 7 lacks, until that bin
+reaches one LSB. Empty and wide bins are expected here and are not checked. Each tap is then
+stepped from tap 7 back to tap 1, in either direction, since bank k alone sets the spacing of
+copies k - 1 and k once the banks above it are fixed. A tap is done when its bin lies within 16
+counts of 1,024, when its bank reaches a rail, or when a one-code step crosses the target, where
+the better of the two codes is kept.
+
+Every fine pass is checked: bins 1 to 7 between 512 and 2,048 counts, with bin 0 as the
+remainder. A failed pass is retried at the next oscillator setting, and four failed passes in a
+row end the calibration with `error`, as do 64 passes or a loss of lock. One full check pass runs
+before `done`. If a bank then sits at code 0 or 31 with its bin still more than 96 counts (0.09
+LSB) off target in the direction that rail blocks, `saturated` rises with `done`. The codes are
+then the best that the banks allow, and `start` clears the flag.
+
+CALIBRATION_RUN_FIGURES
 
 ## Results
 
