@@ -268,6 +268,36 @@ Extracted span_min, second attempt
    the segments refitted on the "rc" extraction, span_min is 187.6, 243.4 and 146.9 ps at tt,
    ss and ff, and span_max 941.8, 1455.8 and 619.3 ps.
 
+Copy spacings out of order under mismatch
+   On the extracted line the tap edges took 818 to 870 ps from 10 to 90 % at tt, code 0, where
+   the schematic gave 273 ps: each off bank bit still loads its tap through its bottom-plate
+   node. The tap buffers' minimum first stage (0.42/0.15 and 0.84/0.15 um) turned that edge
+   into 20 to 31 ps of delay sigma a buffer, and copy spacings had sigmas of 31 to 76 ps, so the
+   copies came out of order in the mismatch samples. The first stage is now a 3.6/0.3 um nfet
+   and a 0.84/0.3 um pfet, each in two fingers, tripping low on the tap edge where it is
+   steepest; the launch resistor is halved for sharper tap edges; and the segments were scaled
+   down to win back the span that the larger gate costs. Over 30 samples at tt, code 9, the
+   seven spacings now have sigmas of 4.1 to 6.4 ps, and over 10 samples the buffers 2.8 to 5.2
+   ps (buffer 6 above the 5 ps budget).
+
+The first stage alone (first attempt at the spacing rows)
+   With only the first stage enlarged, to 3.0/0.3 um, three of the seven spacing sigmas missed
+   (5.3 to 9.2 ps over 30 samples), where a bench with an exponential edge predicted 2.9 ps. At
+   the trim code the tap edges were 1.6 to 1.9 ns, twice the code-0 edges, mostly from the
+   launch resistor. Halving it gave edges of 1.1 to 1.4 ns and about 30 % less buffer sigma.
+
+The poly segments' own mismatch
+   The kit's res_generic_po carries a mismatch of 12 % over the square root of its area in um2,
+   so the 1 um wide short segments alone spread the spacings by 2 to 6 ps. This was found by
+   removing the mismatch of chosen device groups in copies of the netlist. Segments 1 to 5 are
+   now 2 um wide at the same resistance; span_min hardly moved.
+
+The larger gate and span_min
+   The enlarged first stage is fixed load on every tap, and before the segments were scaled down
+   it raised span_min by 27 %, to 308 ps at ss against 306 ps. Scaled segments bring it to 290
+   ps at ss, but span_max at ff is then only 11 ps over its 569 ps limit. A low-threshold nfet
+   in the first stage was tried in a netlist edit over 10 samples and gave no gain.
+
 Hit oscillator
 --------------
 
@@ -540,16 +570,18 @@ Copies out of order in the mismatch samples
    at code 0 copy 2 arrived 55 ps before copy 1 and copy 6 26 ps before copy 5, and at the
    common code by 91 and 33 ps. No pass of the calibration can then hold every fine bin, and it
    ended in error after six and seven passes. The nominal line is ordered at every corner. The
-   cause is not yet found: the tap buffers' first stage is minimum size on slow RC edges, and
-   each bank unit is a 1.26 um MIM.
+   cause was the tap buffers' minimum first stage on the slow tap edges of the extracted line
+   (see "Copy spacings out of order under mismatch" under RC line).
 
 Hits placed from the lock run's taps
    Without the idle whole-circuit run, the core bench places its hits from the taps of its lock
    run. With grounded gate loads on the taps these came 60 ps later than in the whole circuit
    at ss; with latch input devices whose drains are high and tails off, 33 ps at tt and 55 ps at
    ss. At ss every code of the short set then reads one high, and the function row is met only
-   through its fitted common offset. The bench prints the gap as tap1_placement_ps; an idle
-   whole-circuit run before the hits is the fix.
+   through its fitted common offset. The hits are now placed from an idle whole-circuit run
+   from the same state, after the cells have settled (see "Whole circuit timed before it
+   settled" under Model bench), and the core deck loads ref_out with the logic's clock pin as
+   the lock run does.
 
 CI time of the model, logic and flow landing
    The clean-clone run of commit 360c779 took 284.3 CPU minutes in 49.3 minutes, against 200
@@ -566,3 +598,36 @@ End run cut at ss
    16 ps to spare, and in both mismatch samples it was not found. The end run now lasts 5.6 ns.
    The nominal runs near the trim codes end about 1.1 ns after copy 7's crossing, with every
    copy at the rail and edges of 120 ps.
+
+Pass checks under counting noise
+   With the model's hits at a seeded random phase the folded counts spread by 30 counts a bin,
+   as real uncorrelated hits do, and the former calibration ended in error in 7 of 20 seeds at
+   ss and 7 of 20 at ff: after the coarse step bin 0 was still over 2 LSB, and at code 0 a bin
+   could be empty. The coarse step no longer checks its passes, the source is checked on two
+   oscillator settings, the fine passes hold bins 1 to 7 alone to 0.5 to 2 LSB, and a full check
+   pass comes before done. All 60 seeded calibrations on the tt, ss and ff tables then ended done.
+
+A rail with no flag
+   A bank at its rail moved the engine on to the next tap and done rose with a spacing at 1.18
+   LSB. The calibration now raises ``saturated`` with done when a bank ends at its rail with its
+   bin more than 96 counts off target, and the logic bench judges the model's tap INL against 0.5
+   LSB.
+
+The parameter reader in Verilator
+   Verilator's ``$sscanf`` returns -1 when a line has fewer fields than conversions, so the
+   model refused every line of its table there, and Icarus read ``"\r"`` as the letter r. The
+   model now splits its lines by hand and tests white space by byte value. A comment that began
+   with the simulator's name was read by Verilator as a pragma and stopped the build; it was
+   reworded.
+
+A slow planted fault
+   The first reversed fine step never reached the rail test, which looked at the direction and
+   not at the code, so each calibration spent its 64 passes and the fault's rerun took 600 CPU
+   seconds. A step that cannot change its code now ends the tap, and the rerun takes 154 CPU
+   seconds.
+
+A line beyond the banks' range
+   A converge case with copy 7 placed on copy 6 was tried and not kept. Bank 7 would have to add
+   about 35 ps, which also lengthens the lower spacings, so the span passed the shortest cell
+   (478 ps at tt), the folded histogram no longer saw spacing 7, and bank 7 ran to its rail. No
+   calibration rule can trim that line; it is a case of the banks' range, not of the logic.
