@@ -29,12 +29,5 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
 
-# The calibration's pass arithmetic is still one cycle of about 14 ns at the slow corner, which
-# no repair can close, and the repair loop after the clock tree then ran for over half an hour.
-# Repair is left to placement until the logic is pipelined.
-export SKIP_CTS_REPAIR_TIMING  = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP          = 1
-
 export OR_SEED   = 7
 export NUM_CORES ?= 4

@@ -3,9 +3,10 @@
 // clock edge, and the chain whose first stage sampled far from the flag's rise (picked from copy
 // 0's leading tap) marks the decision.
 // At that edge we take the snapshot of the 64 latch states, clear the flag and pulse arm low for
-// one cycle to re-arm the hit gate. The next edge registers the encoder's code, the one after
-// works out the hit's own reference cycle and whether it lies within the dead time of the last
-// converted hit, and the third reports the code and cycle or drops the hit as an overrun.
+// one cycle to re-arm the hit gate. The encoder works on the snapshot over the next three edges
+// and the fourth registers its code with the chosen chain's lag. The edge after that works out the
+// hit's own reference cycle and whether it lies within the dead time of the last converted hit,
+// and the sixth edge after the decision reports the code and cycle or drops the hit as an overrun.
 
 `timescale 1ps / 1ps
 
@@ -21,7 +22,7 @@ module readout #(
     input  logic                  overrun,
     input  logic [63:0]           q,
     output logic [63:0]           snapshot,
-    input  logic [5:0]            code,      // encoder output for the snapshot
+    input  logic [5:0]            code,      // encoder output, three edges after the snapshot
     output logic                  clear,
     output logic                  arm,
     output logic                  valid,
@@ -44,9 +45,11 @@ module readout #(
     logic over_1, over_2, over_3;
 
     logic [CYCLE_BITS-1:0] count;
-    logic [CYCLE_BITS-1:0] past [1:5];   // count k edges ago
+    logic [CYCLE_BITS-1:0] past [1:8];   // count k edges ago
     logic                  use_rise;
     logic                  report;
+    logic [1:3]            encoding;        // a snapshot in each encoder stage
+    logic [1:3]            encoding_rise;   // and its chain choice
 
     logic hold_p;
     logic clear_p;
@@ -99,44 +102,49 @@ module readout #(
 
     wire seen = pick_rise ? rise_2 : fall_2;
 
-    // code and distance to the last converted hit, one edge after the decision
+    // code, the chain's lag and distance to the last converted hit, four edges after the decision
     logic                  coded;
     logic [5:0]            hit_code;
+    logic [1:0]            lag;
+    logic [1:0]            back;
     logic                  near_last;
     logic [NEAR_BITS-1:0]  since_last;
 
-    // the decision's capture cycle is two behind the count here
-    wire [NEAR_BITS:0] elapsed = age - 2'd2;
+    // the decision's capture cycle is five behind the count here
+    wire [NEAR_BITS:0] elapsed = age - 3'd5;
 
-    // own cycle of the hit from the chosen chain, two edges after the decision
-    logic [7:0]            rise_lag;
-    logic [7:0]            fall_lag;
-    logic [1:0]            back;
+    // own cycle of the hit from the chosen chain, five edges after the decision
     logic [CYCLE_BITS-1:0] own_cycle;
-    logic                  later_code;
+    logic [2:0]            cases;
     logic                  stamped;
     logic [STAMP_BITS-1:0] stamp;
     logic [NEAR_BITS:0]    stamp_age;
-    logic                  later_code_held;
+    logic                  lower_later;
     logic                  dead_always;
     logic                  dead_if_later;
     logic                  dead_if_earlier;
 
+    // Cycles from the capture cycle back to the hit's own: the whole cycles in code + FLAG_DELAY
+    // for the rising chain, and in code + FLAG_DELAY + 32 for the falling one. They are written as
+    // comparisons with constants, since the sums mapped to a slow carry chain at the slow corner.
     // FLAG_DELAY up to 64 keeps the rising chain's lag under two cycles.
-    assign rise_lag  = 8'(hit_code) + 8'(FLAG_DELAY);
-    assign fall_lag  = 8'(hit_code) + 8'(FLAG_DELAY + 32);
-    assign back      = use_rise ? (rise_lag[6] ? 2'd2 : 2'd1) : fall_lag[7:6];
-    // two edges after the decision, past[3] is the capture cycle, the one before the decision
-    assign own_cycle = back == 2'd0 ? past[3]
-                     : back == 2'd1 ? past[4]
-                     :                past[5];
+    localparam int RISE_TWO = 64 - FLAG_DELAY;
+    localparam int FALL_ONE = 32 - FLAG_DELAY;
+    localparam int FALL_TWO = 96 - FLAG_DELAY;
 
-    assign later_code = hit_code >= last_code;
+    assign lag = encoding_rise[3] ? (int'(code) >= RISE_TWO ? 2'd2 : 2'd1)
+               : int'(code) >= FALL_TWO ? 2'd2
+               : int'(code) >= FALL_ONE ? 2'd1
+               :                          2'd0;
+
+    // five edges after the decision, past[6] is the capture cycle, the one before the decision
+    assign own_cycle = back == 2'd0 ? past[6]
+                     : back == 2'd1 ? past[7]
+                     :                past[8];
 
     // A stamp inside the dead time lies at most DEAD_CYCLES cycles after the last one, so only the
     // low bits of the cycle distance, taken an edge early from the age count, meet the codes here.
-    // The distance is since - back, matched against constants to keep adders off this edge, and
-    // the code comparison joins it on the next edge.
+    // The distance is since - back, matched against constants to keep adders off this edge.
     function automatic logic [2:0] dead_cases(logic [NEAR_BITS-1:0] since, logic [1:0] back);
         dead_cases = '0;   // always, if later, if earlier
         for (int b = 0; b < 3; b++) begin
@@ -152,18 +160,29 @@ module readout #(
         end
     endfunction
 
-    wire in_dead_time = dead_always || (dead_if_later && later_code_held)
-                     || (dead_if_earlier && !later_code_held);
+    assign cases = near_last ? dead_cases(since_last, back) : 3'b000;
+
+    // The code comparison is split over two edges, since the whole compare mapped to a six-stage
+    // carry chain. The upper halves of the codes settle the dead time here unless they are equal,
+    // and the lower halves then settle it on the next edge.
+    wire upper_later = hit_code[5:3] > last_code[5:3];
+    wire upper_same  = hit_code[5:3] == last_code[5:3];
+
+    wire in_dead_time = dead_always || (dead_if_later && lower_later)
+                     || (dead_if_earlier && !lower_later);
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= UNLOCKED;
             count          <= '0;
-            for (int k = 1; k <= 5; k++)
+            for (int k = 1; k <= 8; k++)
                 past[k] <= CYCLE_BITS'(-k);
             use_rise       <= 1'b0;
             report         <= 1'b0;
+            encoding       <= '0;
+            encoding_rise  <= '0;
+            back           <= '0;
             snapshot       <= '0;
             hold_p         <= 1'b0;
             clear_p        <= 1'b1;
@@ -174,7 +193,7 @@ module readout #(
             stamped        <= 1'b0;
             stamp          <= '0;
             stamp_age      <= '0;
-            later_code_held <= 1'b0;
+            lower_later    <= 1'b0;
             {dead_always, dead_if_later, dead_if_earlier} <= '0;
             valid          <= 1'b0;
             overrun_out    <= 1'b0;
@@ -185,24 +204,29 @@ module readout #(
         end else begin
             count          <= count + 1'b1;
             past[1]        <= count;
-            for (int k = 2; k <= 5; k++)
+            for (int k = 2; k <= 8; k++)
                 past[k] <= past[k-1];
             hold_p         <= 1'b0;
             report         <= 1'b0;
             valid          <= 1'b0;
             overrun_out    <= 1'b0;
 
-            coded          <= report;
+            encoding       <= {report, encoding[1:2]};
+            encoding_rise  <= {use_rise, encoding_rise[1:2]};
+            coded          <= encoding[3];
             hit_code       <= code;
-            near_last      <= age < (NEAR_BITS+1)'(2 ** NEAR_BITS + 2);
+            back           <= lag;
+            near_last      <= age < (NEAR_BITS+1)'(2 ** NEAR_BITS + 5);
             since_last     <= NEAR_BITS'(elapsed);
 
             stamped        <= coded;
             stamp          <= {own_cycle, hit_code};
-            stamp_age      <= (NEAR_BITS+1)'(back) + (NEAR_BITS+1)'(5);
-            later_code_held <= later_code;
-            {dead_always, dead_if_later, dead_if_earlier}
-                <= near_last ? dead_cases(since_last, back) : 3'b000;
+            stamp_age      <= (NEAR_BITS+1)'(back) + (NEAR_BITS+1)'(8);
+            lower_later    <= hit_code[2:0] >= last_code[2:0];
+            dead_always    <= cases[2] || (cases[1] && upper_later)
+                              || (cases[0] && !upper_later && !upper_same);
+            dead_if_later  <= cases[1] && upper_same;
+            dead_if_earlier <= cases[0] && upper_same;
 
             if (age != '1)
                 age <= age + 1'b1;

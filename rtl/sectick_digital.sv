@@ -40,6 +40,8 @@ module sectick_digital #(
     logic             full;
     logic             clear_histogram;
     logic [6:0][4:0]  bank_codes;
+    logic             counted_hit;
+    logic [2:0]       counted_fine;
 
     readout #(
         .FLAG_DELAY(FLAG_DELAY),
@@ -62,17 +64,31 @@ module sectick_digital #(
     );
 
     encoder encoder (
+        .clk  (clk),
+        .rst_n(rst_n),
         .q    (snapshot),
         .code (snapshot_code),
         .found()
     );
 
+    // Reports reach the histogram an edge late, so the readout's code register drives only the
+    // ports and its own dead-time compare.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            counted_hit  <= 1'b0;
+            counted_fine <= '0;
+        end else begin
+            counted_hit  <= hit_valid && calibrate;
+            counted_fine <= hit_code[2:0];
+        end
+    end
+
     histogram histogram (
         .clk  (clk),
         .rst_n(rst_n),
         .clear(clear_histogram),
-        .hit  (hit_valid && calibrate),
-        .fine (hit_code[2:0]),
+        .hit  (counted_hit),
+        .fine (counted_fine),
         .counts (counts),
         .full (full)
     );

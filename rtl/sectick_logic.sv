@@ -40,6 +40,8 @@ module sectick_logic #(
     );
 
     encoder encoder (
+        .clk  (control[4]),
+        .rst_n(control[3]),
         .q    (snapshot),
         .code (code),
         .found()

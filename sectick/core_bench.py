@@ -65,12 +65,12 @@ HIT_SETS = {"short": SHORT_PARTS, "full": FULL_PARTS}
 # Each whole-circuit run holds about 2 GB, so two run at once at most.
 RUNS_AT_ONCE = 2
 
-# A report comes about five and a half to seven and a half cycles after its hit, later than the
-# next hit, so each hit takes the first report after it that no earlier hit took, within nine
-# and a half cycles (the next hit's report comes after that). A run ends eight and a half
-# cycles after its last hit.
-REPORT_WITHIN = 9.5 * PERIOD
-RUN_TAIL = 8.5 * PERIOD
+# A report comes about eight and a half to ten and a half cycles after its hit, later than the
+# next hit, so each hit takes the first report after it that no earlier hit took, within twelve
+# and a half cycles (the next hit's report comes after that). A run ends eleven and a half cycles
+# after its last hit.
+REPORT_WITHIN = 12.5 * PERIOD
+RUN_TAIL = 11.5 * PERIOD
 
 # a copy this close to a tap's decision point may go either way
 APERTURE = 20e-12

@@ -1,4 +1,5 @@
-// Encoder against the plain 8*K0 + f rule, over every code, with single flipped latches
+// Encoder against the plain 8*K0 + f rule, over every code, with single flipped latches and a
+// new pattern on every edge
 
 `timescale 1ps / 1ps
 
@@ -7,14 +8,18 @@ module tb_encoder;
     localparam real PERIOD = 4000.0;
     localparam real CELL   = 500.0;
 
-    logic [63:0] q;
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [63:0] q = '0;
     logic [5:0]  code;
     logic        found;
 
     int passed = 0;
     int failed = 0;
 
-    encoder dut (.q(q), .code(code), .found(found));
+    encoder dut (.clk(clk), .rst_n(rst_n), .q(q), .code(code), .found(found));
+
+    always #(PERIOD / 2) clk = ~clk;
 
     real tap_rise [8];
     real copy_at  [8];
@@ -73,12 +78,21 @@ module tb_encoder;
         end
     endtask
 
+    // The code comes three edges after its pattern; q is changed away from the edges.
+    task automatic apply(logic [63:0] bits);
+        @(negedge clk) q = bits;
+        repeat (3) @(posedge clk);
+        #1;
+    endtask
+
     real duties [3] = '{0.42, 0.50, 0.58};
 
     int seed = 7;
 
     initial begin
         void'($urandom(seed));
+        repeat (2) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
 
         // every code at its bin centre, ideal and jittered timing
         foreach (duties[d]) begin
@@ -86,8 +100,7 @@ module tb_encoder;
                 if (trial == 0) set_timing(0.0, 0.0, 437.5);
                 else            set_timing(15.0, 8.0, 437.5);
                 for (int c = 0; c < 64; c++) begin
-                    q = sample((c + 0.5) * 62.5, duties[d]);
-                    #1;
+                    apply(sample((c + 0.5) * 62.5, duties[d]));
                     check(code == c && found, $sformatf("code %0d duty %.2f trial %0d", c, duties[d], trial));
                     check(plain_rule(q) == c, $sformatf("plain rule at code %0d", c));
                 end
@@ -99,8 +112,7 @@ module tb_encoder;
             for (int s = 0; s < 3; s++) begin
                 set_timing(0.0, 0.0, 380.0 + 45.0 * s);
                 for (int t = 0; t < 800; t++) begin
-                    q = sample(t * 5.0 + 1.3, duties[d]);
-                    #1;
+                    apply(sample(t * 5.0 + 1.3, duties[d]));
                     check(code == plain_rule(q), $sformatf("sweep t=%0d span %0d", t, s));
                 end
             end
@@ -113,10 +125,27 @@ module tb_encoder;
                 logic [63:0] clean;
                 clean = sample((c + 0.5) * 62.5, duties[d]);
                 for (int b = 0; b < 64; b++) begin
-                    q = clean ^ (64'd1 << b);
-                    #1;
+                    apply(clean ^ (64'd1 << b));
                     check(distance(code, c) <= 1, $sformatf("code %0d bit %0d flipped", c, b));
                 end
+            end
+        end
+
+        // a new code on every edge, each three edges after its pattern
+        set_timing(15.0, 8.0, 437.5);
+        begin
+            logic [63:0] pattern [$];
+            @(negedge clk);
+            // after the first edge of each pattern, the code is that of the one two before
+            for (int c = 0; c <= 65; c++) begin
+                if (c < 64) pattern.push_back(sample(((c * 37) % 64 + 0.5) * 62.5, 0.5));
+                q = pattern[c < 64 ? c : 63];
+                @(posedge clk) #1;
+                if (c >= 2) begin
+                    check(code == plain_rule(pattern[c - 2]) && code == (((c - 2) * 37) % 64),
+                          $sformatf("stream, pattern %0d", c - 2));
+                end
+                @(negedge clk);
             end
         end
 

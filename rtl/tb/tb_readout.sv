@@ -45,7 +45,7 @@ module tb_readout;
         .code_out(code_out), .overrun_out(overrun_out), .cycle_out(cycle_out)
     );
 
-    encoder encoder (.q(snapshot), .code(code), .found());
+    encoder encoder (.clk(clk), .rst_n(rst_n), .q(snapshot), .code(code), .found());
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -154,6 +154,13 @@ module tb_readout;
     int last_code = -1;
     int last_cycle = -1;
 
+    // hit to report, over the code sweeps, in cycles
+    real valid_at = 0.0;
+    real latency_min = 1e9;
+    real latency_max = 0.0;
+
+    always @(posedge valid) valid_at = $realtime;
+
     always @(posedge clk) begin
         if (valid) begin
             seen_valid++;
@@ -175,6 +182,9 @@ module tb_readout;
         end
     endtask
 
+    // cycles from scheduling a hit two cycles ahead until its report has been seen
+    localparam int WAIT = 13;
+
     // returns just after a rising edge, once the edge count has moved
     task automatic wait_cycles(int n);
         repeat (n) @(posedge clk);
@@ -194,11 +204,16 @@ module tb_readout;
 
     task automatic sweep_codes(string what);
         int own;
+        real hit_at, latency;
         for (int c = 0; c < 64; c++) begin
             wait_cycles(1);
             schedule_hit(c, 2, 0.0, own);
-            wait_cycles(10);
+            hit_at = slot_at[(next_slot + SLOTS - 1) % SLOTS];
+            wait_cycles(WAIT);
             expect_reports(1, 0, c, own, $sformatf("%s code %0d", what, c));
+            latency = (valid_at - hit_at) / PERIOD;
+            if (latency < latency_min) latency_min = latency;
+            if (latency > latency_max) latency_max = latency;
         end
     endtask
 
@@ -215,7 +230,7 @@ module tb_readout;
 
         // hit before lock
         schedule_hit(20, 2, 0.0, own);
-        wait_cycles(12);
+        wait_cycles(WAIT + 2);
         expect_reports(0, 0, 0, 0, "before lock");
 
         locked = 1'b1;
@@ -225,7 +240,7 @@ module tb_readout;
 
         // one hit
         schedule_hit(37, 2, 0.0, own);
-        wait_cycles(10);
+        wait_cycles(WAIT);
         expect_reports(1, 0, 37, own, "one hit");
 
         // cycle marker over all codes, with the flag delay off by up to 6 LSB and near-edge flags
@@ -256,7 +271,7 @@ module tb_readout;
             wait_cycles(1);
             schedule_hit(pair_codes[i], 2, 0.0, own);
             schedule_hit((pair_codes[i] + 17) % 64, 2, 5000.0 - 17 * LSB, own2);
-            wait_cycles(14);
+            wait_cycles(WAIT + 4);
             expect_reports(1, 1, pair_codes[i], own, $sformatf("pair 5 ns, code %0d", pair_codes[i]));
         end
 
@@ -265,8 +280,17 @@ module tb_readout;
             wait_cycles(1);
             schedule_hit(pair_codes[i], 2, 0.0, own);
             schedule_hit((pair_codes[i] + 38) % 64, 5 + (pair_codes[i] + 38) / 64, 0.0, own2);
-            wait_cycles(16);
+            wait_cycles(WAIT + 6);
             expect_reports(1, 1, pair_codes[i], own, $sformatf("pair 3.6 cycles, code %0d", pair_codes[i]));
+        end
+
+        // second hit a bin short of 4 cycles later, in the same or the next upper half: dropped
+        foreach (pair_codes[i]) begin
+            wait_cycles(1);
+            schedule_hit(pair_codes[i], 2, 0.0, own);
+            schedule_hit((pair_codes[i] + 63) % 64, pair_codes[i] == 0 ? 5 : 6, 0.0, own2);
+            wait_cycles(WAIT + 6);
+            expect_reports(1, 1, pair_codes[i], own, $sformatf("pair a bin short, code %0d", pair_codes[i]));
         end
 
         // second hit 4 cycles later, and 4 cycles less a bin at the phase wrap: both converted
@@ -274,7 +298,7 @@ module tb_readout;
             wait_cycles(1);
             schedule_hit(pair_codes[i], 2, 0.0, own);
             schedule_hit(pair_codes[i], 6, 0.0, own2);
-            wait_cycles(10);
+            wait_cycles(WAIT);
             expect_reports(1, 0, pair_codes[i], own, $sformatf("spaced pair first, code %0d", pair_codes[i]));
             wait_cycles(8);
             expect_reports(1, 0, pair_codes[i], own2, $sformatf("spaced pair second, code %0d", pair_codes[i]));
@@ -282,7 +306,7 @@ module tb_readout;
         wait_cycles(1);
         schedule_hit(63, 2, 0.0, own);
         schedule_hit(0, 7, -0.5 * LSB, own2);
-        wait_cycles(10);
+        wait_cycles(WAIT);
         expect_reports(1, 0, 63, own, "wrap pair first");
         wait_cycles(8);
         expect_reports(1, 0, 0, own2, "wrap pair second");
@@ -291,14 +315,15 @@ module tb_readout;
         locked = 1'b0;
         wait_cycles(4);
         schedule_hit(5, 2, 0.0, own);
-        wait_cycles(10);
+        wait_cycles(WAIT);
         expect_reports(0, 0, 0, 0, "lock lost");
         locked = 1'b1;
         wait_cycles(8);
         schedule_hit(44, 2, 0.0, own);
-        wait_cycles(10);
+        wait_cycles(WAIT);
         expect_reports(1, 0, 44, own, "lock regained");
 
+        $display("report latency %.2f to %.2f cycles", latency_min, latency_max);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "readout bench failed");
