@@ -107,11 +107,11 @@ module readout #(
     logic [5:0]            hit_code;
     logic [1:0]            lag;
     logic [1:0]            back;
-    logic                  near_last;
-    logic [NEAR_BITS-1:0]  since_last;
+    logic [2:0]            cases_for [3];   // dead-time cases for a lag of 0, 1 and 2 cycles
 
     // the decision's capture cycle is five behind the count here
     wire [NEAR_BITS:0] elapsed = age - 3'd5;
+    wire               near    = age < (NEAR_BITS+1)'(2 ** NEAR_BITS + 5);
 
     // own cycle of the hit from the chosen chain, five edges after the decision
     logic [CYCLE_BITS-1:0] own_cycle;
@@ -143,30 +143,30 @@ module readout #(
                      :                past[8];
 
     // A stamp inside the dead time lies at most DEAD_CYCLES cycles after the last one, so only the
-    // low bits of the cycle distance, taken an edge early from the age count, meet the codes here.
-    // The distance is since - back, matched against constants to keep adders off this edge.
-    function automatic logic [2:0] dead_cases(logic [NEAR_BITS-1:0] since, logic [1:0] back);
+    // low bits of the cycle distance, taken from the age count, meet the codes. The distance is
+    // since - back, matched against constants for each lag on the edge of the code and picked by
+    // the lag on the next, so that only the code comparison is left on that edge.
+    function automatic logic [2:0] dead_cases(logic [NEAR_BITS-1:0] since, int back);
         dead_cases = '0;   // always, if later, if earlier
-        for (int b = 0; b < 3; b++) begin
-            if (back == 2'(b)) begin
-                if (since == NEAR_BITS'(b))
-                    dead_cases[1] = 1'b1;
-                for (int k = 1; k < DEAD_CYCLES; k++)
-                    if (since == NEAR_BITS'(b + k))
-                        dead_cases[2] = 1'b1;
-                if (since == NEAR_BITS'(b + DEAD_CYCLES))
-                    dead_cases[0] = 1'b1;
-            end
-        end
+        if (since == NEAR_BITS'(back))
+            dead_cases[1] = 1'b1;
+        for (int k = 1; k < DEAD_CYCLES; k++)
+            if (since == NEAR_BITS'(back + k))
+                dead_cases[2] = 1'b1;
+        if (since == NEAR_BITS'(back + DEAD_CYCLES))
+            dead_cases[0] = 1'b1;
     endfunction
 
-    assign cases = near_last ? dead_cases(since_last, back) : 3'b000;
+    assign cases = back == 2'd0 ? cases_for[0]
+                 : back == 2'd1 ? cases_for[1]
+                 :                cases_for[2];
 
     // The code comparison is split over two edges, since the whole compare mapped to a six-stage
     // carry chain. The upper halves of the codes settle the dead time here unless they are equal,
     // and the lower halves then settle it on the next edge.
-    wire upper_later = hit_code[5:3] > last_code[5:3];
-    wire upper_same  = hit_code[5:3] == last_code[5:3];
+    wire upper_later   = hit_code[5:3] > last_code[5:3];
+    wire upper_earlier = hit_code[5:3] < last_code[5:3];
+    wire upper_same    = hit_code[5:3] == last_code[5:3];
 
     wire in_dead_time = dead_always || (dead_if_later && lower_later)
                      || (dead_if_earlier && !lower_later);
@@ -188,8 +188,8 @@ module readout #(
             clear_p        <= 1'b1;
             coded          <= 1'b0;
             hit_code       <= '0;
-            near_last      <= 1'b0;
-            since_last     <= '0;
+            for (int b = 0; b < 3; b++)
+                cases_for[b] <= '0;
             stamped        <= 1'b0;
             stamp          <= '0;
             stamp_age      <= '0;
@@ -216,15 +216,14 @@ module readout #(
             coded          <= encoding[3];
             hit_code       <= code;
             back           <= lag;
-            near_last      <= age < (NEAR_BITS+1)'(2 ** NEAR_BITS + 5);
-            since_last     <= NEAR_BITS'(elapsed);
+            for (int b = 0; b < 3; b++)
+                cases_for[b] <= near ? dead_cases(NEAR_BITS'(elapsed), b) : 3'b000;
 
             stamped        <= coded;
             stamp          <= {own_cycle, hit_code};
             stamp_age      <= (NEAR_BITS+1)'(back) + (NEAR_BITS+1)'(8);
             lower_later    <= hit_code[2:0] >= last_code[2:0];
-            dead_always    <= cases[2] || (cases[1] && upper_later)
-                              || (cases[0] && !upper_later && !upper_same);
+            dead_always    <= cases[2] || (cases[1] && upper_later) || (cases[0] && upper_earlier);
             dead_if_later  <= cases[1] && upper_same;
             dead_if_earlier <= cases[0] && upper_same;
 
