@@ -61,7 +61,8 @@ layout: build/layout/rc_line.gds doc/rc_line_layout.png
 
 build/layout/rc_line.gds: layout/rc_line.tcl
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rc_line.tcl < /dev/null
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rc_line.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 
 doc/rc_line_layout.png: build/layout/rc_line.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/rc_line.gds $@

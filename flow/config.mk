@@ -16,6 +16,13 @@ export SDC_FILE           = $(SECTICK_ROOT)/flow/constraint.sdc
 # SYNTH_ARGS = -noabc made the readout's longest path 0.6 ns slower at the slow corner.
 export ADDER_MAP_FILE :=
 
+# The mapper sees only the typical library, where majority and three- and four-input OR cells are
+# fast, and built compare chains of them. At the slow corner each takes 0.6 to 1.0 ns, so they are
+# left out.
+SLOW_CELLS := maj3_1 maj3_2 maj3_4 or3_1 or3_2 or3_4 or3b_1 or3b_2 or3b_4 \
+              or4_1 or4_2 or4_4 or4b_1 or4b_2 or4b_4 or4bb_1 or4bb_2 or4bb_4
+export DONT_USE_CELLS += $(addprefix sky130_fd_sc_hd__, $(SLOW_CELLS))
+
 # Repair and report at the kit's libraries nearest the project's ss and ff corners
 # (1.62 V at 105 C, 1.98 V at -40 C). No library is faster than 1.95 V.
 export CORNERS        = slow fast

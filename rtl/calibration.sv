@@ -80,7 +80,10 @@ module calibration #(
     wire fine_bin       = (examined_bin != 3'd0);
     wire bin_range      = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
     wire bin_degenerate = (examined > DEGENERATE);
-    wire bin_mismatch   = (examined > against + MISMATCH) || (against > examined + MISMATCH);
+    // One subtraction and a compare with a constant either way, in place of two sums and two
+    // compares. The counts are at most 8192, so the difference is in range.
+    wire [14:0] apart   = {1'b0, examined} - {1'b0, against};
+    wire bin_mismatch   = apart[14] ? (apart[13:0] < 14'(16384 - MISMATCH)) : (apart[13:0] > MISMATCH);
     wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
                                        (examined_code == 5'd0 && examined > RAIL_HIGH));
 
@@ -104,7 +107,10 @@ module calibration #(
     logic        leave;
     logic        have_previous;
     logic        previous_below;
-    logic [13:0] previous_magnitude;
+    logic        settled;
+    logic        farther;
+    logic [14:0] previous_high;   // one LSB plus and minus the last move's magnitude
+    logic [13:0] previous_low;
     logic [4:0]  previous_code;
     logic [4:0]  previous_amount;
 
@@ -176,7 +182,10 @@ module calibration #(
             leave              <= 1'b0;
             have_previous      <= 1'b0;
             previous_below     <= 1'b0;
-            previous_magnitude <= '0;
+            settled            <= 1'b1;
+            farther            <= 1'b0;
+            previous_high      <= 15'(LSB_COUNTS);
+            previous_low       <= LSB_COUNTS;
             previous_code      <= '0;
             previous_amount    <= '0;
             bank               <= '0;
@@ -360,16 +369,21 @@ module calibration #(
                     FINE_ERROR: begin
                         below     <= (sample < LSB_COUNTS);
                         magnitude <= (sample < LSB_COUNTS) ? LSB_COUNTS - sample : sample - LSB_COUNTS;
+                        // The decisions on the magnitude are taken from the sample here, beside
+                        // the subtraction, as the compares after it were too slow for one cycle.
+                        settled   <= (sample >= LSB_COUNTS - 14'(DEADBAND))
+                                     && (sample <= LSB_COUNTS + 14'(DEADBAND));
+                        farther   <= (15'(sample) > previous_high) || (sample < previous_low);
                         state     <= FINE_DECIDE;
                     end
 
                     FINE_DECIDE:
-                        if (magnitude <= 14'(DEADBAND)) begin
+                        if (settled) begin
                             target <= current;
                             leave  <= 1'b1;
                             state  <= FINE_WRITE;
                         end else if (crossed && previous_amount == 5'd1) begin
-                            target <= (magnitude > previous_magnitude) ? previous_code : current;
+                            target <= farther ? previous_code : current;
                             leave  <= 1'b1;
                             state  <= FINE_WRITE;
                         end else begin
@@ -431,7 +445,8 @@ module calibration #(
                         end else begin
                             have_previous      <= 1'b1;
                             previous_below     <= below;
-                            previous_magnitude <= magnitude;
+                            previous_high      <= 15'(LSB_COUNTS) + 15'(magnitude);
+                            previous_low       <= (magnitude >= LSB_COUNTS) ? '0 : LSB_COUNTS - magnitude;
                             previous_code      <= current;
                             previous_amount    <= amount;
                             state              <= SETTLING;

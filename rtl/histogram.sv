@@ -16,18 +16,24 @@ module histogram #(
 
     logic [13:0] total;
 
-    assign full = (total == 14'(HITS));
-
+    // Full is a register set with the last count, so equal to total == HITS on every cycle
+    // without the compare ahead of every count's enable.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            counts  <= '0;
-            total <= '0;
+            counts <= '0;
+            total  <= '0;
+            full   <= 1'b0;
         end else if (clear) begin
-            counts  <= '0;
-            total <= '0;
+            counts <= '0;
+            total  <= '0;
+            full   <= 1'b0;
         end else if (hit && !full) begin
-            counts[fine] <= counts[fine] + 1'b1;
-            total      <= total + 1'b1;
+            // each bin its own incrementer, so no count passes through the bin select
+            for (int k = 0; k < 8; k++)
+                if (fine == 3'(k))
+                    counts[k] <= counts[k] + 1'b1;
+            total <= total + 1'b1;
+            full  <= (total == 14'(HITS - 1));
         end
     end
 
