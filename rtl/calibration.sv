@@ -74,18 +74,69 @@ module calibration #(
     logic [3:0]  index;
     logic [2:0]  examined_bin;
     logic [13:0] examined;
-    logic [13:0] against;
     logic [4:0]  examined_code;
 
     wire fine_bin       = (examined_bin != 3'd0);
     wire bin_range      = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
     wire bin_degenerate = (examined > DEGENERATE);
-    // One subtraction and a compare with a constant either way, in place of two sums and two
-    // compares. The counts are at most 8192, so the difference is in range.
-    wire [14:0] apart   = {1'b0, examined} - {1'b0, against};
-    wire bin_mismatch   = apart[14] ? (apart[13:0] < 14'(16384 - MISMATCH)) : (apart[13:0] > MISMATCH);
     wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
                                        (examined_code == 5'd0 && examined > RAIL_HIGH));
+
+    // Widest of fine bins 1..7 from a tree of compares and selects, one register stage each. The
+    // histogram holds still from the end of a pass until the next is cleared, so the tree has
+    // settled by the check's last bin, where widest is taken from it. A compare and a select of
+    // 14 bits in one cycle were too slow at the slow corner.
+    logic [2:0]  first_wider;    // bin 1 over bin 2, 3 over 4, 5 over 6
+    logic [13:0] first_wide [3];
+    logic [1:0]  second_wider;   // bins 1-2 over 3-4, 5-6 over 7
+    logic [13:0] second_wide [2];
+    logic        third_wider;
+    logic [13:0] widest_bin;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_wider  <= '0;
+            second_wider <= '0;
+            third_wider  <= 1'b0;
+            widest_bin   <= '0;
+            for (int k = 0; k < 3; k++)
+                first_wide[k] <= '0;
+            for (int k = 0; k < 2; k++)
+                second_wide[k] <= '0;
+        end else begin
+            for (int k = 0; k < 3; k++) begin
+                first_wider[k] <= counts[2*k + 1] > counts[2*k + 2];
+                first_wide[k]  <= first_wider[k] ? counts[2*k + 1] : counts[2*k + 2];
+            end
+            second_wider[0] <= first_wide[0] > first_wide[1];
+            second_wider[1] <= first_wide[2] > counts[7];
+            second_wide[0]  <= second_wider[0] ? first_wide[0] : first_wide[1];
+            second_wide[1]  <= second_wider[1] ? first_wide[2] : counts[7];
+            third_wider     <= second_wide[0] > second_wide[1];
+            widest_bin      <= third_wider ? second_wide[0] : second_wide[1];
+        end
+    end
+
+    // Mismatch of every bin against the reference setting, as a registered difference and then a
+    // compare with a constant either way. The counts are at most 8192, so the difference is in
+    // range. Both histograms hold still through the check, so the flags have settled by its last
+    // bin, where mismatch is taken from them.
+    logic [14:0] apart [8];
+    logic [7:0]  far_apart;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            far_apart <= '0;
+            for (int b = 0; b < 8; b++)
+                apart[b] <= '0;
+        end else begin
+            for (int b = 0; b < 8; b++) begin
+                apart[b]     <= {1'b0, counts[b]} - {1'b0, reference[b]};
+                far_apart[b] <= apart[b][14] ? (apart[b][13:0] < 14'(16384 - MISMATCH))
+                                             : (apart[b][13:0] > MISMATCH);
+            end
+        end
+    end
 
     // coarse step
     logic [4:0] common;
@@ -156,7 +207,6 @@ module calibration #(
             index              <= '0;
             examined_bin       <= '0;
             examined           <= '0;
-            against            <= '0;
             examined_code      <= '0;
             out_of_range       <= 1'b0;
             degenerate         <= 1'b0;
@@ -252,19 +302,18 @@ module calibration #(
                         if (index != 4'd8) begin
                             examined_bin  <= index[2:0];
                             examined      <= counts[index[2:0]];
-                            against       <= reference[index[2:0]];
                             examined_code <= bank[3'd7 - index[2:0]];
                         end
                         if (index != 4'd0) begin
                             out_of_range <= out_of_range || bin_range;
                             degenerate   <= degenerate || bin_degenerate;
-                            mismatch     <= mismatch || bin_mismatch;
                             railed       <= railed || bin_railed;
-                            if (fine_bin && examined > widest)
-                                widest <= examined;
                         end
-                        if (index == 4'd8)
-                            state <= DECIDE;
+                        if (index == 4'd8) begin
+                            widest   <= widest_bin;
+                            mismatch <= |far_apart;
+                            state    <= DECIDE;
+                        end
                     end
 
                     // The source check passes once two settings in a row give histograms that
