@@ -34,7 +34,7 @@ export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.45
+export PLACE_DENSITY    = 0.6
 
 export OR_SEED   = 7
 export NUM_CORES ?= 4

@@ -82,58 +82,76 @@ module calibration #(
     wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
                                        (examined_code == 5'd0 && examined > RAIL_HIGH));
 
-    // Widest of fine bins 1..7 from a tree of compares and selects, one register stage each. The
-    // histogram holds still from the end of a pass until the next is cleared, so the tree has
-    // settled by the check's last bin, where widest is taken from it. A compare and a select of
-    // 14 bits in one cycle were too slow at the slow corner.
-    logic [2:0]  first_wider;    // bin 1 over bin 2, 3 over 4, 5 over 6
+    // Widest of fine bins 1..7 from a tree of compares and selects. Each compare is split into
+    // halves over two register stages and its select takes a third, since a 14-bit compare and
+    // select in one cycle were too slow at the slow corner. The histogram holds still from the
+    // end of a pass until the next is cleared, so the tree has settled by the check's last bin,
+    // where widest is taken from it.
+    function automatic logic [2:0] halves(logic [13:0] a, logic [13:0] b);
+        return {a[13:7] > b[13:7], a[13:7] == b[13:7], a[6:0] > b[6:0]};
+    endfunction
+
+    function automatic logic wider(logic [2:0] compared);
+        return compared[2] || (compared[1] && compared[0]);
+    endfunction
+
+    logic [2:0]  first_halves [3];   // bin 1 against 2, 3 against 4, 5 against 6
     logic [13:0] first_wide [3];
-    logic [1:0]  second_wider;   // bins 1-2 over 3-4, 5-6 over 7
+    logic [2:0]  second_halves [2];  // bins 1-2 against 3-4, 5-6 against 7
     logic [13:0] second_wide [2];
-    logic        third_wider;
+    logic [2:0]  third_halves;
     logic [13:0] widest_bin;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            first_wider  <= '0;
-            second_wider <= '0;
-            third_wider  <= 1'b0;
+            third_halves <= '0;
             widest_bin   <= '0;
-            for (int k = 0; k < 3; k++)
-                first_wide[k] <= '0;
-            for (int k = 0; k < 2; k++)
-                second_wide[k] <= '0;
+            for (int k = 0; k < 3; k++) begin
+                first_halves[k] <= '0;
+                first_wide[k]   <= '0;
+            end
+            for (int k = 0; k < 2; k++) begin
+                second_halves[k] <= '0;
+                second_wide[k]   <= '0;
+            end
         end else begin
             for (int k = 0; k < 3; k++) begin
-                first_wider[k] <= counts[2*k + 1] > counts[2*k + 2];
-                first_wide[k]  <= first_wider[k] ? counts[2*k + 1] : counts[2*k + 2];
+                first_halves[k] <= halves(counts[2*k + 1], counts[2*k + 2]);
+                first_wide[k]   <= wider(first_halves[k]) ? counts[2*k + 1] : counts[2*k + 2];
             end
-            second_wider[0] <= first_wide[0] > first_wide[1];
-            second_wider[1] <= first_wide[2] > counts[7];
-            second_wide[0]  <= second_wider[0] ? first_wide[0] : first_wide[1];
-            second_wide[1]  <= second_wider[1] ? first_wide[2] : counts[7];
-            third_wider     <= second_wide[0] > second_wide[1];
-            widest_bin      <= third_wider ? second_wide[0] : second_wide[1];
+            second_halves[0] <= halves(first_wide[0], first_wide[1]);
+            second_halves[1] <= halves(first_wide[2], counts[7]);
+            second_wide[0]   <= wider(second_halves[0]) ? first_wide[0] : first_wide[1];
+            second_wide[1]   <= wider(second_halves[1]) ? first_wide[2] : counts[7];
+            third_halves     <= halves(second_wide[0], second_wide[1]);
+            widest_bin       <= wider(third_halves) ? second_wide[0] : second_wide[1];
         end
     end
 
-    // Mismatch of every bin against the reference setting, as a registered difference and then a
-    // compare with a constant either way. The counts are at most 8192, so the difference is in
-    // range. Both histograms hold still through the check, so the flags have settled by its last
-    // bin, where mismatch is taken from them.
+    // Mismatch of every bin against the reference setting. The difference is taken in halves, the
+    // upper half's borrow is settled on the next edge and the bounds are checked on the one after.
+    // The counts are at most 8192, so the difference is in range. Both histograms hold still
+    // through the check, so the flags have settled by its last bin, where mismatch is taken.
+    logic [7:0]  apart_low [8];    // with the borrow out of bit 6
+    logic [7:0]  apart_high [8];   // with the sign
     logic [14:0] apart [8];
     logic [7:0]  far_apart;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             far_apart <= '0;
-            for (int b = 0; b < 8; b++)
-                apart[b] <= '0;
+            for (int b = 0; b < 8; b++) begin
+                apart_low[b]  <= '0;
+                apart_high[b] <= '0;
+                apart[b]      <= '0;
+            end
         end else begin
             for (int b = 0; b < 8; b++) begin
-                apart[b]     <= {1'b0, counts[b]} - {1'b0, reference[b]};
-                far_apart[b] <= apart[b][14] ? (apart[b][13:0] < 14'(16384 - MISMATCH))
-                                             : (apart[b][13:0] > MISMATCH);
+                apart_low[b]  <= {1'b0, 7'(counts[b])} - {1'b0, 7'(reference[b])};
+                apart_high[b] <= {1'b0, 7'(counts[b] >> 7)} - {1'b0, 7'(reference[b] >> 7)};
+                apart[b]      <= {apart_high[b] - 8'(apart_low[b][7]), apart_low[b][6:0]};
+                far_apart[b]  <= apart[b][14] ? (apart[b][13:0] < 14'(16384 - MISMATCH))
+                                              : (apart[b][13:0] > MISMATCH);
             end
         end
     end

@@ -9,7 +9,7 @@ module histogram #(
     input  logic             rst_n,
     input  logic             clear,   // starts a pass
     input  logic             hit,
-    input  logic [2:0]       fine,
+    input  logic [7:0]       bin,     // the hit's fine bin, one-hot
     output logic [7:0][13:0] counts,
     output logic             full
 );
@@ -32,7 +32,7 @@ module histogram #(
             end else if (clear) begin
                 count    <= '0;
                 low_full <= 1'b0;
-            end else if (hit && !full && fine == 3'(k)) begin
+            end else if (bin[k] && !full) begin
                 count[6:0] <= count[6:0] + 1'b1;
                 if (low_full)
                     count[13:7] <= count[13:7] + 1'b1;

@@ -45,6 +45,7 @@ module readout #(
     logic over_1, over_2, over_3;
 
     logic [CYCLE_BITS-1:0] count;
+    logic                  count_low_full;   // low half of the count at all ones
     logic [CYCLE_BITS-1:0] past [1:8];   // count k edges ago
     logic                  use_rise;
     logic                  report;
@@ -176,6 +177,7 @@ module readout #(
         if (!rst_n) begin
             state          <= UNLOCKED;
             count          <= '0;
+            count_low_full <= 1'b0;
             for (int k = 1; k <= 8; k++)
                 past[k] <= CYCLE_BITS'(-k);
             use_rise       <= 1'b0;
@@ -202,7 +204,11 @@ module readout #(
             age            <= '1;
             last_code      <= '0;
         end else begin
-            count          <= count + 1'b1;
+            // in halves, so the upper half's carry comes from a register
+            count[7:0]     <= count[7:0] + 1'b1;
+            if (count_low_full)
+                count[CYCLE_BITS-1:8] <= count[CYCLE_BITS-1:8] + 1'b1;
+            count_low_full <= count[7:0] == 8'hfe;
             past[1]        <= count;
             for (int k = 2; k <= 8; k++)
                 past[k] <= past[k-1];

@@ -42,7 +42,7 @@ module sectick_digital #(
     logic             clear_histogram;
     logic [6:0][4:0]  bank_codes;
     logic             counted_hit;
-    logic [2:0]       counted_fine;
+    logic [7:0]       counted_bin;
 
     readout #(
         .FLAG_DELAY(FLAG_DELAY),
@@ -72,15 +72,15 @@ module sectick_digital #(
         .found()
     );
 
-    // Reports reach the histogram an edge late, so the readout's code register drives only the
-    // ports and its own dead-time compare.
+    // Reports reach the histogram an edge late, with the fine bin decoded, so the readout's code
+    // register drives only the ports and its own dead-time compare.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            counted_hit  <= 1'b0;
-            counted_fine <= '0;
+            counted_hit <= 1'b0;
+            counted_bin <= '0;
         end else begin
-            counted_hit  <= hit_valid && calibrate;
-            counted_fine <= hit_code[2:0];
+            counted_hit <= hit_valid && calibrate;
+            counted_bin <= (hit_valid && calibrate) ? 8'(1) << hit_code[2:0] : 8'd0;
         end
     end
 
@@ -89,7 +89,7 @@ module sectick_digital #(
         .rst_n(rst_n),
         .clear(clear_histogram),
         .hit  (counted_hit),
-        .fine (counted_fine),
+        .bin  (counted_bin),
         .counts (counts),
         .full (full)
     );
