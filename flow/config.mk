@@ -12,6 +12,11 @@ export VERILOG_FILES      = $(addprefix $(SECTICK_ROOT)/rtl/, \
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SECTICK_ROOT)/flow/constraint.sdc
 
+# The SDC is read again once the clock tree is built, so that port budgets count from the
+# registers' clock arrival. The flow has unset SDC_FILE by then.
+export SECTICK_SDC  := $(SECTICK_ROOT)/flow/constraint.sdc
+export POST_CTS_TCL = $(SECTICK_ROOT)/flow/post_cts.tcl
+
 # The kit's full-adder cells make slow ripple chains, so adders take the flow's Kogge-Stone map.
 # SYNTH_ARGS = -noabc made the readout's longest path 0.6 ns slower at the slow corner.
 export ADDER_MAP_FILE :=

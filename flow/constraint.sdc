@@ -15,13 +15,17 @@ foreach port [all_inputs -no_clocks] {
   }
 }
 
-set_input_delay  $io_budget -clock reference [all_inputs -no_clocks]
-set_output_delay $io_budget -clock reference [all_outputs]
-set_false_path -from [get_ports -quiet $async_names]
-
 # port loads until the logic meets the analog blocks
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $timed_inputs
 set_load 0.02 [all_outputs]
+
+# Port budgets count from the mean clock arrival at the registers once the tree is built, and
+# from the clock port before it. The flow sources this file again after the tree.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival reference]
+set_input_delay  {*}$outside $io_budget [all_inputs -no_clocks]
+set_output_delay {*}$outside $io_budget [all_outputs]
+set_false_path -from [get_ports -quiet $async_names]
 
 # 5% on every delay, both ways
 set_timing_derate -early 0.95

@@ -180,6 +180,19 @@ module calibration #(
     logic        farther;
     logic [14:0] previous_high;   // one LSB plus and minus the last move's magnitude
     logic [13:0] previous_low;
+    logic [14:0] magnitude_high;  // the same for the magnitude, an edge behind it
+    logic [13:0] magnitude_low;
+
+    // The magnitude is written two edges or more before the write state reads these.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            magnitude_high <= 15'(LSB_COUNTS);
+            magnitude_low  <= LSB_COUNTS;
+        end else begin
+            magnitude_high <= 15'(LSB_COUNTS) + 15'(magnitude);
+            magnitude_low  <= (magnitude >= LSB_COUNTS) ? '0 : LSB_COUNTS - magnitude;
+        end
+    end
     logic [4:0]  previous_code;
     logic [4:0]  previous_amount;
 
@@ -512,8 +525,8 @@ module calibration #(
                         end else begin
                             have_previous      <= 1'b1;
                             previous_below     <= below;
-                            previous_high      <= 15'(LSB_COUNTS) + 15'(magnitude);
-                            previous_low       <= (magnitude >= LSB_COUNTS) ? '0 : LSB_COUNTS - magnitude;
+                            previous_high      <= magnitude_high;
+                            previous_low       <= magnitude_low;
                             previous_code      <= current;
                             previous_amount    <= amount;
                             state              <= SETTLING;
