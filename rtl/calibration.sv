@@ -158,6 +158,19 @@ module calibration #(
 
     // coarse step
     logic [4:0] common;
+    logic       widest_enough;
+    logic [4:0] shortfall;
+
+    // Both follow widest an edge behind; it is written two edges or more before the coarse step.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            widest_enough <= 1'b0;
+            shortfall     <= '0;
+        end else begin
+            widest_enough <= widest >= LSB_COUNTS;
+            shortfall     <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
+        end
+    end
     logic [4:0] coarse_step;
     logic [5:0] coarse_next;
 
@@ -174,6 +187,7 @@ module calibration #(
     logic [5:0]  lowered;
     logic [4:0]  target;
     logic        leave;
+    logic        unmoved;   // target equals current
     logic        have_previous;
     logic        previous_below;
     logic        settled;
@@ -261,6 +275,7 @@ module calibration #(
             lowered            <= '0;
             target             <= '0;
             leave              <= 1'b0;
+            unmoved            <= 1'b1;
             have_previous      <= 1'b0;
             previous_below     <= 1'b0;
             settled            <= 1'b1;
@@ -410,7 +425,7 @@ module calibration #(
                     // least one. A code moves the widest bin by 46 to 96 counts over the corners,
                     // so the step ends at most half the shortfall past one LSB.
                     COARSE_STEP:
-                        if (widest >= LSB_COUNTS) begin
+                        if (widest_enough) begin
                             phase         <= FINE;
                             tap           <= 3'd7;
                             have_previous <= 1'b0;
@@ -420,7 +435,7 @@ module calibration #(
                             error <= 1'b1;
                             state <= IDLE;
                         end else begin
-                            coarse_step <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
+                            coarse_step <= shortfall;
                             state       <= COARSE_CODE;
                         end
 
@@ -459,13 +474,15 @@ module calibration #(
 
                     FINE_DECIDE:
                         if (settled) begin
-                            target <= current;
-                            leave  <= 1'b1;
-                            state  <= FINE_WRITE;
+                            target  <= current;
+                            unmoved <= 1'b1;
+                            leave   <= 1'b1;
+                            state   <= FINE_WRITE;
                         end else if (crossed && previous_amount == 5'd1) begin
-                            target <= farther ? previous_code : current;
-                            leave  <= 1'b1;
-                            state  <= FINE_WRITE;
+                            target  <= farther ? previous_code : current;
+                            unmoved <= !farther || previous_code == current;
+                            leave   <= 1'b1;
+                            state   <= FINE_WRITE;
                         end else begin
                             if (crossed)
                                 limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
@@ -495,12 +512,15 @@ module calibration #(
                         state   <= FINE_CLAMP;
                     end
 
+                    // A move is at least one code, so the clamped code equals the current one
+                    // only at the rail it is pushed against.
                     FINE_CLAMP: begin
                         if (below)
                             target <= raised[5] ? 5'd31 : raised[4:0];
                         else
                             target <= lowered[5] ? 5'd0 : lowered[4:0];
-                        leave <= 1'b0;
+                        unmoved <= below ? (current == 5'd31) : (current == 5'd0);
+                        leave   <= 1'b0;
                         state <= FINE_WRITE;
                     end
 
@@ -509,7 +529,7 @@ module calibration #(
                     // since bank k does not move the spacings above it.
                     FINE_WRITE: begin
                         bank[tap - 3'd1] <= target;
-                        if (leave || target == current) begin
+                        if (leave || unmoved) begin
                             have_previous <= 1'b0;
                             limit         <= 5'd31;
                             if (tap == 3'd1) begin
@@ -517,7 +537,7 @@ module calibration #(
                                 state <= SETTLING;
                             end else begin
                                 tap <= tap - 1'b1;
-                                if (target == current)
+                                if (unmoved)
                                     state <= FINE_SELECT;
                                 else
                                     state <= SETTLING;

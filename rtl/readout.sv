@@ -92,13 +92,22 @@ module readout #(
         return phase_guess >= 16 && phase_guess < 48;
     endfunction
 
+    logic lead_rise;
     logic pick_rise;
 
     always_comb begin
-        pick_rise = rise_for(0);
+        lead_rise = rise_for(0);
         for (int k = 7; k >= 0; k--)
             if (q[k] && !q[(k + 1) % 8])
-                pick_rise = rise_for(k);
+                lead_rise = rise_for(k);
+    end
+
+    // The choice is registered an edge ahead of the decision, so that no input path reaches the
+    // snapshot's enable. The latches hold the hit before the flag rises, and either chain shows
+    // the flag only an edge or more after it rose, so the registered choice is the hit's own.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) pick_rise <= 1'b0;
+        else        pick_rise <= lead_rise;
     end
 
     wire seen = pick_rise ? rise_2 : fall_2;
