@@ -27,6 +27,10 @@ set_input_delay  {*}$outside $io_budget [all_inputs -no_clocks]
 set_output_delay {*}$outside $io_budget [all_outputs]
 set_false_path -from [get_ports -quiet $async_names]
 
+# The reset is released between a rising and a falling edge, so its recovery is timed. Its removal
+# is not, so that hold repair puts no delay cells on the reset tree.
+set_false_path -hold -from [get_ports rst_n]
+
 # 5% on every delay, both ways
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

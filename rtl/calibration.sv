@@ -200,8 +200,8 @@ module calibration #(
     // The magnitude is written two edges or more before the write state reads these.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            magnitude_high <= 15'(LSB_COUNTS);
-            magnitude_low  <= LSB_COUNTS;
+            magnitude_high <= '0;
+            magnitude_low  <= '0;
         end else begin
             magnitude_high <= 15'(LSB_COUNTS) + 15'(magnitude);
             magnitude_low  <= (magnitude >= LSB_COUNTS) ? '0 : LSB_COUNTS - magnitude;
@@ -240,6 +240,8 @@ module calibration #(
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
+        // Registers that every run writes before it reads them reset to 0, since the kit's
+        // set flip-flops are slow from the clock at the slow corner.
         if (!rst_n) begin
             state              <= IDLE;
             phase              <= SOURCE;
@@ -261,7 +263,7 @@ module calibration #(
             common             <= '0;
             coarse_step        <= '0;
             coarse_next        <= '0;
-            tap                <= 3'd7;
+            tap                <= '0;
             sample             <= '0;
             current            <= '0;
             below              <= 1'b0;
@@ -269,19 +271,19 @@ module calibration #(
             first_part         <= '0;
             second_part        <= '0;
             scaled             <= '0;
-            limit              <= 5'd31;
+            limit              <= '0;
             amount             <= '0;
             raised             <= '0;
             lowered            <= '0;
             target             <= '0;
             leave              <= 1'b0;
-            unmoved            <= 1'b1;
+            unmoved            <= 1'b0;
             have_previous      <= 1'b0;
             previous_below     <= 1'b0;
-            settled            <= 1'b1;
+            settled            <= 1'b0;
             farther            <= 1'b0;
-            previous_high      <= 15'(LSB_COUNTS);
-            previous_low       <= LSB_COUNTS;
+            previous_high      <= '0;
+            previous_low       <= '0;
             previous_code      <= '0;
             previous_amount    <= '0;
             bank               <= '0;
