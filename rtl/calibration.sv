@@ -38,24 +38,16 @@ module calibration #(
     localparam logic [13:0] RAIL_LOW    = LSB_COUNTS - 14'(RAIL_BAND);
     localparam logic [13:0] RAIL_HIGH   = LSB_COUNTS + 14'(RAIL_BAND);
 
-    // One-hot apart from IDLE, which is all zeros, so that each busy state is one register's
-    // output rather than a decode of four.
-    typedef enum logic [14:0] {
-        IDLE         = 15'h0000, SETTLING    = 15'h0001, COLLECT     = 15'h0002,
-        CHECK        = 15'h0004, DECIDE      = 15'h0008, COARSE_STEP = 15'h0010,
-        COARSE_CODE  = 15'h0020, COARSE_CLAMP = 15'h0040, FINE_SELECT = 15'h0080,
-        FINE_ERROR   = 15'h0100, FINE_DECIDE = 15'h0200, FINE_SCALE  = 15'h0400,
-        FINE_LIMIT   = 15'h0800, FINE_CODE   = 15'h1000, FINE_CLAMP  = 15'h2000,
-        FINE_WRITE   = 15'h4000
+    typedef enum logic [3:0] {
+        IDLE, SETTLING, COLLECT, CHECK, DECIDE,
+        COARSE_STEP, COARSE_CODE, COARSE_CLAMP,
+        FINE_SELECT, FINE_ERROR, FINE_DECIDE, FINE_SCALE, FINE_LIMIT, FINE_CODE, FINE_CLAMP,
+        FINE_WRITE
     } state_t;
 
     typedef enum logic [1:0] {SOURCE, COARSE, FINE, FINAL} phase_t;
 
     state_t state;
-
-    function automatic logic in_state(state_t now, state_t one);
-        return (one == IDLE) ? (now == IDLE) : |(now & one);
-    endfunction
     phase_t phase;
 
     logic lock_1, lock_2;
@@ -303,12 +295,12 @@ module calibration #(
         end else begin
             clear_histogram <= 1'b0;
 
-            if (!in_state(state, IDLE) && !lock_2) begin
+            if (state != IDLE && !lock_2) begin
                 state <= IDLE;
                 error <= 1'b1;
             end else begin
-                unique case (1'b1)
-                    in_state(state, IDLE):
+                case (state)
+                    IDLE:
                         if (start) begin
                             done      <= 1'b0;
                             saturated <= 1'b0;
@@ -327,7 +319,7 @@ module calibration #(
                             end
                         end
 
-                    in_state(state, SETTLING): begin
+                    SETTLING: begin
                         wait_count <= wait_count + 1'b1;
                         if (wait_count == 6'(SETTLE - 1)) begin
                             if (passes == 7'(PASSES)) begin
@@ -340,7 +332,7 @@ module calibration #(
                         end
                     end
 
-                    in_state(state, COLLECT):
+                    COLLECT:
                         if (full && !clear_histogram) begin
                             passes       <= passes + 1'b1;
                             index        <= '0;
@@ -352,7 +344,7 @@ module calibration #(
                             state        <= CHECK;
                         end
 
-                    in_state(state, CHECK): begin
+                    CHECK: begin
                         wait_count <= '0;
                         index      <= index + 1'b1;
                         if (index != 4'd8) begin
@@ -377,7 +369,7 @@ module calibration #(
                     // puts nearly every hit in one bin, and a beating one moves between passes.
                     // Later passes hold bins 1..7 to 0.5 to 2 LSB. A failed pass is repeated at
                     // the next setting up, and four in a row end the calibration.
-                    in_state(state, DECIDE):
+                    DECIDE:
                         case (phase)
                             SOURCE:
                                 if (degenerate || (reference_valid && mismatch)) begin
@@ -434,7 +426,7 @@ module calibration #(
                     // Coarse step: one common code for each 64 counts the widest bin lacks, at
                     // least one. A code moves the widest bin by 46 to 96 counts over the corners,
                     // so the step ends at most half the shortfall past one LSB.
-                    in_state(state, COARSE_STEP):
+                    COARSE_STEP:
                         if (widest_enough) begin
                             phase         <= FINE;
                             tap           <= 3'd7;
@@ -449,12 +441,12 @@ module calibration #(
                             state       <= COARSE_CODE;
                         end
 
-                    in_state(state, COARSE_CODE): begin
+                    COARSE_CODE: begin
                         coarse_next <= 6'(common) + 6'(coarse_step);
                         state       <= COARSE_CLAMP;
                     end
 
-                    in_state(state, COARSE_CLAMP): begin
+                    COARSE_CLAMP: begin
                         common <= (coarse_next > 6'd31) ? 5'd31 : 5'(coarse_next);
                         bank   <= {7{(coarse_next > 6'd31) ? 5'd31 : 5'(coarse_next)}};
                         state  <= SETTLING;
@@ -465,13 +457,13 @@ module calibration #(
                     // rails. The tap is left when its bin is inside the deadband, when its bank
                     // is at the rail it is pushed against, or when the bin crosses one LSB on a
                     // one-code move, at the better of the two codes.
-                    in_state(state, FINE_SELECT): begin
+                    FINE_SELECT: begin
                         sample  <= counts[3'(4'd8 - 4'(tap))];
                         current <= bank[tap - 3'd1];
                         state   <= FINE_ERROR;
                     end
 
-                    in_state(state, FINE_ERROR): begin
+                    FINE_ERROR: begin
                         below     <= (sample < LSB_COUNTS);
                         magnitude <= (sample < LSB_COUNTS) ? LSB_COUNTS - sample : sample - LSB_COUNTS;
                         // The decisions on the magnitude are taken from the sample here, beside
@@ -482,7 +474,7 @@ module calibration #(
                         state     <= FINE_DECIDE;
                     end
 
-                    in_state(state, FINE_DECIDE):
+                    FINE_DECIDE:
                         if (settled) begin
                             target  <= current;
                             unmoved <= 1'b1;
@@ -501,12 +493,12 @@ module calibration #(
                             state       <= FINE_SCALE;
                         end
 
-                    in_state(state, FINE_SCALE): begin
+                    FINE_SCALE: begin
                         scaled <= first_part + second_part;
                         state  <= FINE_LIMIT;
                     end
 
-                    in_state(state, FINE_LIMIT): begin
+                    FINE_LIMIT: begin
                         if (scaled == '0)
                             amount <= 5'd1;
                         else if (scaled > 14'(limit))
@@ -516,7 +508,7 @@ module calibration #(
                         state <= FINE_CODE;
                     end
 
-                    in_state(state, FINE_CODE): begin
+                    FINE_CODE: begin
                         raised  <= 6'(current) + 6'(amount);
                         lowered <= 6'(current) - 6'(amount);
                         state   <= FINE_CLAMP;
@@ -524,7 +516,7 @@ module calibration #(
 
                     // A move is at least one code, so the clamped code equals the current one
                     // only at the rail it is pushed against.
-                    in_state(state, FINE_CLAMP): begin
+                    FINE_CLAMP: begin
                         if (below)
                             target <= raised[5] ? 5'd31 : raised[4:0];
                         else
@@ -537,7 +529,7 @@ module calibration #(
                     // A step that can't move the code leaves the tap at its rail. Where the tap
                     // is left at the code just measured, the next tap takes the same histogram,
                     // since bank k does not move the spacings above it.
-                    in_state(state, FINE_WRITE): begin
+                    FINE_WRITE: begin
                         bank[tap - 3'd1] <= target;
                         if (leave || unmoved) begin
                             have_previous <= 1'b0;
@@ -570,7 +562,7 @@ module calibration #(
         end
     end
 
-    assign calibrate  = !in_state(state, IDLE);
+    assign calibrate  = (state != IDLE);
     assign osc_enable = calibrate;
 
 endmodule
