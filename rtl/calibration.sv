@@ -48,6 +48,7 @@ module calibration #(
     typedef enum logic [1:0] {SOURCE, COARSE, FINE, FINAL} phase_t;
 
     state_t state;
+    logic   running;   // state is not IDLE, as a register for the ports
     phase_t phase;
 
     logic lock_1, lock_2;
@@ -66,7 +67,7 @@ module calibration #(
     logic [7:0][13:0] reference;
     logic             out_of_range;
     logic             degenerate;
-    logic             mismatch;
+    logic             source_redo;   // the source check fails this pass
     logic             railed;
     logic [13:0]      widest;
 
@@ -131,7 +132,7 @@ module calibration #(
     // Mismatch of every bin against the reference setting. The difference is taken in halves, the
     // upper half's borrow is settled on the next edge and the bounds are checked on the one after.
     // The counts are at most 8192, so the difference is in range. Both histograms hold still
-    // through the check, so the flags have settled by its last bin, where mismatch is taken.
+    // through the check, so the flags have settled by its last bin, where they are taken.
     logic [7:0]  apart_low [8];    // with the borrow out of bit 6
     logic [7:0]  apart_high [8];   // with the sign
     logic [14:0] apart [8];
@@ -160,8 +161,11 @@ module calibration #(
     logic [4:0] common;
     logic       widest_enough;
     logic [4:0] shortfall;
+    logic [4:0] coarse_step;
+    logic [5:0] coarse_next;
 
-    // Both follow widest an edge behind; it is written two edges or more before the coarse step.
+    // Both follow widest an edge behind. Widest is written two edges or more before the coarse
+    // step reads them.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             widest_enough <= 1'b0;
@@ -171,11 +175,10 @@ module calibration #(
             shortfall     <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
         end
     end
-    logic [4:0] coarse_step;
-    logic [5:0] coarse_next;
 
     // fine step
     logic [2:0]  tap;
+    logic [7:0]  tap_bin;   // fine bin 8-tap, one-hot, kept beside tap for the selects
     logic [13:0] sample;
     logic [4:0]  current;
     logic        below;
@@ -196,6 +199,8 @@ module calibration #(
     logic [13:0] previous_low;
     logic [14:0] magnitude_high;  // the same for the magnitude, an edge behind it
     logic [13:0] magnitude_low;
+    logic [4:0]  previous_code;
+    logic [4:0]  previous_amount;
 
     // The magnitude is written two edges or more before the write state reads these.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -207,8 +212,6 @@ module calibration #(
             magnitude_low  <= (magnitude >= LSB_COUNTS) ? '0 : LSB_COUNTS - magnitude;
         end
     end
-    logic [4:0]  previous_code;
-    logic [4:0]  previous_amount;
 
     // A code of bank k alone moves fine bin 8-k by these counts on the three corner tables, as a
     // mean over the bank's range with the others at the corner's trim code (its largest single
@@ -238,12 +241,28 @@ module calibration #(
 
     wire crossed = have_previous && (below != previous_below);
 
+    // fine bin 8-tap and bank tap-1, selected by the one-hot bin
+    logic [13:0] picked_count;
+    logic [4:0]  picked_code;
+
+    always_comb begin
+        picked_count = '0;
+        picked_code  = '0;
+        for (int b = 0; b < 8; b++)
+            if (tap_bin[b])
+                picked_count |= counts[b];
+        for (int b = 1; b < 8; b++)
+            if (tap_bin[b])
+                picked_code |= bank[7 - b];
+    end
+
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
         // Registers that every run writes before it reads them reset to 0, since the kit's
         // set flip-flops are slow from the clock at the slow corner.
         if (!rst_n) begin
             state              <= IDLE;
+            running            <= 1'b0;
             phase              <= SOURCE;
             passes             <= '0;
             failures           <= '0;
@@ -257,13 +276,14 @@ module calibration #(
             examined_code      <= '0;
             out_of_range       <= 1'b0;
             degenerate         <= 1'b0;
-            mismatch           <= 1'b0;
+            source_redo        <= 1'b0;
             railed             <= 1'b0;
             widest             <= '0;
             common             <= '0;
             coarse_step        <= '0;
             coarse_next        <= '0;
             tap                <= '0;
+            tap_bin            <= 8'b0000_0001;
             sample             <= '0;
             current            <= '0;
             below              <= 1'b0;
@@ -296,8 +316,9 @@ module calibration #(
             clear_histogram <= 1'b0;
 
             if (state != IDLE && !lock_2) begin
-                state <= IDLE;
-                error <= 1'b1;
+                state   <= IDLE;
+                running <= 1'b0;
+                error   <= 1'b1;
             end else begin
                 case (state)
                     IDLE:
@@ -313,8 +334,10 @@ module calibration #(
                                 common          <= '0;
                                 bank            <= '0;
                                 tap             <= 3'd7;
+                                tap_bin         <= 8'b0000_0010;
                                 osc_select      <= 2'd2;
                                 wait_count      <= '0;
+                                running         <= 1'b1;
                                 state           <= SETTLING;
                             end
                         end
@@ -323,8 +346,9 @@ module calibration #(
                         wait_count <= wait_count + 1'b1;
                         if (wait_count == 6'(SETTLE - 1)) begin
                             if (passes == 7'(PASSES)) begin
-                                error <= 1'b1;
-                                state <= IDLE;
+                                error   <= 1'b1;
+                                state   <= IDLE;
+                                running <= 1'b0;
                             end else begin
                                 clear_histogram <= 1'b1;
                                 state           <= COLLECT;
@@ -338,7 +362,6 @@ module calibration #(
                             index        <= '0;
                             out_of_range <= 1'b0;
                             degenerate   <= 1'b0;
-                            mismatch     <= 1'b0;
                             railed       <= 1'b0;
                             widest       <= '0;
                             state        <= CHECK;
@@ -357,10 +380,13 @@ module calibration #(
                             degenerate   <= degenerate || bin_degenerate;
                             railed       <= railed || bin_railed;
                         end
+                        // The source check's verdict is taken here with the last bin, to keep it
+                        // off the reference's enable on the next edge.
                         if (index == 4'd8) begin
-                            widest   <= widest_bin;
-                            mismatch <= |far_apart;
-                            state    <= DECIDE;
+                            widest      <= widest_bin;
+                            source_redo <= degenerate || bin_degenerate
+                                           || (reference_valid && |far_apart);
+                            state       <= DECIDE;
                         end
                     end
 
@@ -372,15 +398,16 @@ module calibration #(
                     DECIDE:
                         case (phase)
                             SOURCE:
-                                if (degenerate || (reference_valid && mismatch)) begin
+                                if (source_redo) begin
                                     failures          <= failures + 1'b1;
                                     osc_select        <= osc_select + 1'b1;
                                     reference         <= counts;
                                     reference_setting <= osc_select;
                                     reference_valid   <= !degenerate;
                                     if (failures == 3'd3) begin
-                                        error <= 1'b1;
-                                        state <= IDLE;
+                                        error   <= 1'b1;
+                                        state   <= IDLE;
+                                        running <= 1'b0;
                                     end else begin
                                         state <= SETTLING;
                                     end
@@ -406,8 +433,9 @@ module calibration #(
                                     failures   <= failures + 1'b1;
                                     osc_select <= osc_select + 1'b1;
                                     if (failures == 3'd3) begin
-                                        error <= 1'b1;
-                                        state <= IDLE;
+                                        error   <= 1'b1;
+                                        state   <= IDLE;
+                                        running <= 1'b0;
                                     end else begin
                                         state <= SETTLING;
                                     end
@@ -417,6 +445,7 @@ module calibration #(
                                         saturated <= railed;
                                         done      <= 1'b1;
                                         state     <= IDLE;
+                                        running   <= 1'b0;
                                     end else begin
                                         state <= FINE_SELECT;
                                     end
@@ -430,12 +459,14 @@ module calibration #(
                         if (widest_enough) begin
                             phase         <= FINE;
                             tap           <= 3'd7;
+                            tap_bin       <= 8'b0000_0010;
                             have_previous <= 1'b0;
                             limit         <= 5'd31;
                             state         <= FINE_SELECT;
                         end else if (common == 5'd31) begin
-                            error <= 1'b1;
-                            state <= IDLE;
+                            error   <= 1'b1;
+                            state   <= IDLE;
+                            running <= 1'b0;
                         end else begin
                             coarse_step <= shortfall;
                             state       <= COARSE_CODE;
@@ -458,8 +489,8 @@ module calibration #(
                     // is at the rail it is pushed against, or when the bin crosses one LSB on a
                     // one-code move, at the better of the two codes.
                     FINE_SELECT: begin
-                        sample  <= counts[3'(4'd8 - 4'(tap))];
-                        current <= bank[tap - 3'd1];
+                        sample  <= picked_count;
+                        current <= picked_code;
                         state   <= FINE_ERROR;
                     end
 
@@ -538,7 +569,8 @@ module calibration #(
                                 phase <= FINAL;
                                 state <= SETTLING;
                             end else begin
-                                tap <= tap - 1'b1;
+                                tap     <= tap - 1'b1;
+                                tap_bin <= tap_bin << 1;
                                 if (unmoved)
                                     state <= FINE_SELECT;
                                 else
@@ -555,14 +587,16 @@ module calibration #(
                         end
                     end
 
-                    default:
-                        state <= IDLE;
+                    default: begin
+                        state   <= IDLE;
+                        running <= 1'b0;
+                    end
                 endcase
             end
         end
     end
 
-    assign calibrate  = (state != IDLE);
+    assign calibrate  = running;
     assign osc_enable = calibrate;
 
 endmodule
