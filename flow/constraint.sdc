@@ -27,6 +27,16 @@ set_input_delay  {*}$outside $io_budget [all_inputs -no_clocks]
 set_output_delay {*}$outside $io_budget [all_outputs]
 set_false_path -from [get_ports -quiet $async_names]
 
+# The flow's repair after the tree runs before this file is read again, with the registers'
+# clocks late against budgets that still count from the clock port. The inputs then look early
+# by the tree's delay, so their hold is left out until the budgets follow the tree.
+set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+if { $tree_built } {
+  unset_path_exceptions -hold -from [all_inputs -no_clocks]
+} else {
+  set_false_path -hold -from [all_inputs -no_clocks]
+}
+
 # The reset is released between a rising and a falling edge, so its recovery is timed. Its removal
 # is not, so that hold repair puts no delay cells on the reset tree.
 set_false_path -hold -from [get_ports rst_n]
