@@ -12,9 +12,21 @@ export VERILOG_FILES      = $(addprefix $(SECTICK_ROOT)/rtl/, \
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SECTICK_ROOT)/flow/constraint.sdc
 
+# The SDC is read again once the clock tree is built, so that port budgets count from the
+# registers' clock arrival. The flow has unset SDC_FILE by then.
+export SECTICK_SDC  := $(SECTICK_ROOT)/flow/constraint.sdc
+export POST_CTS_TCL = $(SECTICK_ROOT)/flow/post_cts.tcl
+
 # The kit's full-adder cells make slow ripple chains, so adders take the flow's Kogge-Stone map.
 # SYNTH_ARGS = -noabc made the readout's longest path 0.6 ns slower at the slow corner.
 export ADDER_MAP_FILE :=
+
+# The mapper sees only the typical library, where majority and three- and four-input OR cells are
+# fast, and built compare chains of them. At the slow corner each takes 0.6 to 1.0 ns, so they are
+# left out.
+SLOW_CELLS := maj3_1 maj3_2 maj3_4 or3_1 or3_2 or3_4 or3b_1 or3b_2 or3b_4 \
+              or4_1 or4_2 or4_4 or4b_1 or4b_2 or4b_4 or4bb_1 or4bb_2 or4bb_4
+export DONT_USE_CELLS += $(addprefix sky130_fd_sc_hd__, $(SLOW_CELLS))
 
 # Repair and report at the kit's libraries nearest the project's ss and ff corners
 # (1.62 V at 105 C, 1.98 V at -40 C). No library is faster than 1.95 V.
@@ -27,14 +39,7 @@ export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.45
-
-# The calibration's pass arithmetic is still one cycle of about 14 ns at the slow corner, which
-# no repair can close, and the repair loop after the clock tree then ran for over half an hour.
-# Repair is left to placement until the logic is pipelined.
-export SKIP_CTS_REPAIR_TIMING  = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP          = 1
+export PLACE_DENSITY    = 0.6
 
 export OR_SEED   = 7
 export NUM_CORES ?= 4

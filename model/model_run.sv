@@ -102,7 +102,7 @@ module model_run;
                 hit_in   = 1'b1;
                 reported = -1;
                 #(model.period_ps / 2.0) hit_in = 1'b0;
-                repeat (11) @(posedge clk);
+                repeat (13) @(posedge clk);
                 if (reported < 0)
                     $fatal(1, "model_run: the hit at phase %.3f ps was not reported", phase);
                 $fdisplay(fd, "%.3f %0d", phase, reported);

@@ -48,6 +48,7 @@ module calibration #(
     typedef enum logic [1:0] {SOURCE, COARSE, FINE, FINAL} phase_t;
 
     state_t state;
+    logic   running;   // state is not IDLE, as a register for the ports
     phase_t phase;
 
     logic lock_1, lock_2;
@@ -66,7 +67,7 @@ module calibration #(
     logic [7:0][13:0] reference;
     logic             out_of_range;
     logic             degenerate;
-    logic             mismatch;
+    logic             source_redo;   // the source check fails this pass
     logic             railed;
     logic [13:0]      widest;
 
@@ -74,23 +75,110 @@ module calibration #(
     logic [3:0]  index;
     logic [2:0]  examined_bin;
     logic [13:0] examined;
-    logic [13:0] against;
     logic [4:0]  examined_code;
 
     wire fine_bin       = (examined_bin != 3'd0);
     wire bin_range      = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
     wire bin_degenerate = (examined > DEGENERATE);
-    wire bin_mismatch   = (examined > against + MISMATCH) || (against > examined + MISMATCH);
     wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
                                        (examined_code == 5'd0 && examined > RAIL_HIGH));
 
+    // Widest of fine bins 1..7 from a tree of compares and selects. Each compare is split into
+    // halves over two register stages and its select takes a third, since a 14-bit compare and
+    // select in one cycle were too slow at the slow corner. The histogram holds still from the
+    // end of a pass until the next is cleared, so the tree has settled by the check's last bin,
+    // where widest is taken from it.
+    function automatic logic [2:0] halves(logic [13:0] a, logic [13:0] b);
+        return {a[13:7] > b[13:7], a[13:7] == b[13:7], a[6:0] > b[6:0]};
+    endfunction
+
+    function automatic logic wider(logic [2:0] compared);
+        return compared[2] || (compared[1] && compared[0]);
+    endfunction
+
+    logic [2:0]  first_halves [3];   // bin 1 against 2, 3 against 4, 5 against 6
+    logic [13:0] first_wide [3];
+    logic [2:0]  second_halves [2];  // bins 1-2 against 3-4, 5-6 against 7
+    logic [13:0] second_wide [2];
+    logic [2:0]  third_halves;
+    logic [13:0] widest_bin;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            third_halves <= '0;
+            widest_bin   <= '0;
+            for (int k = 0; k < 3; k++) begin
+                first_halves[k] <= '0;
+                first_wide[k]   <= '0;
+            end
+            for (int k = 0; k < 2; k++) begin
+                second_halves[k] <= '0;
+                second_wide[k]   <= '0;
+            end
+        end else begin
+            for (int k = 0; k < 3; k++) begin
+                first_halves[k] <= halves(counts[2*k + 1], counts[2*k + 2]);
+                first_wide[k]   <= wider(first_halves[k]) ? counts[2*k + 1] : counts[2*k + 2];
+            end
+            second_halves[0] <= halves(first_wide[0], first_wide[1]);
+            second_halves[1] <= halves(first_wide[2], counts[7]);
+            second_wide[0]   <= wider(second_halves[0]) ? first_wide[0] : first_wide[1];
+            second_wide[1]   <= wider(second_halves[1]) ? first_wide[2] : counts[7];
+            third_halves     <= halves(second_wide[0], second_wide[1]);
+            widest_bin       <= wider(third_halves) ? second_wide[0] : second_wide[1];
+        end
+    end
+
+    // Mismatch of every bin against the reference setting. The difference is taken in halves, the
+    // upper half's borrow is settled on the next edge and the bounds are checked on the one after.
+    // The counts are at most 8192, so the difference is in range. Both histograms hold still
+    // through the check, so the flags have settled by its last bin, where they are taken.
+    logic [7:0]  apart_low [8];    // with the borrow out of bit 6
+    logic [7:0]  apart_high [8];   // with the sign
+    logic [14:0] apart [8];
+    logic [7:0]  far_apart;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            far_apart <= '0;
+            for (int b = 0; b < 8; b++) begin
+                apart_low[b]  <= '0;
+                apart_high[b] <= '0;
+                apart[b]      <= '0;
+            end
+        end else begin
+            for (int b = 0; b < 8; b++) begin
+                apart_low[b]  <= {1'b0, 7'(counts[b])} - {1'b0, 7'(reference[b])};
+                apart_high[b] <= {1'b0, 7'(counts[b] >> 7)} - {1'b0, 7'(reference[b] >> 7)};
+                apart[b]      <= {apart_high[b] - 8'(apart_low[b][7]), apart_low[b][6:0]};
+                far_apart[b]  <= apart[b][14] ? (apart[b][13:0] < 14'(16384 - MISMATCH))
+                                              : (apart[b][13:0] > MISMATCH);
+            end
+        end
+    end
+
     // coarse step
     logic [4:0] common;
+    logic       widest_enough;
+    logic [4:0] shortfall;
     logic [4:0] coarse_step;
     logic [5:0] coarse_next;
 
+    // Both follow widest an edge behind. Widest is written two edges or more before the coarse
+    // step reads them.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            widest_enough <= 1'b0;
+            shortfall     <= '0;
+        end else begin
+            widest_enough <= widest >= LSB_COUNTS;
+            shortfall     <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
+        end
+    end
+
     // fine step
     logic [2:0]  tap;
+    logic [7:0]  tap_bin;   // fine bin 8-tap, one-hot, kept beside tap for the selects
     logic [13:0] sample;
     logic [4:0]  current;
     logic        below;
@@ -102,11 +190,28 @@ module calibration #(
     logic [5:0]  lowered;
     logic [4:0]  target;
     logic        leave;
+    logic        unmoved;   // target equals current
     logic        have_previous;
     logic        previous_below;
-    logic [13:0] previous_magnitude;
+    logic        settled;
+    logic        farther;
+    logic [14:0] previous_high;   // one LSB plus and minus the last move's magnitude
+    logic [13:0] previous_low;
+    logic [14:0] magnitude_high;  // the same for the magnitude, an edge behind it
+    logic [13:0] magnitude_low;
     logic [4:0]  previous_code;
     logic [4:0]  previous_amount;
+
+    // The magnitude is written two edges or more before the write state reads these.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            magnitude_high <= '0;
+            magnitude_low  <= '0;
+        end else begin
+            magnitude_high <= 15'(LSB_COUNTS) + 15'(magnitude);
+            magnitude_low  <= (magnitude >= LSB_COUNTS) ? '0 : LSB_COUNTS - magnitude;
+        end
+    end
 
     // A code of bank k alone moves fine bin 8-k by these counts on the three corner tables, as a
     // mean over the bank's range with the others at the corner's trim code (its largest single
@@ -136,10 +241,28 @@ module calibration #(
 
     wire crossed = have_previous && (below != previous_below);
 
+    // fine bin 8-tap and bank tap-1, selected by the one-hot bin
+    logic [13:0] picked_count;
+    logic [4:0]  picked_code;
+
+    always_comb begin
+        picked_count = '0;
+        picked_code  = '0;
+        for (int b = 0; b < 8; b++)
+            if (tap_bin[b])
+                picked_count |= counts[b];
+        for (int b = 1; b < 8; b++)
+            if (tap_bin[b])
+                picked_code |= bank[7 - b];
+    end
+
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
+        // Registers that every run writes before it reads them reset to 0, since the kit's
+        // set flip-flops are slow from the clock at the slow corner.
         if (!rst_n) begin
             state              <= IDLE;
+            running            <= 1'b0;
             phase              <= SOURCE;
             passes             <= '0;
             failures           <= '0;
@@ -150,17 +273,17 @@ module calibration #(
             index              <= '0;
             examined_bin       <= '0;
             examined           <= '0;
-            against            <= '0;
             examined_code      <= '0;
             out_of_range       <= 1'b0;
             degenerate         <= 1'b0;
-            mismatch           <= 1'b0;
+            source_redo        <= 1'b0;
             railed             <= 1'b0;
             widest             <= '0;
             common             <= '0;
             coarse_step        <= '0;
             coarse_next        <= '0;
-            tap                <= 3'd7;
+            tap                <= '0;
+            tap_bin            <= 8'b0000_0001;
             sample             <= '0;
             current            <= '0;
             below              <= 1'b0;
@@ -168,15 +291,19 @@ module calibration #(
             first_part         <= '0;
             second_part        <= '0;
             scaled             <= '0;
-            limit              <= 5'd31;
+            limit              <= '0;
             amount             <= '0;
             raised             <= '0;
             lowered            <= '0;
             target             <= '0;
             leave              <= 1'b0;
+            unmoved            <= 1'b0;
             have_previous      <= 1'b0;
             previous_below     <= 1'b0;
-            previous_magnitude <= '0;
+            settled            <= 1'b0;
+            farther            <= 1'b0;
+            previous_high      <= '0;
+            previous_low       <= '0;
             previous_code      <= '0;
             previous_amount    <= '0;
             bank               <= '0;
@@ -189,8 +316,9 @@ module calibration #(
             clear_histogram <= 1'b0;
 
             if (state != IDLE && !lock_2) begin
-                state <= IDLE;
-                error <= 1'b1;
+                state   <= IDLE;
+                running <= 1'b0;
+                error   <= 1'b1;
             end else begin
                 case (state)
                     IDLE:
@@ -206,8 +334,10 @@ module calibration #(
                                 common          <= '0;
                                 bank            <= '0;
                                 tap             <= 3'd7;
+                                tap_bin         <= 8'b0000_0010;
                                 osc_select      <= 2'd2;
                                 wait_count      <= '0;
+                                running         <= 1'b1;
                                 state           <= SETTLING;
                             end
                         end
@@ -216,8 +346,9 @@ module calibration #(
                         wait_count <= wait_count + 1'b1;
                         if (wait_count == 6'(SETTLE - 1)) begin
                             if (passes == 7'(PASSES)) begin
-                                error <= 1'b1;
-                                state <= IDLE;
+                                error   <= 1'b1;
+                                state   <= IDLE;
+                                running <= 1'b0;
                             end else begin
                                 clear_histogram <= 1'b1;
                                 state           <= COLLECT;
@@ -231,7 +362,6 @@ module calibration #(
                             index        <= '0;
                             out_of_range <= 1'b0;
                             degenerate   <= 1'b0;
-                            mismatch     <= 1'b0;
                             railed       <= 1'b0;
                             widest       <= '0;
                             state        <= CHECK;
@@ -243,19 +373,21 @@ module calibration #(
                         if (index != 4'd8) begin
                             examined_bin  <= index[2:0];
                             examined      <= counts[index[2:0]];
-                            against       <= reference[index[2:0]];
                             examined_code <= bank[3'd7 - index[2:0]];
                         end
                         if (index != 4'd0) begin
                             out_of_range <= out_of_range || bin_range;
                             degenerate   <= degenerate || bin_degenerate;
-                            mismatch     <= mismatch || bin_mismatch;
                             railed       <= railed || bin_railed;
-                            if (fine_bin && examined > widest)
-                                widest <= examined;
                         end
-                        if (index == 4'd8)
-                            state <= DECIDE;
+                        // The source check's verdict is taken here with the last bin, to keep it
+                        // off the reference's enable on the next edge.
+                        if (index == 4'd8) begin
+                            widest      <= widest_bin;
+                            source_redo <= degenerate || bin_degenerate
+                                           || (reference_valid && |far_apart);
+                            state       <= DECIDE;
+                        end
                     end
 
                     // The source check passes once two settings in a row give histograms that
@@ -266,15 +398,16 @@ module calibration #(
                     DECIDE:
                         case (phase)
                             SOURCE:
-                                if (degenerate || (reference_valid && mismatch)) begin
+                                if (source_redo) begin
                                     failures          <= failures + 1'b1;
                                     osc_select        <= osc_select + 1'b1;
                                     reference         <= counts;
                                     reference_setting <= osc_select;
                                     reference_valid   <= !degenerate;
                                     if (failures == 3'd3) begin
-                                        error <= 1'b1;
-                                        state <= IDLE;
+                                        error   <= 1'b1;
+                                        state   <= IDLE;
+                                        running <= 1'b0;
                                     end else begin
                                         state <= SETTLING;
                                     end
@@ -300,8 +433,9 @@ module calibration #(
                                     failures   <= failures + 1'b1;
                                     osc_select <= osc_select + 1'b1;
                                     if (failures == 3'd3) begin
-                                        error <= 1'b1;
-                                        state <= IDLE;
+                                        error   <= 1'b1;
+                                        state   <= IDLE;
+                                        running <= 1'b0;
                                     end else begin
                                         state <= SETTLING;
                                     end
@@ -311,6 +445,7 @@ module calibration #(
                                         saturated <= railed;
                                         done      <= 1'b1;
                                         state     <= IDLE;
+                                        running   <= 1'b0;
                                     end else begin
                                         state <= FINE_SELECT;
                                     end
@@ -321,17 +456,19 @@ module calibration #(
                     // least one. A code moves the widest bin by 46 to 96 counts over the corners,
                     // so the step ends at most half the shortfall past one LSB.
                     COARSE_STEP:
-                        if (widest >= LSB_COUNTS) begin
+                        if (widest_enough) begin
                             phase         <= FINE;
                             tap           <= 3'd7;
+                            tap_bin       <= 8'b0000_0010;
                             have_previous <= 1'b0;
                             limit         <= 5'd31;
                             state         <= FINE_SELECT;
                         end else if (common == 5'd31) begin
-                            error <= 1'b1;
-                            state <= IDLE;
+                            error   <= 1'b1;
+                            state   <= IDLE;
+                            running <= 1'b0;
                         end else begin
-                            coarse_step <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
+                            coarse_step <= shortfall;
                             state       <= COARSE_CODE;
                         end
 
@@ -352,26 +489,33 @@ module calibration #(
                     // is at the rail it is pushed against, or when the bin crosses one LSB on a
                     // one-code move, at the better of the two codes.
                     FINE_SELECT: begin
-                        sample  <= counts[3'(4'd8 - 4'(tap))];
-                        current <= bank[tap - 3'd1];
+                        sample  <= picked_count;
+                        current <= picked_code;
                         state   <= FINE_ERROR;
                     end
 
                     FINE_ERROR: begin
                         below     <= (sample < LSB_COUNTS);
                         magnitude <= (sample < LSB_COUNTS) ? LSB_COUNTS - sample : sample - LSB_COUNTS;
+                        // The decisions on the magnitude are taken from the sample here, beside
+                        // the subtraction, as the compares after it were too slow for one cycle.
+                        settled   <= (sample >= LSB_COUNTS - 14'(DEADBAND))
+                                     && (sample <= LSB_COUNTS + 14'(DEADBAND));
+                        farther   <= (15'(sample) > previous_high) || (sample < previous_low);
                         state     <= FINE_DECIDE;
                     end
 
                     FINE_DECIDE:
-                        if (magnitude <= 14'(DEADBAND)) begin
-                            target <= current;
-                            leave  <= 1'b1;
-                            state  <= FINE_WRITE;
+                        if (settled) begin
+                            target  <= current;
+                            unmoved <= 1'b1;
+                            leave   <= 1'b1;
+                            state   <= FINE_WRITE;
                         end else if (crossed && previous_amount == 5'd1) begin
-                            target <= (magnitude > previous_magnitude) ? previous_code : current;
-                            leave  <= 1'b1;
-                            state  <= FINE_WRITE;
+                            target  <= farther ? previous_code : current;
+                            unmoved <= !farther || previous_code == current;
+                            leave   <= 1'b1;
+                            state   <= FINE_WRITE;
                         end else begin
                             if (crossed)
                                 limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
@@ -401,12 +545,15 @@ module calibration #(
                         state   <= FINE_CLAMP;
                     end
 
+                    // A move is at least one code, so the clamped code equals the current one
+                    // only at the rail it is pushed against.
                     FINE_CLAMP: begin
                         if (below)
                             target <= raised[5] ? 5'd31 : raised[4:0];
                         else
                             target <= lowered[5] ? 5'd0 : lowered[4:0];
-                        leave <= 1'b0;
+                        unmoved <= below ? (current == 5'd31) : (current == 5'd0);
+                        leave   <= 1'b0;
                         state <= FINE_WRITE;
                     end
 
@@ -415,15 +562,16 @@ module calibration #(
                     // since bank k does not move the spacings above it.
                     FINE_WRITE: begin
                         bank[tap - 3'd1] <= target;
-                        if (leave || target == current) begin
+                        if (leave || unmoved) begin
                             have_previous <= 1'b0;
                             limit         <= 5'd31;
                             if (tap == 3'd1) begin
                                 phase <= FINAL;
                                 state <= SETTLING;
                             end else begin
-                                tap <= tap - 1'b1;
-                                if (target == current)
+                                tap     <= tap - 1'b1;
+                                tap_bin <= tap_bin << 1;
+                                if (unmoved)
                                     state <= FINE_SELECT;
                                 else
                                     state <= SETTLING;
@@ -431,21 +579,24 @@ module calibration #(
                         end else begin
                             have_previous      <= 1'b1;
                             previous_below     <= below;
-                            previous_magnitude <= magnitude;
+                            previous_high      <= magnitude_high;
+                            previous_low       <= magnitude_low;
                             previous_code      <= current;
                             previous_amount    <= amount;
                             state              <= SETTLING;
                         end
                     end
 
-                    default:
-                        state <= IDLE;
+                    default: begin
+                        state   <= IDLE;
+                        running <= 1'b0;
+                    end
                 endcase
             end
         end
     end
 
-    assign calibrate  = (state != IDLE);
+    assign calibrate  = running;
     assign osc_enable = calibrate;
 
 endmodule
