@@ -149,14 +149,24 @@ proc chain {x y sizes} {
     return [expr {$x - 0.115}]
 }
 
-# MIM unit of 1.26 um centred on (x, y). Its m3 plate has a tab below the capm that holds the
-# bottom plate's via, 0.1 clear of the capm; capm.11 then sets a pitch of 2.8 by 3.2.
+# MIM unit of side u centred on (x, y). Its m3 plate has a tab below the capm that holds the
+# bottom plate's via, 0.1 clear of the capm; capm.11 then sets a pitch of u + 1.54 by u + 1.94.
+set u 1.8
+set px [expr {$u + 1.54}]
+set py [expr {$u + 1.94}]
+set rim [expr {$u / 2.0 + 0.14}]
+set tab [expr {$u / 2.0 + 0.54}]
+set tab_via [expr {$u / 2.0 + 0.27}]
+
 proc plate {x y} {
-    rect m3 [expr {$x - 0.77}] [expr {$y - 1.17}] [expr {$x + 0.77}] [expr {$y + 0.77}]
+    global rim tab
+    rect m3 [expr {$x - $rim}] [expr {$y - $tab}] [expr {$x + $rim}] [expr {$y + $rim}]
 }
 
 proc mim {x y} {
-    rect mimcap [expr {$x - 0.63}] [expr {$y - 0.63}] [expr {$x + 0.63}] [expr {$y + 0.63}]
+    global u
+    set h [expr {$u / 2.0}]
+    rect mimcap [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     rect mimcc [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
@@ -168,10 +178,11 @@ proc unit {x y y_top} {
 
 # dummy unit: top plate tied down to its own bottom plate in the tab, so it floats shorted
 proc dummy {x y} {
+    global tab tab_via
     plate $x $y
     mim $x $y
-    rect m4 [expr {$x - 0.25}] [expr {$y - 1.15}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via $x [expr {$y - 0.9}] m3
+    rect m4 [expr {$x - 0.25}] [expr {$y - $tab + 0.02}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via $x [expr {$y - $tab_via}] m3
 }
 
 # vertical m2 track
@@ -180,10 +191,11 @@ proc track {x y0 y1} {
 }
 
 # geometry of the line, launch resistor first
-# Segments 1 to 5 are 2 um wide: the kit's poly mismatch goes with the square root of the
-# area, and at 1 um these short segments alone spread their spacings by 4 to 6 ps.
-set body {9.31 3.93 4.9 5.65 7.34 9.56 7.44 11.98}
-set width {1 2 2 2 2 2 1 1}
+# Segments 1 to 5 are 2.5 um wide and 6 and 7 are 1.25 um wide. The kit's poly mismatch goes
+# with the square root of the area, and at 1 um the short segments alone spread their spacings
+# by 4 to 6 ps.
+set body {5.63 2.74 3.8 4.37 5.84 7.52 5.93 8.18}
+set width {1 2.5 2.5 2.5 2.5 2.5 1.25 1.25}
 set tap_poly 0.4
 set head 1.2
 
@@ -211,15 +223,20 @@ foreach length $body w $width next [lrange $width 1 end] {
 
 # Tiles: tap k on the right of the bar for even k, mirrored on the left for odd k, level k/2.
 # Each holds the bank array, its switches and the tap buffer.
-set tile_pitch 26.5
 set ax 7.2
 set ay 7.0
+set tile_pitch [expr {$ay + 5.5 * $py + $rim + 1.13}]
 set channel 3.4
 set strip_gy $gate_y
 
+# tap straps run between core rows, 0.37 above a row's capm
+set strap_low [expr {$u / 2.0 + 0.37}]
+set strap_high [expr {$u / 2.0 + 0.82}]
+set strap_mid [expr {($strap_low + $strap_high) / 2.0}]
+
 # array cell centres, ring included: column j, row i
-proc cell_x {j} {global ax; expr {$ax + 1.4 + 2.8 * $j}}
-proc cell_y {base i} {global ay; expr {$base + $ay + 1.6 + 3.2 * $i}}
+proc cell_x {j} {global ax px; expr {$ax + $px * ($j + 0.5)}}
+proc cell_y {base i} {global ay py; expr {$base + $ay + $py * ($i + 0.5)}}
 
 # Each tap lands on the nearest of its tile's four straps: choose the base of the levels that
 # keeps the longest channel wire short.
@@ -231,7 +248,7 @@ for {set step 0} {$step <= 200} {incr step} {
         set base [expr {$base0 + $tile_pitch * ($k / 2)}]
         set near 1e9
         for {set i 1} {$i <= 4} {incr i} {
-            set d [expr {abs([lindex $taps $k] - [cell_y $base $i] - 1.225)}]
+            set d [expr {abs([lindex $taps $k] - [cell_y $base $i] - $strap_mid)}]
             set near [expr {min($near, $d)}]
         }
         set worst [expr {max($worst, $near)}]
@@ -255,6 +272,7 @@ for {set k 0} {$k < 8} {incr k} {
     set level [expr {$k / 2}]
     if {$k % 2} {set ox 1; set sx -1} else {set ox 0; set sx 1}
     set ty [lindex $taps $k]
+    set spine [expr {$ax + $px}]
     set gy [expr {$base + $strip_gy}]
     for {set c 0} {$c < 8} {incr c} {set X($c) [cell_x [expr {$c + 1}]]}
     for {set r 0} {$r < 4} {incr r} {set Y($r) [cell_y $base [expr {$r + 1}]]}
@@ -271,7 +289,7 @@ for {set k 0} {$k < 8} {incr k} {
 
     # core units, top plates up to the strap above their row
     for {set r 0} {$r < 4} {incr r} {
-        set strap_top [expr {$Y($r) + 1.45}]
+        set strap_top [expr {$Y($r) + $strap_high}]
         for {set c 0} {$c < 8} {incr c} {
             set kind [lindex $core $r $c]
             if {$kind eq "d"} {
@@ -284,34 +302,34 @@ for {set k 0} {$k < 8} {incr k} {
 
     # bottom plates: whole columns as one plate, the bit 2 pairs joined across, single units
     foreach c {0 1 2 5 6 7} {
-        rect m3 [expr {$X($c) - 0.77}] [expr {$Y(0) - 1.17}] [expr {$X($c) + 0.77}] [expr {$Y(3) + 0.77}]
-        via $X($c) [expr {$Y(0) - 0.9}] m2
+        rect m3 [expr {$X($c) - $rim}] [expr {$Y(0) - $tab}] [expr {$X($c) + $rim}] [expr {$Y(3) + $rim}]
+        via $X($c) [expr {$Y(0) - $tab_via}] m2
     }
     foreach r {0 3} {
-        rect m3 [expr {$X(3) - 0.77}] [expr {$Y($r) - 1.17}] [expr {$X(4) + 0.77}] [expr {$Y($r) + 0.77}]
-        via [expr {$X(3) + 1.4}] $Y($r) m2
+        rect m3 [expr {$X(3) - $rim}] [expr {$Y($r) - $tab}] [expr {$X(4) + $rim}] [expr {$Y($r) + $rim}]
+        via [expr {$X(3) + $px / 2.0}] $Y($r) m2
     }
     plate $X(3) $Y(1)
     plate $X(3) $Y(2)
     plate $X(4) $Y(2)
-    via [expr {$X(3) + 0.3}] [expr {$Y(1) - 0.9}] m2
-    via [expr {$X(3) - 0.5}] [expr {$Y(2) - 0.9}] m2
-    via $X(4) [expr {$Y(2) - 0.9}] m2
+    via [expr {$X(3) + 0.3}] [expr {$Y(1) - $tab_via}] m2
+    via [expr {$X(3) - 0.5}] [expr {$Y(2) - $tab_via}] m2
+    via $X(4) [expr {$Y(2) - $tab_via}] m2
 
     # tap straps between core rows, a spine on the bar side, a drop to the buffer
     for {set r 0} {$r < 4} {incr r} {
-        rect m4 [expr {$ax + 2.6}] [expr {$Y($r) + 1.0}] [expr {$X(7) + 0.25}] [expr {$Y($r) + 1.45}]
+        rect m4 [expr {$spine - 0.2}] [expr {$Y($r) + $strap_low}] [expr {$X(7) + 0.25}] [expr {$Y($r) + $strap_high}]
     }
-    rect m4 [expr {$ax + 2.6}] [expr {$Y(0) + 1.0}] [expr {$ax + 3.0}] [expr {$Y(3) + 1.45}]
-    set drop [expr {$X(5) + 1.5}]
-    rect m4 [expr {$drop - 0.2}] [expr {$gy - 0.25}] [expr {$drop + 0.2}] [expr {$Y(0) + 1.45}]
+    rect m4 [expr {$spine - 0.2}] [expr {$Y(0) + $strap_low}] [expr {$spine + 0.2}] [expr {$Y(3) + $strap_high}]
+    set drop [expr {$X(5) + $px / 2.0 + 0.1}]
+    rect m4 [expr {$drop - 0.2}] [expr {$gy - 0.25}] [expr {$drop + 0.2}] [expr {$Y(0) + $strap_high}]
 
     # tap stub beside the bar, channel wire to the nearest strap
     set near 0
     for {set r 1} {$r < 4} {incr r} {
-        if {abs($ty - $Y($r) - 1.225) < abs($ty - $Y($near) - 1.225)} {set near $r}
+        if {abs($ty - $Y($r) - $strap_mid) < abs($ty - $Y($near) - $strap_mid)} {set near $r}
     }
-    set sy [expr {$Y($near) + 1.225}]
+    set sy [expr {$Y($near) + $strap_mid}]
     set track_x [expr {$channel + 0.9 * $level}]
     set e [lindex $edges $k]
     rect poly $e [expr {$ty - $tap_poly / 2.0}] [expr {$e + 0.6}] [expr {$ty + $tap_poly / 2.0}]
@@ -323,7 +341,7 @@ for {set k 0} {$k < 8} {incr k} {
     via $track_x $ty m1
     rect m2 [expr {$track_x - 0.23}] [expr {min($ty, $sy)}] [expr {$track_x + 0.23}] [expr {max($ty, $sy)}]
     stack $track_x $sy m2 m4
-    rect m4 [expr {$track_x - 0.25}] [expr {$Y($near) + 1.0}] [expr {$ax + 3.0}] [expr {$Y($near) + 1.45}]
+    rect m4 [expr {$track_x - 0.25}] [expr {$Y($near) + $strap_low}] [expr {$spine + 0.2}] [expr {$Y($near) + $strap_high}]
 
     # switches under the centre columns, each drain straight below its track
     set bus4 [expr {$base + 7.9}]
@@ -332,7 +350,7 @@ for {set k 0} {$k < 8} {incr k} {
     set switches [list \
         3 [expr {$X(1) - 0.43}] 2 \
         0 [expr {$X(3) - 0.93}] 1 \
-        2 [expr {$X(3) + 0.97}] 1 \
+        2 [expr {$X(3) + $px / 2.0 - 0.43}] 1 \
         1 [expr {$X(4) - 0.43}] 2 \
         4 [expr {$X(5) - 0.43}] 4]
     foreach {b x nf} $switches {
@@ -354,17 +372,18 @@ for {set k 0} {$k < 8} {incr k} {
     set drain [expr {$gy - 0.6}]
 
     # bit tracks from the plates down to the buses and the switch drains
-    track $X(0) [expr {$Y(0) - 0.9}] $bus4
-    track $X(2) [expr {$Y(0) - 0.9}] $bus4
-    track $X(7) [expr {$Y(0) - 0.9}] $bus4
-    track $X(5) [expr {$Y(0) - 0.9}] $drain
+    set foot [expr {$Y(0) - $tab_via}]
+    track $X(0) $foot $bus4
+    track $X(2) $foot $bus4
+    track $X(7) $foot $bus4
+    track $X(5) $foot $drain
     track [expr {$X(5) + 0.86}] $bus4 $drain
-    track $X(6) [expr {$Y(0) - 0.9}] $bus3
-    track $X(1) [expr {$Y(0) - 0.9}] $drain
-    track [expr {$X(3) + 1.4}] $Y(3) $drain
-    track [expr {$X(3) + 0.3}] [expr {$Y(1) - 0.9}] $bus1
-    track $X(4) [expr {$Y(2) - 0.9}] $drain
-    track [expr {$X(3) - 0.5}] [expr {$Y(2) - 0.9}] $drain
+    track $X(6) $foot $bus3
+    track $X(1) $foot $drain
+    track [expr {$X(3) + $px / 2.0}] $Y(3) $drain
+    track [expr {$X(3) + 0.3}] [expr {$Y(1) - $tab_via}] $bus1
+    track $X(4) [expr {$Y(2) - $tab_via}] $drain
+    track [expr {$X(3) - 0.5}] [expr {$Y(2) - $tab_via}] $drain
 
     # m1 buses joining the tracks of one bit
     rect m1 [expr {$X(0) - 0.22}] [expr {$bus4 - 0.15}] [expr {$X(7) + 0.22}] [expr {$bus4 + 0.15}]
@@ -382,7 +401,7 @@ for {set k 0} {$k < 8} {incr k} {
     pin copy$k m1 [expr {$copy_x - 0.4}] [expr {$gy - 0.145}] $copy_x [expr {$gy + 0.145}]
     set rail_end [expr {$copy_x + 1.0}]
     rails [expr {$X(1) - 1.2}] $rail_end $base
-    set power_x [expr {max($power_x, $rail_end + 1.5, $ax + 28.5)}]
+    set power_x [expr {max($power_x, $rail_end + 1.5, $ax + 10 * $px + 0.5)}]
     set rail_ends($k) $rail_end
 }
 

@@ -13,8 +13,8 @@
 * The line is one poly bar. Between two segment bodies lies 0.4 um of plain poly, the tap, whose
 * contacts sit on a side stub and carry only that tap's own charge, so no contact is in series
 * with a segment. The tap poly is in each segment's r, at the kit's poly sheet and narrowing.
-.param tap_poly = {0.4*sw_rp1/(1 - 1e6*(4*sw_polycd - poly_dw))}
-.param tap_poly_wide = {0.4*sw_rp1/(2 - 1e6*(4*sw_polycd - poly_dw))}
+.param tap_poly_narrow = {0.4*sw_rp1/(1.25 - 1e6*(4*sw_polycd - poly_dw))}
+.param tap_poly_wide = {0.4*sw_rp1/(2.5 - 1e6*(4*sw_polycd - poly_dw))}
 
 * hit driver, fanout about 3 a stage
 * hit selector's inverter drives it
@@ -40,23 +40,26 @@ xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 * ss and 20 % short at ff. It is kept short all the same, because it slows every tap's edge
 * and the tap buffers' offsets then cost more time. Its driver end is the line's only contact
 * head: 10 licons.
-* about 0.45 kohm, 0.75 times segment 7
-xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=9.31 r={rcp1/10}
+* about 0.27 kohm, 0.85 times segment 7, cut with the segments below
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=5.63 r={rcp1/10}
 
 * segments
 * Lengths were fitted on the extracted line for the least tilt of spacing at each corner's own
 * trim code over tt, ss and ff together; bank k moves only the spacings up to k, so the far
 * segments carry the most resistance.
-* Segments 1 to 5 are 2 um wide: poly mismatch goes with the square root of the area, and at
-* 1 um these short segments alone spread their spacings by 4 to 6 ps. 6 and 7 are long enough
-* at w=1, the narrowest with three licons across, which keeps the poly load small.
-xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=2 l=3.93 r={tap_poly_wide}
-xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=2 l=4.9 r={tap_poly_wide}
-xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=2 l=5.65 r={tap_poly_wide}
-xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=2 l=7.34 r={tap_poly_wide}
-xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=2 l=9.56 r={tap_poly_wide}
-xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1 l=7.44 r={tap_poly}
-xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1 l=11.98 r={tap_poly}
+* Every segment has 0.65 of the resistance it had with 4 fF units. The 8 fF units raise the
+* banks' on/off ratio, and the lower resistance spends it on range about the trim code: span_min
+* drops well below its limit at ss while span_max stays well above its own at ff.
+* Segments 1 to 5 are 2.5 um wide and 6 and 7 are 1.25 um wide. Poly mismatch goes with the
+* square root of the area, so each segment was widened by as much as it was shortened and
+* keeps the area it had at 2 um and 1 um.
+xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=2.5 l=2.74 r={tap_poly_wide}
+xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=2.5 l=3.8 r={tap_poly_wide}
+xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=2.5 l=4.37 r={tap_poly_wide}
+xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=2.5 l=5.84 r={tap_poly_wide}
+xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=2.5 l=7.52 r={tap_poly_wide}
+xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1.25 l=5.93 r={tap_poly_narrow}
+xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1.25 l=8.18 r={tap_poly_narrow}
 
 * banks, tap 0 a dummy held off so that the launch resistor sees the same tap load
 xbank0 tap0 vss vss vss vss vss vss rc_line_bank
@@ -79,61 +82,65 @@ xbuffer6 tap6 copy6 vdd vss rc_line_buffer
 xbuffer7 tap7 copy7 vdd vss rc_line_buffer
 .ends rc_line
 
-* bank: bit i is 2^i separate 4 fF units and one switch 2^i x 0.42 um wide
+* bank: bit i is 2^i separate 8 fF units and one switch 2^i x 0.42 um wide
 * Switch widths scale with the capacitance, so every bit has the same on-state time constant
-* (about 10 ps at tt) and the weights stay binary at every corner. The 1.26 um unit is painted
-* within the kit's capm rules; Magic's generator stops at 2 um.
+* (about 20 ps at tt) and the weights stay binary at every corner. The switches were not widened
+* with the units: their drains sit on the bottom node, which an off bit hangs on its tap in
+* series with its MIM. The 1.8 um unit is painted within the kit's capm rules; Magic's
+* generator stops at 2 um.
 .subckt rc_line_bank tap b0 b1 b2 b3 b4 vss
 
 * bit 0
-* 4 fF, the smallest unit that keeps the bank's step near 3 ps a spacing
-xc0_0 tap bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+* 8 fF. An off bit still loads its tap with about its bottom node's 3 to 20 fF, which
+* hardly grows with the unit, so the larger unit raises the on/off ratio. The step is then
+* near 6 ps a spacing at the far banks.
+xc0_0 tap bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * minimum width
 xm0 bottom0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xc1_0 tap bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc1_1 tap bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xc1_0 tap bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc1_1 tap bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * 2 times bit 0
 xm1 bottom1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 2
-xc2_0 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc2_1 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc2_2 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc2_3 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xc2_0 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc2_1 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc2_2 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc2_3 tap bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * 4 times bit 0
 xm2 bottom2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * bit 3
-xc3_0 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_1 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_2 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_3 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_4 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_5 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_6 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc3_7 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xc3_0 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_1 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_2 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_3 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_4 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_5 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_6 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc3_7 tap bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * 8 times bit 0
 xm3 bottom3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * bit 4
-xc4_0 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_1 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_2 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_3 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_4 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_5 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_6 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_7 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_8 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_9 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_10 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_11 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_12 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_13 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_14 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
-xc4_15 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xc4_0 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_1 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_2 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_3 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_4 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_5 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_6 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_7 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_8 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_9 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_10 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_11 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_12 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_13 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_14 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xc4_15 tap bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * 16 times bit 0
 xm4 bottom4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 .ends rc_line_bank
