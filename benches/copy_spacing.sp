@@ -7,9 +7,9 @@ vhit source 0 pulse({vdd} 0 0.5n 100p 100p 10n 20n)
 rhit source hit_in 50
 xhit hit_in 0 0 vdd vdd hit sky130_fd_sc_hd__inv_1
 
-* common code 9, the tt trim code of the extracted line
-vb0 b0 0 {vdd}
-vb1 b1 0 0
+* common code 10, the tt trim code of the extracted line
+vb0 b0 0 0
+vb1 b1 0 {vdd}
 vb2 b2 0 0
 vb3 b3 0 {vdd}
 vb4 b4 0 0

@@ -194,7 +194,7 @@ proc track {x y0 y1} {
 # Segments 1 to 5 are 2.5 um wide and 6 and 7 are 1.25 um wide. The kit's poly mismatch goes
 # with the square root of the area, and at 1 um the short segments alone spread their spacings
 # by 4 to 6 ps.
-set body {5.63 2.74 3.8 4.37 5.84 7.52 5.93 8.18}
+set body {5.24 2.54 3.55 4.07 5.44 7.01 5.52 7.55}
 set width {1 2.5 2.5 2.5 2.5 2.5 1.25 1.25}
 set tap_poly 0.4
 set head 1.2

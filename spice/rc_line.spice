@@ -40,26 +40,26 @@ xmdp4 launch drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 
 * ss and 20 % short at ff. It is kept short all the same, because it slows every tap's edge
 * and the tap buffers' offsets then cost more time. Its driver end is the line's only contact
 * head: 10 licons.
-* about 0.27 kohm, 0.85 times segment 7, cut with the segments below
-xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=5.63 r={rcp1/10}
+* about 0.25 kohm, 0.87 times segment 7, cut with the segments below
+xr0 launch tap0 sky130_fd_pr__res_generic_po w=1 l=5.24 r={rcp1/10}
 
 * segments
 * Lengths were fitted on the extracted line for the least tilt of spacing at each corner's own
 * trim code over tt, ss and ff together; bank k moves only the spacings up to k, so the far
 * segments carry the most resistance.
-* Every segment has 0.65 of the resistance it had with 4 fF units. The 8 fF units raise the
+* Every segment has 0.6 of the resistance it had with 4 fF units. The 8 fF units raise the
 * banks' on/off ratio, and the lower resistance spends it on range about the trim code: span_min
 * drops well below its limit at ss while span_max stays well above its own at ff.
 * Segments 1 to 5 are 2.5 um wide and 6 and 7 are 1.25 um wide. Poly mismatch goes with the
-* square root of the area, so each segment was widened by as much as it was shortened and
-* keeps the area it had at 2 um and 1 um.
-xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=2.5 l=2.74 r={tap_poly_wide}
-xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=2.5 l=3.8 r={tap_poly_wide}
-xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=2.5 l=4.37 r={tap_poly_wide}
-xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=2.5 l=5.84 r={tap_poly_wide}
-xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=2.5 l=7.52 r={tap_poly_wide}
-xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1.25 l=5.93 r={tap_poly_narrow}
-xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1.25 l=8.18 r={tap_poly_narrow}
+* square root of the area, so the segments were widened by a quarter as they were cut and
+* keep 0.8 to 0.93 of the area they had at 2 um and 1 um.
+xr1 tap0 tap1 sky130_fd_pr__res_generic_po w=2.5 l=2.54 r={tap_poly_wide}
+xr2 tap1 tap2 sky130_fd_pr__res_generic_po w=2.5 l=3.55 r={tap_poly_wide}
+xr3 tap2 tap3 sky130_fd_pr__res_generic_po w=2.5 l=4.07 r={tap_poly_wide}
+xr4 tap3 tap4 sky130_fd_pr__res_generic_po w=2.5 l=5.44 r={tap_poly_wide}
+xr5 tap4 tap5 sky130_fd_pr__res_generic_po w=2.5 l=7.01 r={tap_poly_wide}
+xr6 tap5 tap6 sky130_fd_pr__res_generic_po w=1.25 l=5.52 r={tap_poly_narrow}
+xr7 tap6 tap7 sky130_fd_pr__res_generic_po w=1.25 l=7.55 r={tap_poly_narrow}
 
 * banks, tap 0 a dummy held off so that the launch resistor sees the same tap load
 xbank0 tap0 vss vss vss vss vss vss rc_line_bank
@@ -92,8 +92,8 @@ xbuffer7 tap7 copy7 vdd vss rc_line_buffer
 
 * bit 0
 * 8 fF. An off bit still loads its tap with about its bottom node's 3 to 20 fF, which
-* hardly grows with the unit, so the larger unit raises the on/off ratio. The step is then
-* near 6 ps a spacing at the far banks.
+* hardly grows with the unit, so the larger unit raises the on/off ratio. A code then moves
+* bank 7's own spacing by 3 ps at ff to 6 ps at ss.
 xc0_0 tap bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * minimum width
 xm0 bottom0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
