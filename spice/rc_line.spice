@@ -147,8 +147,8 @@ xm4 bottom4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488
 
 * tap buffer, four stages tapering up by about 3
 .subckt rc_line_buffer tap copy vdd vss
-* A tap takes 0.15 to 0.45 ns from 10 to 50 % at the trim code, so every mV of threshold
-* offset here costs 0.2 to 0.6 ps. Long channels give the area for matching, and the nfet is made
+* A tap takes 0.19 to 0.49 ns from 10 to 50 % at the trim code, so every mV of threshold
+* offset here costs 0.25 to 0.7 ps. Long channels give the area for matching, and the nfet is made
 * much stronger than the pfet: the rising edge then trips near the nfet's threshold alone, low
 * on the tap edge where it is steepest. Its gate is fixed load on the tap, which the banks'
 * on/off ratio pays for, so it is no larger.
