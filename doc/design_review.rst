@@ -202,7 +202,8 @@ results table.
      - The 1.26 um bank unit is under the 2 um minimum of Magic's MIM generator, so the bank
        could not be drawn as simulated.
      - The units are painted within the kit's capm rules, in compact common-centroid tiles
-       with a ring of dummies.
+       with a ring of dummies. The unit is now 1.8 um, still under the generator's minimum
+       and painted the same way.
      - Rows span_min and span_max on the extracted line (``rcline.toml`` and the models
        configuration).
    * - R7
@@ -356,7 +357,13 @@ row that now covers it.
        stage of each tap buffer then gave 20 to 31 ps of delay sigma, copy spacings had a sigma
        of 31 to 76 ps, copies came out of order in the mismatch samples, and no calibration of
        those samples converged.
-     - TAP_BUFFER_FIX
+     - The first stage of each tap buffer is a 3.6/0.3 um nfet and a 0.84/0.3 um pfet, tripping
+       low on the tap edge where it is steepest, and the launch resistor is halved for sharper
+       tap edges. Segments 1 to 5 are wider against the poly's own mismatch. The bank unit is
+       8 fF (1.8 um) in place of 4 fF, which raises each bank's on/off ratio, and the segments
+       were refitted at 0.6 of their former resistance. Banks 6 and 7 cover +/-21 ps about
+       every corner's trim code; banks 1 to 5 do not, since bank k moves only its own share of
+       the load behind spacing k (listed in ``signoff/pending``).
      - Own rows spacing1 to spacing7 (copy_spacing bench on the extracted line, 30 samples,
        sigma at most 7 ps), rows span_min and span_max at every corner, and rms_error at its
        fixed-seed samples.
@@ -410,7 +417,10 @@ row that now covers it.
      - serious
      - The whole logic missed setup by 9.7 ns at the slow corner: the calibration's fine step
        and the encoder were each one long cycle, and the flow skipped its repairs.
-     - FLOW_FIX
+     - The fine step's arithmetic, the histogram's counters and the calibration's compare trees
+       are spread over registered stages, the encoder has three stages ahead of the code
+       register, the readout's code compare takes two edges (reports come three cycles later),
+       and the flow runs with every repair on.
      - Rows flow_setup, flow_hold and flow_routed (flow bench).
    * - R22
      - minor

@@ -298,6 +298,19 @@ The larger gate and span_min
    ps at ss, but span_max at ff is then only 11 ps over its 569 ps limit. A low-threshold nfet
    in the first stage was tried in a netlist edit over 10 samples and gave no gain.
 
+Near banks without range
+   After the redesign above, each bank's range about its corner's trim code (trim codes 9, 3 and
+   18 at tt, ss and ff) was 4.7 to 17.4 ps down at ss and 7.1 to 25.1 ps up at ff, against the
+   +/-21 ps (3.5 sigma of a 6 ps spacing) that calibration under mismatch needs. A larger bank
+   unit, 1.8 um (about 8 fF) in place of 1.26 um, raises every bank's on/off ratio, because an off
+   bit loads its tap with about its bottom node's capacitance, which hardly grows with the unit.
+   Alone it broke span_min at ss (326 ps against 306), since the larger plates and tiles add
+   fixed load (bit 4's bottom node from 19 to 24 fF). The segments were cut to 0.6 of their
+   resistance and refitted, which moved the trim codes to 10, 6 and 18. Banks 6 and 7 now cover
+   +/-21 ps at every corner; banks 1 to 5 do not (down at ss 11.7 to 16.5 ps, up at ff 12.0 to
+   15.9 ps, down at tt 14.4 to 17.8 ps for banks 1 to 4), because bank k changes only its own
+   share of the load behind spacing k.
+
 Hit oscillator
 --------------
 
@@ -631,3 +644,19 @@ A line beyond the banks' range
    about 35 ps, which also lengthens the lower spacings, so the span passed the shortest cell
    (478 ps at tt), the folded histogram no longer saw spacing 7, and bank 7 ran to its rail. No
    calibration rule can trim that line; it is a case of the banks' range, not of the logic.
+
+The whole logic through the flow (fifth attempt at flow_setup)
+   With the flow's repairs on and the fine step spread over registered stages, each long path
+   was cut in turn. A two-stage encoder still missed by 0.76 ns, so it has three stages with one
+   adder each. The readout's code compare mapped to six majority cells (0.65 ns short) and is
+   split over two edges. The mapper, which sees only the typical library, built majority and
+   three- and four-input OR chains that take 0.6 to 1.0 ns each at the slow corner, so those
+   cells are left out. The histogram's bin select and 14-bit increment (-2.2 ns) became a
+   counter for each bin counted in halves, and the calibration's 15-bit differences (-1.96 ns)
+   and 14-bit compare trees (-0.99 ns) were spread over two to three stages. Port budgets from
+   the clock port lost the clock tree's 1.4 ns on outputs, so they now count from the registers'
+   mean clock arrival, and hold repair put a 2 ns delay gate on the reset tree, so the reset's
+   removal is not timed (it is released between a rising and a falling edge). A one-hot state
+   register made the bank paths worse (-1.05 ns) and was reverted. The run then routed with no
+   violation and hold at +0.16 ns, but setup missed by 0.05 ns on 20 calibration endpoints
+   behind the state decode.
