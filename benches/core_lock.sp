@@ -58,6 +58,8 @@ cosc iosc 0 20f
 .control
 set filetype=binary
 save v(ref_in) v(ref_out) v(vctrl) v(vbn) v(vbp) v(xline.c4) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(xdetector.xsteer.a_1283_21#) v(xdetector.xsteer.a_1108_47#) v(xdetector.xsteer.a_543_47#) v(xdetector.xsteer.a_761_289#) v(xdetector.xmiddle.a_1283_21#) v(xdetector.xmiddle.a_1108_47#) v(xdetector.xmiddle.a_543_47#) v(xdetector.xmiddle.a_761_289#) v(xdetector.xtrack.a_1283_21#) v(xdetector.xtrack.a_1108_47#) v(xdetector.xtrack.a_543_47#) v(xdetector.xtrack.a_761_289#) v(xdetector.xlock1.a_1283_21#) v(xdetector.xlock1.a_1108_47#) v(xdetector.xlock1.a_543_47#) v(xdetector.xlock1.a_761_289#) v(xdetector.xlock2.a_1283_21#) v(xdetector.xlock2.a_1108_47#) v(xdetector.xlock2.a_543_47#) v(xdetector.xlock2.a_761_289#) v(xdetector.steer) v(xdetector.middle) v(xdetector.track) v(xdetector.lock1) v(locked)
+* the half-cells' starved source nodes, which a core run takes as its start
+save v(xline.xdummy.xfirst.np) v(xline.xdummy.xfirst.nn) v(xline.xdummy.xsecond.np) v(xline.xdummy.xsecond.nn) v(xline.xcell1.xfirst.np) v(xline.xcell1.xfirst.nn) v(xline.xcell1.xsecond.np) v(xline.xcell1.xsecond.nn) v(xline.xcell2.xfirst.np) v(xline.xcell2.xfirst.nn) v(xline.xcell2.xsecond.np) v(xline.xcell2.xsecond.nn) v(xline.xcell3.xfirst.np) v(xline.xcell3.xfirst.nn) v(xline.xcell3.xsecond.np) v(xline.xcell3.xsecond.nn) v(xline.xcell4.xfirst.np) v(xline.xcell4.xfirst.nn) v(xline.xcell4.xsecond.np) v(xline.xcell4.xsecond.nn) v(xline.xcell5.xfirst.np) v(xline.xcell5.xfirst.nn) v(xline.xcell5.xsecond.np) v(xline.xcell5.xsecond.nn) v(xline.xcell6.xfirst.np) v(xline.xcell6.xfirst.nn) v(xline.xcell6.xsecond.np) v(xline.xcell6.xsecond.nn) v(xline.xcell7.xfirst.np) v(xline.xcell7.xfirst.nn) v(xline.xcell7.xsecond.np) v(xline.xcell7.xsecond.nn) v(xline.xcell8.xfirst.np) v(xline.xcell8.xfirst.nn) v(xline.xcell8.xsecond.np) v(xline.xcell8.xsecond.nn) v(xline.xload.np) v(xline.xload.nn)
 run
 write lock.raw
 .endc

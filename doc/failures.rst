@@ -493,12 +493,19 @@ Whole circuit timed before it settled
    The first whole-circuit edges were timed over cycles 2 to 6 of a run started from the lock
    run's state, and differed from the model by 22 ps rms. From that state the taps moved by up
    to 100 ps over the first five cycles (tap 8 from 516 to 627 ps after the clock at tt) at a
-   steady vctrl: the half-cells' starved source nodes start at their operating point, not at
-   their switching average, and the DLL alone from the same state does the same. Setting the
-   starving biases from the lock run did not change it. The model bench now times the taps over
-   cycles 6 to 12 before its hit, and the core bench starts its hits at cycle 9. The core
-   bench's earlier hits at cycles 5 to 15 came while the taps still moved, which is why the lock
-   run's taps seemed 25 to 55 ps off the whole circuit's.
+   steady vctrl, and the DLL alone from the same state did the same. Setting the starving biases
+   from the lock run did not change it; setting the half-cells' starved source nodes (np and nn)
+   did, and the taps then settle within two cycles. Every core run now starts with those nodes
+   from the lock run. The core bench's earlier hits at cycles 5 to 15 came while the taps still
+   moved, which is part of why the lock run's taps seemed 25 to 55 ps off the whole circuit's.
+
+Model taps from the first locked cycles
+   At ss the model's tap 1 came 11 ps after the whole circuit's, and the 64 edges agreed within
+   7.4 ps rms. The mean over every cycle after the lock flag took in about 30 cycles in which the
+   tracking gear still moved tap 8 by 45 ps, and the core deck's ref_out carried 15 fF where the
+   lock run's carried 45 fF with the logic's clock pin. The model now takes the last 24 cycles of
+   a 130-cycle lock run, at least 30 after the flag, and the core deck loads ref_out with the
+   logic's clock pin as the lock run and the dll decks do.
 
 Flag latch set by the operating point
    The first flag delay measured in the latch deck found no rise: the set-only flag latch came

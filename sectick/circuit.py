@@ -45,10 +45,14 @@ FLAG_NET = {"steer": "xdetector.steer", "middle": "xdetector.middle", "track": "
 SETTLE_AFTER_LOCK = 30
 LOCKED_WINDOW = 24
 
-# Analog nodes a core run takes from the lock run besides the flags. The starving biases ride on
-# the cells' switching, and from their operating point they took about five cycles to settle,
-# moving tap 8 by 100 ps.
-ANALOG_STATE = ["vctrl", "vbn", "vbp"]
+# Analog nodes a core run takes from the lock run besides the flags. From their operating point
+# the half-cells' starved source nodes took about five cycles to settle, moving tap 8 by 100 ps;
+# from the lock run's values the taps settle in two.
+STARVED_CELLS = ["xdummy"] + [f"xcell{k}" for k in range(1, 9)]
+STARVED_NODES = [f"xline.{cell}.{half}.{node}" for cell in STARVED_CELLS
+                 for half in ("xfirst", "xsecond") for node in ("np", "nn")]
+STARVED_NODES += ["xline.xload.np", "xline.xload.nn"]
+ANALOG_STATE = ["vctrl", "vbn", "vbp"] + STARVED_NODES
 
 
 def run_deck(env, deck, folder, lines, minutes=40, core=False, owner="sectick/circuit.py"):
