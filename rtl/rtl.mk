@@ -30,10 +30,7 @@ $(RTL_DIR)/tb_reset.vvp: $(RTL_CORE) rtl/sectick_logic.sv rtl/tb/tb_reset.sv | $
 $(RTL_DIR)/tb_digital_reset.vvp: $(RTL_DIGITAL) rtl/tb/tb_digital_reset.sv | $(RTL_DIR)
 	$(IVERILOG) $(IVFLAGS) -s tb_digital_reset -o $@ $^
 
-# the logic around the model: the model bench's run and the logic bench's cases
-$(RTL_DIR)/model_run.vvp: $(RTL_DIGITAL) $(RTL_MODEL) model/model_run.sv | $(RTL_DIR)
-	$(IVERILOG) $(IVFLAGS) -s model_run -o $@ $^
-
+# the logic around the model: the logic bench's cases
 $(RTL_DIR)/tb_calibration.vvp: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibration.sv | $(RTL_DIR)
 	$(IVERILOG) $(IVFLAGS) -s tb_calibration -o $@ $^
 
@@ -51,9 +48,16 @@ $(VERILATOR_DIR)/Vtb_calibration: $(RTL_DIGITAL) $(RTL_MODEL) rtl/tb/tb_calibrat
 		{ tail -20 $(RTL_DIR)/verilator.log; exit 1; }
 	cat $^ | sha256sum | cut -d' ' -f1 > $(VERILATOR_DIR)/sources.sha256
 
+# the model bench's calibration and random hits, several times faster than in Icarus
+MODEL_RUN_DIR := $(RTL_DIR)/model_run
+
+$(MODEL_RUN_DIR)/Vmodel_run: $(RTL_DIGITAL) $(RTL_MODEL) model/model_run.sv | $(RTL_DIR)
+	$(VERILATOR) $(subst tb_calibration,model_run,$(VERILATOR_FLAGS)) -Mdir $(MODEL_RUN_DIR) $^ \
+		> $(RTL_DIR)/model_run.log 2>&1 || { tail -20 $(RTL_DIR)/model_run.log; exit 1; }
+
 .PHONY: rtl rtl-check rtl-synth
-rtl: $(RTL_DIR)/sectick_logic.vvp $(RTL_DIR)/model_run.vvp $(RTL_DIR)/tb_calibration.vvp \
-     $(VERILATOR_DIR)/Vtb_calibration
+rtl: $(RTL_DIR)/sectick_logic.vvp $(RTL_DIR)/tb_calibration.vvp \
+     $(VERILATOR_DIR)/Vtb_calibration $(MODEL_RUN_DIR)/Vmodel_run
 
 # the placed logic through Yosys, as a check that it synthesises
 rtl-synth: | $(RTL_DIR)

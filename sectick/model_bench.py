@@ -18,7 +18,7 @@ from sectick import circuit, latch, linearity, line, noise, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-MODEL_RUN = ROOT / "build" / "rtl" / "model_run.vvp"
+MODEL_RUN = ROOT / "build" / "rtl" / "model_run" / "Vmodel_run"
 
 PERIOD_PS = 4000.0
 LSB_PS = PERIOD_PS / 64
@@ -187,7 +187,7 @@ def parameter_lines(env, found):
     return lines
 
 
-# the model in Icarus
+# the model and the logic in Verilator
 
 def parse_model_run(text):
     """Codes, passes, status and the 64 model edges from model_run's output."""
@@ -215,7 +215,7 @@ def parse_model_run(text):
 def run_model(params, seed, sweep, folder, minutes=10):
     if not MODEL_RUN.is_file():
         raise spice.SimulationError(f"{MODEL_RUN} is missing: run make rtl first")
-    command = ["vvp", "-n", str(MODEL_RUN), f"+params={params}", f"+seed={seed}",
+    command = [str(MODEL_RUN), f"+params={params}", f"+seed={seed}",
                f"+sweep={sweep}", f"+hits={HITS}"]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,

@@ -171,7 +171,7 @@ latch array). A latch run finds where a latch decides between the lock run's tap
 line's copy edge, and how long the hit flag takes (`benches/core_latch.sp`). A `.noise` run
 (`benches/model_noise.sp`) gives the estimated jitter of one decision, and `benches/model_osc.sp`
 times the hit oscillator. The bench writes these into `model_params.txt`, runs the calibration
-logic on the model in Icarus (`model/model_run.sv`), applies the codes found to the extracted
+logic on the model in Verilator (`model/model_run.sv`), applies the codes found to the extracted
 line, and prints the tap INL there. The model's rms error, DNL and INL come from 32,768 hits at
 random phases and times after calibration. At each corner without mismatch it also runs the
 whole circuit from the lock run's state at the codes found, and prints the rms difference of the
@@ -204,7 +204,7 @@ and its not-locked, lock-lost, beating, close-hit and overrun cases. The reset t
 | `layout/` | the Magic script that draws rc_line and the script that renders its picture |
 | `sectick/` | Python: code arithmetic, linearity measurements, waveform readers, the model, drift, whole-circuit, logic and flow benches, the crossings table and the plots |
 | `rtl/` | encoder, readout, histogram, calibration, the placed top `sectick_digital` and the top that ngspice runs through d_cosim, with Icarus benches |
-| `model/` | the real-number model of the analog core and the model bench's Icarus top |
+| `model/` | the real-number model of the analog core and the model bench's top, built with Verilator |
 | `flow/` | the stock flow's configuration and constraints |
 | `signoff/` | the configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their cases and the planted faults |

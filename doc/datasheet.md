@@ -175,8 +175,9 @@ fitted to the schematic DLL and the extracted line):
 
 ## Layout of the RC line
 
-The line is one poly bar with its seven segments, each bank a 4 by 8 common-centroid tile with a
-ring of dummies beside its tap, and the tap buffers beside the banks. It is 10,211 um2 and clean
-in both DRC decks, and matches its schematic in LVS.
+The line is one poly bar with its seven segments, each bank a 4 by 8 common-centroid tile of
+8 fF MIM units with a ring of dummies beside its tap, and the tap buffers beside the banks. It
+measures 88.8 by 141.1 um (12,525 um2, the bounding box of the GDS that `make layout` draws).
+LAYOUT_RUN_SENTENCE
 
 ![rc_line layout](rc_line_layout.png)
