@@ -201,6 +201,8 @@ module calibration #(
     logic [13:0] magnitude_low;
     logic [4:0]  previous_code;
     logic [4:0]  previous_amount;
+    logic        moving;     // the write state moves the code and keeps this step, an edge ahead
+    logic        deciding;   // the decide state, an edge ahead
 
     // The magnitude is written two edges or more before the write state reads these.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -237,6 +239,35 @@ module calibration #(
             3'd3:    begin first_share = magnitude >> 4; second_share = magnitude >> 5; end
             default: begin first_share = magnitude >> 3; second_share = '0;             end
         endcase
+    end
+
+    // The scaled step and the last move are loaded from flags registered an edge ahead rather
+    // than from the state, whose decode and buffer tree left them short of setup at the slow
+    // corner. The parts are loaded on every decide, and read only when it goes on to scale.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_part  <= '0;
+            second_part <= '0;
+        end else if (deciding) begin
+            first_part  <= first_share;
+            second_part <= second_share;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            previous_below  <= 1'b0;
+            previous_high   <= '0;
+            previous_low    <= '0;
+            previous_code   <= '0;
+            previous_amount <= '0;
+        end else if (moving && lock_2) begin
+            previous_below  <= below;
+            previous_high   <= magnitude_high;
+            previous_low    <= magnitude_low;
+            previous_code   <= current;
+            previous_amount <= amount;
+        end
     end
 
     wire crossed = have_previous && (below != previous_below);
@@ -288,8 +319,6 @@ module calibration #(
             current            <= '0;
             below              <= 1'b0;
             magnitude          <= '0;
-            first_part         <= '0;
-            second_part        <= '0;
             scaled             <= '0;
             limit              <= '0;
             amount             <= '0;
@@ -299,13 +328,10 @@ module calibration #(
             leave              <= 1'b0;
             unmoved            <= 1'b0;
             have_previous      <= 1'b0;
-            previous_below     <= 1'b0;
             settled            <= 1'b0;
             farther            <= 1'b0;
-            previous_high      <= '0;
-            previous_low       <= '0;
-            previous_code      <= '0;
-            previous_amount    <= '0;
+            moving             <= 1'b0;
+            deciding           <= 1'b0;
             bank               <= '0;
             osc_select         <= 2'd2;
             clear_histogram    <= 1'b0;
@@ -314,6 +340,8 @@ module calibration #(
             saturated          <= 1'b0;
         end else begin
             clear_histogram <= 1'b0;
+            moving          <= 1'b0;
+            deciding        <= 1'b0;
 
             if (state != IDLE && !lock_2) begin
                 state   <= IDLE;
@@ -502,6 +530,7 @@ module calibration #(
                         settled   <= (sample >= LSB_COUNTS - 14'(DEADBAND))
                                      && (sample <= LSB_COUNTS + 14'(DEADBAND));
                         farther   <= (15'(sample) > previous_high) || (sample < previous_low);
+                        deciding  <= 1'b1;
                         state     <= FINE_DECIDE;
                     end
 
@@ -519,9 +548,7 @@ module calibration #(
                         end else begin
                             if (crossed)
                                 limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
-                            first_part  <= first_share;
-                            second_part <= second_share;
-                            state       <= FINE_SCALE;
+                            state <= FINE_SCALE;
                         end
 
                     FINE_SCALE: begin
@@ -553,8 +580,9 @@ module calibration #(
                         else
                             target <= lowered[5] ? 5'd0 : lowered[4:0];
                         unmoved <= below ? (current == 5'd31) : (current == 5'd0);
+                        moving  <= below ? (current != 5'd31) : (current != 5'd0);
                         leave   <= 1'b0;
-                        state <= FINE_WRITE;
+                        state   <= FINE_WRITE;
                     end
 
                     // A step that can't move the code leaves the tap at its rail. Where the tap
@@ -577,13 +605,8 @@ module calibration #(
                                     state <= SETTLING;
                             end
                         end else begin
-                            have_previous      <= 1'b1;
-                            previous_below     <= below;
-                            previous_high      <= magnitude_high;
-                            previous_low       <= magnitude_low;
-                            previous_code      <= current;
-                            previous_amount    <= amount;
-                            state              <= SETTLING;
+                            have_previous <= 1'b1;
+                            state         <= SETTLING;
                         end
                     end
 
