@@ -227,8 +227,9 @@ module calibration #(
     // each crossing of one LSB, and one that falls short (bank 1 at ff) only takes more passes.
     logic [13:0] first_share;
     logic [13:0] second_share;
-    logic [13:0] first_part;
-    logic [13:0] second_part;
+    logic [7:0]  lower_sum;     // with the carry out of bit 6
+    logic [6:0]  first_upper;
+    logic [6:0]  second_upper;
 
     always_comb begin
         case (tap)
@@ -243,14 +244,18 @@ module calibration #(
 
     // The scaled step and the last move are loaded from flags registered an edge ahead rather
     // than from the state, whose decode and buffer tree left them short of setup at the slow
-    // corner. The parts are loaded on every decide, and read only when it goes on to scale.
+    // corner. The sum of the shares is split at bit 7, the lower half added on the decide edge
+    // and the upper half with its carry on the next, as the whole 14-bit add was too slow for
+    // one cycle. Both halves are loaded on every decide, and read only when it goes on to scale.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            first_part  <= '0;
-            second_part <= '0;
+            lower_sum    <= '0;
+            first_upper  <= '0;
+            second_upper <= '0;
         end else if (deciding) begin
-            first_part  <= first_share;
-            second_part <= second_share;
+            lower_sum    <= {1'b0, first_share[6:0]} + {1'b0, second_share[6:0]};
+            first_upper  <= first_share[13:7];
+            second_upper <= second_share[13:7];
         end
     end
 
@@ -552,7 +557,7 @@ module calibration #(
                         end
 
                     FINE_SCALE: begin
-                        scaled <= first_part + second_part;
+                        scaled <= {first_upper + second_upper + 7'(lower_sum[7]), lower_sum[6:0]};
                         state  <= FINE_LIMIT;
                     end
 
