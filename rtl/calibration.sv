@@ -68,6 +68,7 @@ module calibration #(
     logic             out_of_range;
     logic             degenerate;
     logic             source_redo;   // the source check fails this pass
+    logic             checked;       // the decide state, an edge ahead
     logic             railed;
     logic [13:0]      widest;
 
@@ -157,6 +158,15 @@ module calibration #(
         end
     end
 
+    // The reference histogram is loaded from a flag registered an edge ahead, to keep its
+    // 112 enables off the state decode.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reference <= '0;
+        else if (checked && lock_2 && phase == SOURCE && (source_redo || !reference_valid))
+            reference <= counts;
+    end
+
     // coarse step
     logic [4:0] common;
     logic       widest_enough;
@@ -183,7 +193,8 @@ module calibration #(
     logic [4:0]  current;
     logic        below;
     logic [13:0] magnitude;
-    logic [13:0] scaled;
+    logic [7:0]  scaled_low;   // low seven bits of the scaled step, with their carry
+    logic        scaled_high;  // the parts have a bit above bit 6
     logic [4:0]  limit;
     logic [4:0]  amount;
     logic [5:0]  raised;
@@ -227,9 +238,8 @@ module calibration #(
     // each crossing of one LSB, and one that falls short (bank 1 at ff) only takes more passes.
     logic [13:0] first_share;
     logic [13:0] second_share;
-    logic [7:0]  lower_sum;     // with the carry out of bit 6
-    logic [6:0]  first_upper;
-    logic [6:0]  second_upper;
+    logic [13:0] first_part;
+    logic [13:0] second_part;
 
     always_comb begin
         case (tap)
@@ -242,20 +252,16 @@ module calibration #(
         endcase
     end
 
-    // The scaled step and the last move are loaded from flags registered an edge ahead rather
-    // than from the state, whose decode and buffer tree left them short of setup at the slow
-    // corner. The sum of the shares is split at bit 7, the lower half added on the decide edge
-    // and the upper half with its carry on the next, as the whole 14-bit add was too slow for
-    // one cycle. Both halves are loaded on every decide, and read only when it goes on to scale.
+    // The parts and the last move are loaded from flags registered an edge ahead rather than
+    // from the state, whose decode and buffer tree left them short of setup at the slow corner.
+    // The parts are loaded on every decide, and read only when it goes on to scale.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lower_sum    <= '0;
-            first_upper  <= '0;
-            second_upper <= '0;
+            first_part  <= '0;
+            second_part <= '0;
         end else if (deciding) begin
-            lower_sum    <= {1'b0, first_share[6:0]} + {1'b0, second_share[6:0]};
-            first_upper  <= first_share[13:7];
-            second_upper <= second_share[13:7];
+            first_part  <= first_share;
+            second_part <= second_share;
         end
     end
 
@@ -305,7 +311,6 @@ module calibration #(
             wait_count         <= '0;
             reference_valid    <= 1'b0;
             reference_setting  <= '0;
-            reference          <= '0;
             index              <= '0;
             examined_bin       <= '0;
             examined           <= '0;
@@ -324,7 +329,8 @@ module calibration #(
             current            <= '0;
             below              <= 1'b0;
             magnitude          <= '0;
-            scaled             <= '0;
+            scaled_low         <= '0;
+            scaled_high        <= 1'b0;
             limit              <= '0;
             amount             <= '0;
             raised             <= '0;
@@ -337,6 +343,7 @@ module calibration #(
             farther            <= 1'b0;
             moving             <= 1'b0;
             deciding           <= 1'b0;
+            checked            <= 1'b0;
             bank               <= '0;
             osc_select         <= 2'd2;
             clear_histogram    <= 1'b0;
@@ -347,6 +354,7 @@ module calibration #(
             clear_histogram <= 1'b0;
             moving          <= 1'b0;
             deciding        <= 1'b0;
+            checked         <= 1'b0;
 
             if (state != IDLE && !lock_2) begin
                 state   <= IDLE;
@@ -419,6 +427,7 @@ module calibration #(
                             widest      <= widest_bin;
                             source_redo <= degenerate || bin_degenerate
                                            || (reference_valid && |far_apart);
+                            checked     <= 1'b1;
                             state       <= DECIDE;
                         end
                     end
@@ -434,7 +443,6 @@ module calibration #(
                                 if (source_redo) begin
                                     failures          <= failures + 1'b1;
                                     osc_select        <= osc_select + 1'b1;
-                                    reference         <= counts;
                                     reference_setting <= osc_select;
                                     reference_valid   <= !degenerate;
                                     if (failures == 3'd3) begin
@@ -445,7 +453,6 @@ module calibration #(
                                         state <= SETTLING;
                                     end
                                 end else if (!reference_valid) begin
-                                    reference         <= counts;
                                     reference_setting <= osc_select;
                                     reference_valid   <= 1'b1;
                                     osc_select        <= osc_select + 1'b1;
@@ -556,18 +563,22 @@ module calibration #(
                             state <= FINE_SCALE;
                         end
 
+                    // The scaled step is kept as its low seven bits and a flag for anything above,
+                    // which is all the limit needs, since the 14-bit add was too slow for one
+                    // cycle. Each part is at most 2047, so the sum never wraps.
                     FINE_SCALE: begin
-                        scaled <= {first_upper + second_upper + 7'(lower_sum[7]), lower_sum[6:0]};
-                        state  <= FINE_LIMIT;
+                        scaled_low  <= {1'b0, first_part[6:0]} + {1'b0, second_part[6:0]};
+                        scaled_high <= (first_part[13:7] != '0) || (second_part[13:7] != '0);
+                        state       <= FINE_LIMIT;
                     end
 
                     FINE_LIMIT: begin
-                        if (scaled == '0)
+                        if (!scaled_high && scaled_low == '0)
                             amount <= 5'd1;
-                        else if (scaled > 14'(limit))
+                        else if (scaled_high || scaled_low > 8'(limit))
                             amount <= limit;
                         else
-                            amount <= 5'(scaled);
+                            amount <= 5'(scaled_low);
                         state <= FINE_CODE;
                     end
 
