@@ -34,8 +34,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Setup is repaired to 0.15 ns, since routing took up to 0.1 ns from the estimate after the
-# global route.
+# Setup is repaired to 0.15 ns after the global route. At 0.05 ns dozens of paths were left
+# within a few picoseconds of zero, with nothing in hand for the routed wires.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.15
 
