@@ -69,6 +69,7 @@ module calibration #(
     logic             degenerate;
     logic             source_redo;   // the source check fails this pass
     logic             checked;       // the decide state, an edge ahead
+    logic             counted;       // a pass collected, counted an edge later
     logic             railed;
     logic [13:0]      widest;
 
@@ -344,6 +345,7 @@ module calibration #(
             moving             <= 1'b0;
             deciding           <= 1'b0;
             checked            <= 1'b0;
+            counted            <= 1'b0;
             bank               <= '0;
             osc_select         <= 2'd2;
             clear_histogram    <= 1'b0;
@@ -355,6 +357,12 @@ module calibration #(
             moving          <= 1'b0;
             deciding        <= 1'b0;
             checked         <= 1'b0;
+            counted         <= 1'b0;
+
+            // The count is read only in later states, so it takes its increment an edge late,
+            // off the state decode.
+            if (counted)
+                passes <= passes + 1'b1;
 
             if (state != IDLE && !lock_2) begin
                 state   <= IDLE;
@@ -399,7 +407,7 @@ module calibration #(
 
                     COLLECT:
                         if (full && !clear_histogram) begin
-                            passes       <= passes + 1'b1;
+                            counted      <= 1'b1;
                             index        <= '0;
                             out_of_range <= 1'b0;
                             degenerate   <= 1'b0;
