@@ -68,6 +68,8 @@ module calibration #(
     logic             out_of_range;
     logic             degenerate;
     logic             source_redo;   // the source check fails this pass
+    logic             checked;       // the decide state, an edge ahead
+    logic             counted;       // a pass collected, counted an edge later
     logic             railed;
     logic [13:0]      widest;
 
@@ -157,6 +159,15 @@ module calibration #(
         end
     end
 
+    // The reference histogram is loaded from a flag registered an edge ahead, to keep its
+    // 112 enables off the state decode.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reference <= '0;
+        else if (checked && lock_2 && phase == SOURCE && (source_redo || !reference_valid))
+            reference <= counts;
+    end
+
     // coarse step
     logic [4:0] common;
     logic       widest_enough;
@@ -183,7 +194,8 @@ module calibration #(
     logic [4:0]  current;
     logic        below;
     logic [13:0] magnitude;
-    logic [13:0] scaled;
+    logic [7:0]  scaled_low;   // low seven bits of the scaled step, with their carry
+    logic        scaled_high;  // the parts have a bit above bit 6
     logic [4:0]  limit;
     logic [4:0]  amount;
     logic [5:0]  raised;
@@ -201,6 +213,8 @@ module calibration #(
     logic [13:0] magnitude_low;
     logic [4:0]  previous_code;
     logic [4:0]  previous_amount;
+    logic        moving;     // the write state moves the code and keeps this step, an edge ahead
+    logic        deciding;   // the decide state, an edge ahead
 
     // The magnitude is written two edges or more before the write state reads these.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -239,6 +253,35 @@ module calibration #(
         endcase
     end
 
+    // The parts and the last move are loaded from flags registered an edge ahead rather than
+    // from the state, whose decode and buffer tree left them short of setup at the slow corner.
+    // The parts are loaded on every decide, and read only when it goes on to scale.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_part  <= '0;
+            second_part <= '0;
+        end else if (deciding) begin
+            first_part  <= first_share;
+            second_part <= second_share;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            previous_below  <= 1'b0;
+            previous_high   <= '0;
+            previous_low    <= '0;
+            previous_code   <= '0;
+            previous_amount <= '0;
+        end else if (moving && lock_2) begin
+            previous_below  <= below;
+            previous_high   <= magnitude_high;
+            previous_low    <= magnitude_low;
+            previous_code   <= current;
+            previous_amount <= amount;
+        end
+    end
+
     wire crossed = have_previous && (below != previous_below);
 
     // fine bin 8-tap and bank tap-1, selected by the one-hot bin
@@ -269,7 +312,6 @@ module calibration #(
             wait_count         <= '0;
             reference_valid    <= 1'b0;
             reference_setting  <= '0;
-            reference          <= '0;
             index              <= '0;
             examined_bin       <= '0;
             examined           <= '0;
@@ -288,9 +330,8 @@ module calibration #(
             current            <= '0;
             below              <= 1'b0;
             magnitude          <= '0;
-            first_part         <= '0;
-            second_part        <= '0;
-            scaled             <= '0;
+            scaled_low         <= '0;
+            scaled_high        <= 1'b0;
             limit              <= '0;
             amount             <= '0;
             raised             <= '0;
@@ -299,13 +340,12 @@ module calibration #(
             leave              <= 1'b0;
             unmoved            <= 1'b0;
             have_previous      <= 1'b0;
-            previous_below     <= 1'b0;
             settled            <= 1'b0;
             farther            <= 1'b0;
-            previous_high      <= '0;
-            previous_low       <= '0;
-            previous_code      <= '0;
-            previous_amount    <= '0;
+            moving             <= 1'b0;
+            deciding           <= 1'b0;
+            checked            <= 1'b0;
+            counted            <= 1'b0;
             bank               <= '0;
             osc_select         <= 2'd2;
             clear_histogram    <= 1'b0;
@@ -314,6 +354,15 @@ module calibration #(
             saturated          <= 1'b0;
         end else begin
             clear_histogram <= 1'b0;
+            moving          <= 1'b0;
+            deciding        <= 1'b0;
+            checked         <= 1'b0;
+            counted         <= 1'b0;
+
+            // The count is read only in later states, so it takes its increment an edge late,
+            // off the state decode.
+            if (counted)
+                passes <= passes + 1'b1;
 
             if (state != IDLE && !lock_2) begin
                 state   <= IDLE;
@@ -358,7 +407,7 @@ module calibration #(
 
                     COLLECT:
                         if (full && !clear_histogram) begin
-                            passes       <= passes + 1'b1;
+                            counted      <= 1'b1;
                             index        <= '0;
                             out_of_range <= 1'b0;
                             degenerate   <= 1'b0;
@@ -386,6 +435,7 @@ module calibration #(
                             widest      <= widest_bin;
                             source_redo <= degenerate || bin_degenerate
                                            || (reference_valid && |far_apart);
+                            checked     <= 1'b1;
                             state       <= DECIDE;
                         end
                     end
@@ -401,7 +451,6 @@ module calibration #(
                                 if (source_redo) begin
                                     failures          <= failures + 1'b1;
                                     osc_select        <= osc_select + 1'b1;
-                                    reference         <= counts;
                                     reference_setting <= osc_select;
                                     reference_valid   <= !degenerate;
                                     if (failures == 3'd3) begin
@@ -412,7 +461,6 @@ module calibration #(
                                         state <= SETTLING;
                                     end
                                 end else if (!reference_valid) begin
-                                    reference         <= counts;
                                     reference_setting <= osc_select;
                                     reference_valid   <= 1'b1;
                                     osc_select        <= osc_select + 1'b1;
@@ -502,6 +550,7 @@ module calibration #(
                         settled   <= (sample >= LSB_COUNTS - 14'(DEADBAND))
                                      && (sample <= LSB_COUNTS + 14'(DEADBAND));
                         farther   <= (15'(sample) > previous_high) || (sample < previous_low);
+                        deciding  <= 1'b1;
                         state     <= FINE_DECIDE;
                     end
 
@@ -519,23 +568,25 @@ module calibration #(
                         end else begin
                             if (crossed)
                                 limit <= (previous_amount > 5'd1) ? previous_amount >> 1 : 5'd1;
-                            first_part  <= first_share;
-                            second_part <= second_share;
-                            state       <= FINE_SCALE;
+                            state <= FINE_SCALE;
                         end
 
+                    // The scaled step is kept as its low seven bits and a flag for anything above,
+                    // which is all the limit needs, since the 14-bit add was too slow for one
+                    // cycle. Each part is at most 2047, so the sum never wraps.
                     FINE_SCALE: begin
-                        scaled <= first_part + second_part;
-                        state  <= FINE_LIMIT;
+                        scaled_low  <= {1'b0, first_part[6:0]} + {1'b0, second_part[6:0]};
+                        scaled_high <= (first_part[13:7] != '0) || (second_part[13:7] != '0);
+                        state       <= FINE_LIMIT;
                     end
 
                     FINE_LIMIT: begin
-                        if (scaled == '0)
+                        if (!scaled_high && scaled_low == '0)
                             amount <= 5'd1;
-                        else if (scaled > 14'(limit))
+                        else if (scaled_high || scaled_low > 8'(limit))
                             amount <= limit;
                         else
-                            amount <= 5'(scaled);
+                            amount <= 5'(scaled_low);
                         state <= FINE_CODE;
                     end
 
@@ -553,8 +604,9 @@ module calibration #(
                         else
                             target <= lowered[5] ? 5'd0 : lowered[4:0];
                         unmoved <= below ? (current == 5'd31) : (current == 5'd0);
+                        moving  <= below ? (current != 5'd31) : (current != 5'd0);
                         leave   <= 1'b0;
-                        state <= FINE_WRITE;
+                        state   <= FINE_WRITE;
                     end
 
                     // A step that can't move the code leaves the tap at its rail. Where the tap
@@ -577,13 +629,8 @@ module calibration #(
                                     state <= SETTLING;
                             end
                         end else begin
-                            have_previous      <= 1'b1;
-                            previous_below     <= below;
-                            previous_high      <= magnitude_high;
-                            previous_low       <= magnitude_low;
-                            previous_code      <= current;
-                            previous_amount    <= amount;
-                            state              <= SETTLING;
+                            have_previous <= 1'b1;
+                            state         <= SETTLING;
                         end
                     end
 
