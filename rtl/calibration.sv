@@ -33,7 +33,7 @@ module calibration #(
     localparam logic [13:0] LSB_COUNTS  = 14'd1024;
     localparam logic [13:0] LOW_COUNTS  = 14'd512;
     localparam logic [13:0] HIGH_COUNTS = 14'd2048;
-    localparam logic [13:0] DEGENERATE  = 14'd7168;  // 7/8 of the hits in one bin
+    localparam logic [14:0] DEGENERATE  = 15'd7168;  // 7/8 of the hits in one bin or two neighbours
     localparam logic [13:0] MISMATCH    = 14'd256;   // counts between two settings that show a beat
     localparam logic [13:0] RAIL_LOW    = LSB_COUNTS - 14'(RAIL_BAND);
     localparam logic [13:0] RAIL_HIGH   = LSB_COUNTS + 14'(RAIL_BAND);
@@ -77,11 +77,14 @@ module calibration #(
     logic [3:0]  index;
     logic [2:0]  examined_bin;
     logic [13:0] examined;
+    logic [14:0] examined_pair;   // the examined bin and the one below it, bin 7 below bin 0
     logic [4:0]  examined_code;
 
     wire fine_bin       = (examined_bin != 3'd0);
     wire bin_range      = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
-    wire bin_degenerate = (examined > DEGENERATE);
+    // A source locked to the reference puts its hits in one bin, or in two neighbours where the
+    // DLL's wander carries its phase across an edge.
+    wire bin_degenerate = ({1'b0, examined} > DEGENERATE) || (examined_pair > DEGENERATE);
     wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
                                        (examined_code == 5'd0 && examined > RAIL_HIGH));
 
@@ -183,7 +186,7 @@ module calibration #(
             shortfall     <= '0;
         end else begin
             widest_enough <= widest >= LSB_COUNTS;
-            shortfall     <= (widest > LSB_COUNTS - 14'd64) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 6);
+            shortfall     <= (widest > LSB_COUNTS - 14'd128) ? 5'd1 : 5'((LSB_COUNTS - widest) >> 7);
         end
     end
 
@@ -315,6 +318,7 @@ module calibration #(
             index              <= '0;
             examined_bin       <= '0;
             examined           <= '0;
+            examined_pair      <= '0;
             examined_code      <= '0;
             out_of_range       <= 1'b0;
             degenerate         <= 1'b0;
@@ -422,6 +426,7 @@ module calibration #(
                         if (index != 4'd8) begin
                             examined_bin  <= index[2:0];
                             examined      <= counts[index[2:0]];
+                            examined_pair <= {1'b0, counts[index[2:0]]} + {1'b0, counts[index[2:0] - 3'd1]};
                             examined_code <= bank[3'd7 - index[2:0]];
                         end
                         if (index != 4'd0) begin
@@ -500,9 +505,11 @@ module calibration #(
                                 end
                         endcase
 
-                    // Coarse step: one common code for each 64 counts the widest bin lacks, at
-                    // least one. A code moves the widest bin by 46 to 96 counts over the corners,
-                    // so the step ends at most half the shortfall past one LSB.
+                    // Coarse step: one common code for each 128 counts the widest bin lacks, at
+                    // least one. A code moves the widest bin by up to 98 counts (ss), so the
+                    // steps approach one LSB from below. At 64 counts a code the ss line went 1.2
+                    // LSB a bin past it, its span passed the cell once a fine step lengthened it,
+                    // and the calibration ended in error.
                     COARSE_STEP:
                         if (widest_enough) begin
                             phase         <= FINE;
