@@ -374,9 +374,10 @@ row that now covers it.
        model's oscillator fired at an exact period and the logic bench ran one seed, so neither
        showed it.
      - The model's hits take a seeded random phase. The coarse step tolerates empty and wide
-       bins and checks the hit source on two oscillator settings. The fine steps hold bins 1
-       to 7 to 0.5 to 2 LSB with bin 0 as the remainder, and a full check pass comes before
-       done.
+       bins, takes one code for each 128 counts that the widest bin lacks, and checks the hit
+       source on two oscillator settings, a pass with 7/8 of its hits in one bin or two
+       neighbours failing at once. The fine steps hold bins 1 to 7 to 0.5 to 2 LSB with bin 0
+       as the remainder, and a full check pass comes before done.
      - Own row calibration_errors: the logic bench's converge case over 20 seeds at each
        corner's table and at the mismatch samples' fitted tables.
    * - R17

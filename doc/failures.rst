@@ -667,3 +667,19 @@ The whole logic through the flow (fifth attempt at flow_setup)
    register made the bank paths worse (-1.05 ns) and was reverted. The run then routed with no
    violation and hold at +0.16 ns, but setup missed by 0.05 ns on 20 calibration endpoints
    behind the state decode.
+
+Coarse step past one LSB on the line with 8 fF units
+   With the coarse step at 64 counts a code, the ss table of the line as now drawn went from
+   code 0 to code 8 in one step, since a code moves its widest bin by about 98 counts there.
+   Bins 2 to 6 then held 1.14 to 1.24 LSB and bin 0 only 0.3. The first fine step lengthened
+   spacing 7, the span passed the cell, the folded bins no longer measured the spacings, and
+   the calibration ended in error after seven passes. The coarse step now takes 128 counts a
+   code and approaches one LSB from below, as it did before the 64-count step.
+
+A locked source across a bin edge
+   On the model tables of this line, which carry the lock run's wander (about 20 ps from cycle
+   to cycle), a setting locked to the reference put its hits in two neighbouring bins (3,150
+   and 5,042) instead of one. The degenerate check, 7/8 of the hits in one bin, let it pass, and
+   with every setting locked two of them agreed, so the source check accepted a beating source
+   and the calibration failed only passes later. The logic bench's beating cases caught it. A
+   pass is now degenerate with 7/8 of its hits in one bin or in two neighbours.

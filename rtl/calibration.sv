@@ -33,7 +33,7 @@ module calibration #(
     localparam logic [13:0] LSB_COUNTS  = 14'd1024;
     localparam logic [13:0] LOW_COUNTS  = 14'd512;
     localparam logic [13:0] HIGH_COUNTS = 14'd2048;
-    localparam logic [14:0] DEGENERATE  = 15'd7168;  // 7/8 of the hits in one bin or two neighbours
+    localparam logic [13:0] DEGENERATE  = 14'd7168;  // 7/8 of the hits in one bin
     localparam logic [13:0] MISMATCH    = 14'd256;   // counts between two settings that show a beat
     localparam logic [13:0] RAIL_LOW    = LSB_COUNTS - 14'(RAIL_BAND);
     localparam logic [13:0] RAIL_HIGH   = LSB_COUNTS + 14'(RAIL_BAND);
@@ -77,14 +77,18 @@ module calibration #(
     logic [3:0]  index;
     logic [2:0]  examined_bin;
     logic [13:0] examined;
-    logic [14:0] examined_pair;   // the examined bin and the one below it, bin 7 below bin 0
+    logic [3:0]  small_bins;      // bins under 1/8 LSB in the pass so far
     logic [4:0]  examined_code;
 
     wire fine_bin       = (examined_bin != 3'd0);
     wire bin_range      = fine_bin && (examined < LOW_COUNTS || examined > HIGH_COUNTS);
     // A source locked to the reference puts its hits in one bin, or in two neighbours where the
-    // DLL's wander carries its phase across an edge.
-    wire bin_degenerate = ({1'b0, examined} > DEGENERATE) || (examined_pair > DEGENERATE);
+    // DLL's wander carries its phase across an edge, so six bins under 1/8 LSB (128 counts) make
+    // a pass degenerate too. A summed pair of bins took an adder behind the bin select, 2.7 ns
+    // over the period at the slow corner.
+    wire bin_small      = (examined[13:7] == '0);
+    wire few_filled     = (small_bins + 4'(bin_small) >= 4'd6);
+    wire bin_degenerate = (examined > DEGENERATE) || few_filled;
     wire bin_railed     = fine_bin && ((examined_code == 5'd31 && examined < RAIL_LOW) ||
                                        (examined_code == 5'd0 && examined > RAIL_HIGH));
 
@@ -230,16 +234,17 @@ module calibration #(
         end
     end
 
-    // A code of bank k alone moves fine bin 8-k by these counts on the three corner tables, as a
-    // mean over the bank's range with the others at the corner's trim code (its largest single
-    // step is about 1.5 times the mean):
+    // A code of bank k alone moves fine bin 8-k by about these counts on the three corner tables
+    // of the line with 8 fF units, taken from the model's step for bit 0:
     //   bank        1     2     3     4     5     6     7
-    //   ss         13.3  13.5  15.1  17.5  21.8  32.9  63.7
-    //   tt          7.6   8.4   9.9  12.3  16.7  24.9  49.1
-    //   ff          4.6   5.6   7.2   9.6  13.2  19.9  43.7
-    // The error is divided by about the middle row, 8, 8, 10.7, 12.8, 16, 25.6 and 51.2, with two
-    // shifts and one add. A step that overshoots (bank 1 at ss by 1.7 times) is halved after
-    // each crossing of one LSB, and one that falls short (bank 1 at ff) only takes more passes.
+    //   ss         31.6  33.3  36.2  40.2  45.7  64.4 108.8
+    //   tt         22.4  25.6  25.8  29.1  33.6  45.7  75.3
+    //   ff         19.9  17.6  19.7  19.1  22.9  30.6  53.4
+    // The error is divided by 32 for banks 1 to 5, 51.2 for bank 6 and 85.3 for bank 7, with at
+    // most two shifts and one add, so a step overshoots by at most 1.4 times (bank 5 at ss) and
+    // is halved after each crossing of one LSB; one that falls short (ff) takes more passes.
+    // With the divisors of the 4 fF line, 8 to 51, bank 1 at ss went from code 5 to 28 in one
+    // step, spacing 2 fell under half an LSB and the calibration ended in error.
     logic [13:0] first_share;
     logic [13:0] second_share;
     logic [13:0] first_part;
@@ -247,12 +252,9 @@ module calibration #(
 
     always_comb begin
         case (tap)
-            3'd7:    begin first_share = magnitude >> 6; second_share = magnitude >> 8; end
-            3'd6:    begin first_share = magnitude >> 5; second_share = magnitude >> 7; end
-            3'd5:    begin first_share = magnitude >> 4; second_share = '0;             end
-            3'd4:    begin first_share = magnitude >> 4; second_share = magnitude >> 6; end
-            3'd3:    begin first_share = magnitude >> 4; second_share = magnitude >> 5; end
-            default: begin first_share = magnitude >> 3; second_share = '0;             end
+            3'd7:    begin first_share = magnitude >> 7; second_share = magnitude >> 8; end
+            3'd6:    begin first_share = magnitude >> 6; second_share = magnitude >> 8; end
+            default: begin first_share = magnitude >> 5; second_share = '0;             end
         endcase
     end
 
@@ -318,7 +320,7 @@ module calibration #(
             index              <= '0;
             examined_bin       <= '0;
             examined           <= '0;
-            examined_pair      <= '0;
+            small_bins         <= '0;
             examined_code      <= '0;
             out_of_range       <= 1'b0;
             degenerate         <= 1'b0;
@@ -415,6 +417,7 @@ module calibration #(
                             index        <= '0;
                             out_of_range <= 1'b0;
                             degenerate   <= 1'b0;
+                            small_bins   <= '0;
                             railed       <= 1'b0;
                             widest       <= '0;
                             state        <= CHECK;
@@ -426,12 +429,12 @@ module calibration #(
                         if (index != 4'd8) begin
                             examined_bin  <= index[2:0];
                             examined      <= counts[index[2:0]];
-                            examined_pair <= {1'b0, counts[index[2:0]]} + {1'b0, counts[index[2:0] - 3'd1]};
                             examined_code <= bank[3'd7 - index[2:0]];
                         end
                         if (index != 4'd0) begin
                             out_of_range <= out_of_range || bin_range;
                             degenerate   <= degenerate || bin_degenerate;
+                            small_bins   <= small_bins + 4'(bin_small);
                             railed       <= railed || bin_railed;
                         end
                         // The source check's verdict is taken here with the last bin, to keep it

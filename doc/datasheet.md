@@ -83,10 +83,12 @@ collects hits in proportion to its width. A pass is 8,192 hits (N = (z/beta)^2 (
 is the least that holds each bin to 10 % at z = 2.576 for M = 8), and one LSB is 1,024 of them.
 
 The calibration first checks its hit source. A pass at oscillator setting 2 and one at setting 3
-must agree within 256 counts in every fine bin, and no bin may hold 7/8 of the hits, which is
-what an oscillator locked to the reference gives. The common bank code is then stepped up from
-0, by one code for each 64 counts that the widest of fine bins 1 to 7 lacks, until that bin
-reaches one LSB. Empty and wide bins are expected here and are not checked. Each tap is then
+must agree within 256 counts in every fine bin, and no bin or pair of neighbouring bins may hold
+7/8 of the hits, which is what an oscillator locked to the reference gives (two bins where the
+DLL's wander carries its phase across an edge). The common bank code is then stepped up from 0,
+by one code for each 128 counts that the widest of fine bins 1 to 7 lacks (at least one), until
+that bin reaches one LSB; a code moves that bin by up to about 100 counts, so the steps approach
+one LSB from below. Empty and wide bins are expected here and are not checked. Each tap is then
 stepped from tap 7 back to tap 1, in either direction, since bank k alone sets the spacing of
 copies k - 1 and k once the banks above it are fixed. A tap is done when its bin lies within 16
 counts of 1,024, when its bank reaches a rail, or when a one-code step crosses the target, where
