@@ -683,3 +683,25 @@ A locked source across a bin edge
    with every setting locked two of them agreed, so the source check accepted a beating source
    and the calibration failed only passes later. The logic bench's beating cases caught it. A
    pass is now degenerate with 7/8 of its hits in one bin or in two neighbours.
+
+Fine steps sized for the 4 fF units
+   With the 8 fF units a code of bank k moves its bin about 2.5 times as far as before (bank 1:
+   22 counts at tt and 32 at ss). With the old divisors, 8 to 51, bank 1 of the ss mismatch
+   sample 1 went from code 5 to 28 in one step at seed 6, spacing 2 fell under half an LSB,
+   and four failed passes ended the calibration in error. The error is now divided by 32 for
+   banks 1 to 5, 51.2 for bank 6 and 85.3 for bank 7, and all 180 seeded calibrations on the
+   nine tables end done.
+
+A summed pair of bins over the period
+   The first check for a locked source split over two bins added the two neighbours' counts
+   behind the bin select, and the flow missed setup by 2.74 ns there at the slow corner. Six
+   bins under 1/8 LSB now mark the pass, a compare of a bin's high bits and a small count.
+
+CI time of the line, calibration and logic landing (third attempt)
+   The core bench now takes the DLL's state from its model fit's lock run, the model's bank steps
+   are one-sided (ten line runs a fit instead of seventeen) and the model runs in Verilator,
+   where the logic's pipelining had made Icarus take several minutes a calibration. That was
+   spent again on what this landing needed: a 130-cycle lock run in every model fit, a
+   whole-circuit run for the bin edges at each corner, and settled idle cycles in the core runs.
+   From single-bench runs outside CI the whole run is estimated at about 300 CPU minutes,
+   against 200.
