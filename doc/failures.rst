@@ -705,3 +705,12 @@ CI time of the line, calibration and logic landing (third attempt)
    whole-circuit run for the bin edges at each corner, and settled idle cycles in the core runs.
    From single-bench runs outside CI the whole run is estimated at about 300 CPU minutes,
    against 200.
+
+The calibration's state decode (sixth attempt at flow_setup)
+   The 20 endpoints left at -0.05 ns all began at the calibration's state decode. The last move's
+   registers and the step's two parts now load on flags registered a cycle ahead, the scaled
+   step keeps only its low seven bits with a flag for any higher one, and the pass count takes
+   its increment an edge after the collect state. Adding the step's halves over two edges was
+   tried and missed by 0.99 ns after global routing, since the share select and the add then
+   shared one cycle. The flow then closed at +0.028 ns setup and +0.143 ns hold with no routing
+   violation (flow bench at commit 81323df, outside CI).

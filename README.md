@@ -23,124 +23,59 @@ of Solid-State Circuits, 1999, Sections II and III.
 
 ## Results
 
-The table and every figure below whose paragraph names no other run come from the clean-clone
-`.ci/run` of commit 360c779 (empty HOME), which runs `signoff run` on `signoff/sectick.toml` and `signoff/rcline.toml`. The RC line is drawn
-(`layout/rc_line.tcl`) and every rc_line figure, in the whole circuit and the model too, is
-simulated on Magic's resistance and capacitance extraction of it; every other block is its
-schematic. The model rows are figures of the real-number model fitted at each corner, except
-tap_inl, which is measured on the extracted line at the codes that the calibration found on the
-model. The table is made from that run's `values.csv` by `sectick/datasheet.py`, and
-`doc/datasheet.md` carries the same one. Rows missed stand in `signoff/pending`, and
-`doc/failures.rst` records the attempts behind each miss.
+This landing redrew the RC line's tap buffers and banks, rewrote the calibration for counting
+noise, took the model's figures from its own runs and the whole circuit, and closed the logic at
+250 MHz. Its figures below come from single benches run outside CI on the commits named, one
+corner at a time (`signoff sim signoff/sectick.toml BENCH --corner C`); the clean-clone CI run
+of commit ef16e26 is the sign-off of record, and CI_RESULT_SENTENCE Every rc_line figure, in the
+whole circuit and the model too, is simulated on Magic's resistance and capacitance extraction
+of the drawn line; every other block is its schematic. Rows not met stand in `signoff/pending`,
+and `doc/failures.rst` records the attempts behind each.
 
-| row | limit | tt | ss | ff | other | unit | least margin | simulated | run |
-|---|---|---|---|---|---|---|---|---|---|
-| dll_lock | at most 100 | 88 | 77 | 64 |  | cycles | 12 | schematic | dll bench, clean-clone CI run of 360c779 |
-| dll_phase_error | at most 20 | 3.45 | 2.019 | 1.331 |  | ps | 16.55 | schematic | dll bench, clean-clone CI run of 360c779 |
-| dll_wander | at most 31.25 | 17.6 | 11.93 | 18.63 |  | ps | 12.62 | schematic | dll bench, clean-clone CI run of 360c779 |
-| cell_mismatch | at most 15 |  |  |  | 6.961 (tt, sigma of 30 samples) | ps | 8.039 | schematic | dll_mismatch bench, clean-clone CI run of 360c779 |
-| span_min | at most 306 | 187.6 | 243.2 | 146.9 |  | ps | 62.76 | extracted line | rcline bench, clean-clone CI run of 360c779 |
-| span_max | at least 569 | 941.8 | 1456 | 619.3 |  | ps | 50.28 | extracted line | rcline bench, clean-clone CI run of 360c779 |
-| ring_low | at most 20 | 12.1 | 11.94 | 12.52 |  | MHz | 7.483 | schematic | ring bench, clean-clone CI run of 360c779 |
-| ring_high | at least 60 | 76.83 | 75.28 | 78.51 |  | MHz | 15.28 | schematic | ring bench, clean-clone CI run of 360c779 |
-| ring_start | at most 100 | 43.91 | 45.47 | 40.84 |  | ns | 54.53 | schematic | ring bench, clean-clone CI run of 360c779 |
-| function_typ | at most 1 | 0 |  |  |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| function | at most 1 | 0 | 0 | 0 |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| power | at most 1.5 | 1.269 |  |  |  | mW | 0.2314 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| tap_inl | at most 0.5 | 0.0593 | 0.0424 | 0.0088 |  | LSB | 0.4407 | extracted line at the codes found on the model | model bench, clean-clone CI run of 360c779 |
-| rms_error | at most 0.6 |  |  |  |  | LSB | not measured | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
-| model_agreement | at most 8 | 0.77 | 2.552 | 2.31 |  | ps | 5.448 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
-| dnl (stretch) | at most 0.5 | 0.248 | 0.2 | 0.216 |  | LSB | 0.252 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 360c779 |
-| tap_inl_drift (stretch) | at most 0.5 | 0.1032 |  |  |  | LSB | 0.3968 | extracted line | drift bench, clean-clone CI run of 360c779 |
-| logic_bench | at most 0 | 0 |  |  |  | failures | 0 | logic simulation | rtl bench, clean-clone CI run of 360c779 |
-| logic_reset | at most 0 | 0 |  |  |  | outputs | 0 | logic simulation | rtl bench, clean-clone CI run of 360c779 |
-| flow_routed | at most 0 | 0 |  |  |  | violations | 0 | routed logic | flow bench, clean-clone CI run of 360c779 |
-| flow_setup | at least 0 | -9.749 |  |  |  | ns | -9.749 | routed logic | flow bench, clean-clone CI run of 360c779 |
-| flow_hold | at least 0 | -0.5255 |  |  |  | ns | -0.5255 | routed logic | flow bench, clean-clone CI run of 360c779 |
-| copy_states | at most 0 | 0 | 0 | 0 |  | copies | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| dead_time_pair | at most 0 | 0 | 0 | 0 |  | errors | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| hit_cycle | at most 0 | 0 | 0 | 0 |  | hits | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| dll_lock_cold | at most 80 |  |  |  | 52 (ss temp=-40) | cycles | 28 | schematic | dll bench, clean-clone CI run of 360c779 |
-| dll_short_edge_cold | at most 3.6 |  |  |  | 3.432 (ss temp=-40) | ns | 0.1681 | schematic | dll_range bench, clean-clone CI run of 360c779 |
-| long_edge_swing | at least 1.45 | 1.867 | 1.7 | 2.029 |  | V | 0.2501 | schematic | dll_range bench, clean-clone CI run of 360c779 |
-| long_edge_swing_hot | at least 1.45 |  |  |  | 2.026 (ff temp=105) | V | 0.5762 | schematic | dll_range bench, clean-clone CI run of 360c779 |
-| tap_duty_low | at least 0.25 | 0.5026 | 0.4961 | 0.5035 |  |  | 0.2461 | schematic | dll bench, clean-clone CI run of 360c779 |
-| tap_duty_high | at most 0.75 | 0.5038 | 0.5 | 0.5051 |  |  | 0.2449 | schematic | dll bench, clean-clone CI run of 360c779 |
-| flag_margin | at least 4 | 23.77 | 21.02 | 25.4 |  | LSB | 17.02 | extracted line, schematic blocks | core bench, clean-clone CI run of 360c779 |
-| detector_offset | at most 8 |  |  |  | -7.721, 6.256 (tt, 3sigma of 30 samples) | ps | 1.744 | schematic | pd_offset bench, clean-clone CI run of 360c779 |
+RESULTS_TABLE
 
-In that run sectick's sign-off was SIGNOFF OPEN: 28 of its 31 rows were met, and the three open
-rows stand in `signoff/pending` (rms_error, with no figure from any mismatch sample, and
-flow_setup and flow_hold of the whole logic). The goal phase_error_with_offset_ps was 9.71 ps
-(at most 20), and the three planted faults (two in the hit oscillator, one in the calibration
-logic) were each caught by their row. rcline's sign-off was SIGNOFF PASS. The stretch rows dnl (0.20 to 0.25 LSB) and
-tap_inl_drift (0.10 LSB) were met.
+The RC line (`signoff run signoff/rcline.toml` on branch work merged at 644e786, outside CI:
+SIGNOFF PASS, DRC and LVS clean, both planted layout faults caught). The tap buffers' first
+stage is now a 3.6/0.3 um nfet and a 0.84/0.3 um pfet, each bank unit an 8 fF MIM, and the
+segments were refitted at 0.6 of their former resistance. On the extracted line span_min is
+149.4, 190.6 and 119.3 ps and span_max 929.5, 1387.1 and 634.9 ps at tt, ss and ff, with common
+trim codes 10, 6 and 18. Over 30 fixed-seed samples at tt and code 10 the seven copy spacings
+have sigmas of 4.57, 5.24, 5.32, 5.67, 5.06, 5.75 and 6.00 ps (own rows spacing1 to spacing7,
+at most 7 ps). Banks 6 and 7 can move their spacing by 21 ps (3.5 sigma) either way about every
+corner's trim code; banks 1 to 5 cannot (see `signoff/pending`).
 
-The DLL is a line of half-cells: a starved inverter, a static inverter that sharpens its slow
-node, and a driver, so that the tap buffers and the detector see edges of about 80 ps. Tap 0,
-the dummy cell's, now carries a load like the latch array's, so that cell 1 drives the same
-Miller load as the others. Before that the interval from tap 8 to the next tap 1 was 523 ps in
-the whole circuit at tt; with it the intervals are 494 to 504 ps (the core bench's tt run in
-CI, taps timed while the hits come). The dll bench locks the DLL from reset, runs until the lock flag and then 40 more
-cycles, and reads lock and wander from vctrl and the measured delay gain. The dll_range bench
-holds vctrl at each compliance edge, 0.5 V inside each rail. cell_mismatch and detector_offset
-are 30-sample runs at tt.
+The calibration (`sectick/rtl_bench.py` at commit 81323df, outside CI, Verilator) converges on
+the model's tables of tt, ss and ff and of the nine corner and mismatch-sample fits of the line
+as drawn: 180 calibrations over 20 seeds a table, none in error, none at a rail, none over 0.5
+LSB of tap INL on the model (worst 0.218 LSB), in 9 to 36 passes. The rms conversion error of the
+calibrated model over 32,768 random hits is 0.307, 0.293 and 0.323 LSB at tt, ss and ff and 0.304
+to 0.328 LSB in the six fixed-seed mismatch samples (the model run on each fitted table at
+81323df, outside CI), quantisation included. The model's jitter of one decision is estimated
+from `.noise` at 0.39, 0.45 and 0.16 ps rms at tt, ss and ff, and its wander, taken cycle by cycle
+from the lock run, spans 17.5 to 28 ps peak to peak.
 
-The model bench fits the model at each corner and runs the calibration logic on it in Icarus.
-In CI it found its codes in 15, 12 and 20 passes at tt, ss and ff, and at those codes the
-extracted line's tap INL is 0.059, 0.042 and 0.009 LSB, while the model's 64 bin edges lie
-within 0.77, 2.55 and 2.31 ps rms of the transistors' (the open line's tap crossings, the
-latch's decision offset, and the copy arrivals of the extracted line at the codes found). Over a
-1 ps sweep of one period the calibrated model reads an rms error of 0.31, 0.30 and 0.32 LSB,
-quantisation included, and a DNL of 0.25, 0.20 and 0.22 LSB (stretch row met). The drift
-bench's codes found at 27 C keep the tap INL at 0.10 LSB at 57 C (stretch row met). No
-fixed-seed mismatch sample gives an rms error: the extracted line's copies come out of order by
-up to 90 ps there, and the calibration ends in error (see `signoff/pending` and
-doc/failures.rst). The model's jitter is a 1 ps placeholder and its wander the dll bench's
-figure, not yet a `.noise` estimate. One model run costs about 6 CPU minutes at tt, mostly the
-line alone at 17 settings and the DLL's control point search.
+The model against the whole circuit (row model_agreement): with the whole circuit's taps timed
+over its settled idle cycles, its copies after one hit and its own decision point, the 64 bin
+edges agreed within 5.2 ps rms at tt on the line before this landing's redesign (model bench,
+outside CI), and within 7.4 ps at ss and 2.5 ps at ff on the line with 4 fF units and the
+redesigned buffers. Those runs showed that the whole circuit started from the lock run's state
+took five cycles to settle; both benches now start it with the half-cells' starved nodes from
+the lock run and load ref_out with the logic's clock pin as the lock run does. No run of the
+whole model bench on the line as drawn now was made outside CI.
 
-The whole-circuit bench trims every tap by the calibration on the model fitted at its own corner
-(hits.txt in each run's folder lists the codes), locks the
-DLL alone from reset beside it, and converts codes 31 and 63, a pair inside the dead time and
-one hit after it, from that locked state. In CI every hit was reported in its own cycle with no
-copy-state, pair or cycle error, at a smallest flag margin of 23.8, 21.0 and 25.4 LSB at
-tt, ss and ff. The codes read exactly at tt and ff; at ss all three read one
-high because the hits were placed from the lock run's taps, which come 55 ps later than the
-whole circuit's (34 ps at tt, 25 ps at ff), and the function row's fitted common offset absorbs that (see
-the design review, M6). Power is 1.27 mW at tt (1.08 mW at ss and 1.57 mW at ff, where the
-row does not apply). The bench took 29, 25 and 38 minutes beside the other runs, of
-which the whole-circuit run was 17.9, 14.2 and 24.0 CPU minutes.
-
-The logic bench (`rtl`) runs every case without a failure and the reset test of
-`sectick_digital` leaves no output unknown. The stock flow routes `sectick_digital` with no
-violation, but misses setup by 9.7 ns at the slow corner and hold by 0.53 ns: the calibration's
-fine step and the encoder are each one long cycle (see `signoff/pending`). The readout alone,
-pipelined so that each report comes two cycles later than before, closed at +0.21 ns setup and
-+0.11 ns hold in its own flow run. The picture is the routed
-`sectick_digital` of that CI run, drawn by `layout/render.py` from its final GDS.
+The logic (`sectick/flow_bench.py` at commit 81323df, outside CI, four cores): the stock flow with
+its repairs on routes `sectick_digital` (6,394 cells) with no violation, setup +0.028 ns and
+hold +0.143 ns over the slow and fast corners with the 5 % derate, in 9.1 minutes and 23.7 CPU
+minutes. The encoder has three stages ahead of the code register and each report comes three
+cycles later than before, 8.5 to 10.5 cycles after its hit. The picture is the routed
+`sectick_digital` of that run, drawn by `layout/render.py` from its final GDS.
 
 ![routed logic](doc/flow_layout.png)
 
-The full sweep at ss (`make sweep CORNER=ss`) was last run at the previous landing, on a common
-bank code and before tap 0's load: every hit came in its own cycle, the pair gave one report and
-an overrun, codes 29 to 31 and 61 to 63 read exactly and five of fourteen read one LSB low. The
-crossings (`make crossings`, doc/crossings.rst) were also run at the previous landing, where
-every dll, ring, latch, span and detector row was met at all five crossings; neither has been
-rerun with tap 0's load or the two-cycle-later report.
-
-CI's time. The clean-clone run took 284.3 CPU minutes in 49.3 minutes on this machine's 8
-cores, over the 200 CPU minutes and 35 minutes it may take. Summed over each bench's runs, by
-the times of their files, the core bench took 92 minutes (its whole-circuit runs 18, 14 and 24
-CPU minutes), the model bench's nine runs 59, the dll bench's four lock runs 44, the
-dll_mismatch and pd_offset samples 16 and 15, the flow 15 (32 CPU minutes on four cores), and
-the other benches under 8 each. The model bench's sample runs (about 6 CPU minutes each, giving
-no figure while the line's mismatch is open), the flow's routing and the dll bench's lock tail
-are the next savings.
-
-The line's copy spacings at each corner's trim code lie within 57.7 to 63.4 ps (rcline,
-extracted). The drawn line is 10,211 um2 and is clean in both DRC decks and matches its
-schematic in LVS (`signoff run signoff/rcline.toml`).
+The crossings (`make crossings`, doc/crossings.rst) and the full hit sweep (`make sweep`) were
+last run before this landing and have not been rerun on the redrawn line. The curves in the
+datasheet still come from earlier runs of `make curves`, whose data was not kept; `make curves`,
+`make collect` and `make plots` now keep it in `doc/data`, but that has not been run yet.
 
 ![rc_line layout](doc/rc_line_layout.png)
 

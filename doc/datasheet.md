@@ -101,7 +101,10 @@ before `done`. If a bank then sits at code 0 or 31 with its bin still more than 
 LSB) off target in the direction that rail blocks, `saturated` rises with `done`. The codes are
 then the best that the banks allow, and `start` clears the flag.
 
-CALIBRATION_RUN_FIGURES
+On the model fitted to the line as now drawn (logic bench at commit 81323df, outside CI), the
+calibration ends done in 11 to 22 passes at tt, 9 to 19 at ss and 19 to 31 at ff over 20 seeds,
+and in up to 36 passes on the mismatch samples' fits. At one hit in 13.5 reference cycles, 22
+passes of 8,192 hits take 9.7 ms.
 
 ## Results
 
@@ -111,6 +114,9 @@ sign-off (tt: 1.8 V, 27 C; ss: 1.62 V, 105 C, high resistance and capacitance; f
 are figures of the real-number model fitted at that corner to the schematic DLL and the
 extracted line, except tap_inl, which is measured on the extracted line at the codes that the
 calibration found on the model.
+
+The table below is from the clean-clone CI run of commit 360c779, before the line, calibration
+and logic of this release. The figures of this release are in the README's results.
 
 <!-- results table: made by `python3 -m sectick.datasheet VALUES RUN` from the sign-off run it names -->
 | row | limit | tt | ss | ff | other | unit | least margin | simulated | run |
@@ -153,8 +159,9 @@ calibration found on the model.
 ## Curves
 
 The first three curves come from runs of `make curves` (benches/curves.toml) made before tap 0
-got its load in the delay line; the DNL, INL and transfer curves come from the model bench's tt
-run in the clean-clone CI run of commit 360c779.
+got its load in the delay line, and the DNL, INL and transfer curves from the model bench's tt
+run in the clean-clone CI run of commit 360c779. All five predate the line and calibration of
+this release, and their data was not kept; they are to be redrawn from data kept in `doc/data`.
 
 Lock from reset at tt (dll bench, schematic):
 
@@ -180,6 +187,7 @@ fitted to the schematic DLL and the extracted line):
 The line is one poly bar with its seven segments, each bank a 4 by 8 common-centroid tile of
 8 fF MIM units with a ring of dummies beside its tap, and the tap buffers beside the banks. It
 measures 88.8 by 141.1 um (12,525 um2, the bounding box of the GDS that `make layout` draws).
-LAYOUT_RUN_SENTENCE
+In `signoff run signoff/rcline.toml` on the merge of the line's work (644e786), outside CI, it is
+clean in both DRC decks and matches its schematic in LVS.
 
 ![rc_line layout](rc_line_layout.png)
