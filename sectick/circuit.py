@@ -46,8 +46,9 @@ SETTLE_AFTER_LOCK = 30
 LOCKED_WINDOW = 24
 
 # Analog nodes a core run takes from the lock run besides the flags. From their operating point
-# the half-cells' starved source nodes took about five cycles to settle, moving tap 8 by 100 ps;
-# from the lock run's values the taps settle in two.
+# the half-cells' starved source nodes took about five cycles to settle, moving tap 8 by 100 ps.
+# With them from the lock run the DLL alone settles in two cycles, but the whole circuit still
+# takes about five.
 STARVED_CELLS = ["xdummy"] + [f"xcell{k}" for k in range(1, 9)]
 STARVED_NODES = [f"xline.{cell}.{half}.{node}" for cell in STARVED_CELLS
                  for half in ("xfirst", "xsecond") for node in ("np", "nn")]

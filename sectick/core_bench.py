@@ -28,8 +28,9 @@ TAPS = circuit.TAPS
 COPIES = circuit.COPIES
 LATCHES = [f"q{j}{k}" for j in range(8) for k in range(8)]
 
-# From the lock run's state the taps take two cycles to settle, so the hits start at cycle 5.
-FIRST_HIT_CYCLE = 5
+# From the lock run's state the whole circuit's taps take about five cycles to settle (tap 8
+# moved 60 ps at tt), so the hits start at cycle 9.
+FIRST_HIT_CYCLE = 9
 HIT_SPACING = 5          # cycles; the readout's dead time is 4
 PAIR_CODE = 20           # first hit of the full sweep's pair
 PAIR_GAP = 5e-9          # the pair's second hit, inside the dead time
@@ -38,7 +39,7 @@ LAST_CODE = 43           # one more hit after the pair, to show the gate re-arme
 # Power is taken over the settled idle cycles before the first hit, and the taps while the hits
 # come.
 SETTLE_FROM = REF_DELAY + FIRST_HIT_CYCLE * PERIOD
-POWER_WINDOW = (REF_DELAY + 2.5 * PERIOD, REF_DELAY + 4.5 * PERIOD)
+POWER_WINDOW = (REF_DELAY + 6.5 * PERIOD, REF_DELAY + 8.5 * PERIOD)
 
 # A whole-circuit run on the extracted line costs about 9 CPU seconds a nanosecond at tt and 16
 # at ff, so CI converts a short set at each corner: the latest codes of both halves of the
@@ -130,7 +131,7 @@ def idle_taps(env, bank_codes, state):
     run_deck(env, "core_run", folder, run_lines(env, bank_codes, state, [], stop), 60, True)
     wave = waves.read_raw(folder / "core.raw")
     phases, _ = tap_phases(wave["time"], wave, env["vdd"],
-                           REF_DELAY + (FIRST_HIT_CYCLE - 2.5) * PERIOD)
+                           REF_DELAY + (FIRST_HIT_CYCLE - 3.5) * PERIOD)
     copy = waves.read_raw(env["dir"] / "trim" / "line00.raw")
     decision, _, _ = latch.decision(env, (wave["time"], wave["v(xcore.tap4)"]),
                                  (copy["time"], copy["v(copy3)"]), env["dir"] / "idle_latch")

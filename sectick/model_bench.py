@@ -34,11 +34,12 @@ LOCK_RUN_CYCLES = 130
 HITS = 32768
 
 # The whole circuit's run for the bin edges: idle from the lock run's state, then one hit at
-# the middle of a cycle, recorded until every copy is at the rail. The taps settle within two
-# cycles of the lock run's state and are timed over the five cycles after, which also averages
-# the loop's wander of about 20 ps from cycle to cycle.
-EDGE_HIT_CYCLE = 7
-EDGE_SETTLE = 2
+# the middle of a cycle, recorded until every copy is at the rail. From the lock run's state the
+# whole circuit's taps take about five cycles to settle (tap 8 moved 60 ps at tt), so they are
+# timed from cycle 5, over five cycles, which also averages the loop's wander of about 20 ps
+# from cycle to cycle.
+EDGE_HIT_CYCLE = 10
+EDGE_SETTLE = 5
 EDGE_RECORD = 4e-9
 
 # codes from the linearisation's base to each bank's step, either way
