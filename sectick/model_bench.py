@@ -36,9 +36,10 @@ HITS = 32768
 # The whole circuit's run for the bin edges: idle from the lock run's state, then one hit at
 # the middle of a cycle, recorded until every copy is at the rail. From the lock run's state the
 # whole circuit's taps take about five cycles to settle (tap 8 moved 60 ps at tt), so they are
-# timed from cycle 5, over five cycles, which also averages the loop's wander of about 20 ps
-# from cycle to cycle.
-EDGE_HIT_CYCLE = 10
+# timed from cycle 5. The loop's bang-bang wander moves tap 8 by about 20 ps in a limit cycle of
+# about eleven cycles, and the model's taps are the lock run's mean, so the taps are averaged
+# over eleven cycles; over three at tt they sat 4 to 12 ps early against the model.
+EDGE_HIT_CYCLE = 16
 EDGE_SETTLE = 5
 EDGE_RECORD = 4e-9
 
