@@ -26,13 +26,30 @@ of Solid-State Circuits, 1999, Sections II and III.
 This landing redrew the RC line's tap buffers and banks, rewrote the calibration for counting
 noise, took the model's figures from its own runs and the whole circuit, and closed the logic at
 250 MHz. Its figures below come from single benches run outside CI on the commits named, one
-corner at a time (`signoff sim signoff/sectick.toml BENCH --corner C`); the clean-clone CI run
-of commit ef16e26 is the sign-off of record, and CI_RESULT_SENTENCE Every rc_line figure, in the
+corner at a time (`signoff sim signoff/sectick.toml BENCH --corner C`), and from a clean-clone
+`.ci/run` of commit ef16e26 (empty HOME), which took 283.2 CPU minutes in 50.8 minutes. In that
+run sectick's sign-off passed 31 of its 33 row items, its goal (9.71 ps) and its three planted
+faults, and failed two: model_agreement (16.95 ps at tt, 8.11 ps at ss), since the whole
+circuit's taps were timed over only three cycles of the loop's wander, and rms_error at ff
+sample 2, whose run was stopped by hand during the CI run. Both were mended after it (below),
+and the run that follows this landing's submission is the sign-off of record; rcline's sign-off
+did not run there, since `make test` stops at the first failure. Every rc_line figure, in the
 whole circuit and the model too, is simulated on Magic's resistance and capacitance extraction
 of the drawn line; every other block is its schematic. Rows not met stand in `signoff/pending`,
 and `doc/failures.rst` records the attempts behind each.
 
-RESULTS_TABLE
+| row | tt | ss | ff | run |
+|---|---|---|---|---|
+| span_min, at most 306 ps | 149.4 | 190.6 | 119.3 | rcline bench, extracted line, at 644e786 |
+| span_max, at least 569 ps | 929.5 | 1387.1 | 634.9 | rcline bench, extracted line, at 644e786 |
+| tap_inl, at most 0.5 LSB | 0.043 | 0.025 | 0.028 | model bench, extracted line at the codes found, CI run of ef16e26 |
+| rms_error, at most 0.6 LSB, no mismatch | 0.307 | 0.293 | 0.323 | model, CI run of ef16e26 |
+| rms_error, fixed-seed samples 1 and 2 | 0.324, 0.304 | 0.309, 0.311 | 0.325, 0.328 | model, CI run of ef16e26 (ff sample 2: the model run on its fitted table at 81323df, outside CI) |
+| model_agreement, at most 8 ps | 1.42 | 0.84 | | model bench at e6c5e8d, outside CI (see below) |
+| dnl (stretch), at most 0.5 LSB | 0.14 | 0.13 | 0.15 | model, CI run of ef16e26 |
+| tap_inl_drift (stretch), at most 0.5 LSB | 0.097 | | | drift bench, CI run of ef16e26 |
+| flow_setup / flow_hold / flow_routed | +0.028 ns / +0.143 ns / 0 | | | flow bench at 81323df, outside CI; met in the CI run of ef16e26 |
+| copy spacing sigma, at most 7 ps (30 samples) | 4.57 to 6.00 | | | copy_spacing bench, extracted line, at 644e786 |
 
 The RC line (`signoff run signoff/rcline.toml` on branch work merged at 644e786, outside CI:
 SIGNOFF PASS, DRC and LVS clean, both planted layout faults caught). The tap buffers' first
@@ -54,14 +71,14 @@ to 0.328 LSB in the six fixed-seed mismatch samples (the model run on each fitte
 from `.noise` at 0.39, 0.45 and 0.16 ps rms at tt, ss and ff, and its wander, taken cycle by cycle
 from the lock run, spans 17.5 to 28 ps peak to peak.
 
-The model against the whole circuit (row model_agreement): with the whole circuit's taps timed
-over its settled idle cycles, its copies after one hit and its own decision point, the 64 bin
-edges agreed within 5.2 ps rms at tt on the line before this landing's redesign (model bench,
-outside CI), and within 7.4 ps at ss and 2.5 ps at ff on the line with 4 fF units and the
-redesigned buffers. Those runs showed that the whole circuit started from the lock run's state
-took five cycles to settle; both benches now start it with the half-cells' starved nodes from
-the lock run and load ref_out with the logic's clock pin as the lock run does. No run of the
-whole model bench on the line as drawn now was made outside CI.
+The model against the whole circuit (row model_agreement): the whole circuit's taps are timed at
+the latch inputs over eleven settled idle cycles, its copies at the latch clocks after one hit
+and its decision point from its own edges. At e6c5e8d the 64 bin edges agree within 1.42 ps rms
+at tt and 0.84 ps at ss (model bench, outside CI); ff was not rerun after that change, and gave
+2.5 ps with a shorter window on the line before its last redesign. The whole circuit started from
+the lock run's state takes about five cycles to settle, and the loop's bang-bang wander moves tap
+8 by about 20 ps over about eleven cycles, which is why the CI run of ef16e26, timing the taps
+over three cycles after two, read 16.95 ps at tt.
 
 The logic (`sectick/flow_bench.py` at commit 81323df, outside CI, four cores): the stock flow with
 its repairs on routes `sectick_digital` (6,394 cells) with no violation, setup +0.028 ns and
