@@ -507,6 +507,15 @@ Model taps from the first locked cycles
    a 130-cycle lock run, at least 30 after the flag, and the core deck loads ref_out with the
    logic's clock pin as the lock run and the dll decks do.
 
+Whole-circuit taps over too few cycles
+   Starting the whole circuit with the half-cells' starved nodes from the lock run settled the
+   DLL alone in two cycles, but not the whole circuit, which still took about five. Timed over
+   cycles 2 to 7, the clean-clone run of ef16e26 read model_agreement at 16.95 ps at tt and 8.11
+   ps at ss; over cycles 5 to 7 the same records gave 7.7 and 3.9 ps, with the taps 4 to 12 ps
+   early, since the loop's bang-bang wander moves tap 8 by about 20 ps over about eleven cycles
+   and the model takes the lock run's mean. The taps are now timed over cycles 5 to 16, which
+   gave 1.42 ps at tt and 0.84 ps at ss, and the core bench's hits start at cycle 9 again.
+
 Flag latch set by the operating point
    The first flag delay measured in the latch deck found no rise: the set-only flag latch came
    out of the operating point already set. The deck now clears it before the copy comes, as the
