@@ -80,6 +80,14 @@ the lock run's state takes about five cycles to settle, and the loop's bang-bang
 8 by about 20 ps over about eleven cycles, which is why the CI run of ef16e26, timing the taps
 over three cycles after two, read 16.95 ps at tt.
 
+The whole circuit (core bench at e6c5e8d, outside CI, tt): every tap trimmed by the calibration
+on the model, the hits placed at bin centres from an idle run's taps, codes 31, 63 and 43 read
+exactly, the pair inside the dead time gives one report and an overrun, every hit carries its
+own cycle, the smallest flag margin is 24.1 LSB and the supply draws 1.29 mW; the lock run's
+taps lie within 0.3 ps of the whole circuit's. In the CI run of ef16e26, whose hits started at
+cycle 5 before the circuit had settled, tt read code 43 one low (the function row allows one)
+and ss read every code exactly.
+
 The logic (`sectick/flow_bench.py` at commit 81323df, outside CI, four cores): the stock flow with
 its repairs on routes `sectick_digital` (6,394 cells) with no violation, setup +0.028 ns and
 hold +0.143 ns over the slow and fast corners with the 5 % derate, in 9.1 minutes and 23.7 CPU
