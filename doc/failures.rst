@@ -516,6 +516,13 @@ Whole-circuit taps over too few cycles
    and the model takes the lock run's mean. The taps are now timed over cycles 5 to 16, which
    gave 1.42 ps at tt and 0.84 ps at ss, and the core bench's hits start at cycle 9 again.
 
+Switching points by a sweep in the noise deck
+   The noise deck finds each stage's switching point by bisecting its input over separate
+   operating points, which at ff needs gmin stepping at most of them (about a minute a run). A
+   DC sweep of the input, to carry the solution from point to point, was tried at ff, mismatch
+   sample 2, and was slower: nearly every point of the sweep fell back to gmin stepping. The
+   bisection was kept.
+
 Flag latch set by the operating point
    The first flag delay measured in the latch deck found no rise: the set-only flag latch came
    out of the operating point already set. The deck now clears it before the copy comes, as the
