@@ -432,3 +432,8 @@ row that now covers it.
        ``make plots`` draws from it. The log entries are corrected. Magic's log goes to
        ``build/layout/magic.log``.
      - Read at the next review.
+   * - R23
+     - serious
+     - Released 40 ns after power-up, vctrl stayed near 0 V and the DLL did not lock.
+     - rst_n is held at least 5 us after power-up or a supply drop (datasheet).
+     - Rows powerup_lock and powerup_lock_cold (dll_powerup bench).

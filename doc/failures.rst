@@ -207,6 +207,24 @@ CI time of the half-cell line
    and 61 (the full sweep keeps them), the rcline trim starts from the code that the two ends
    predict, and dll_mismatch times the second reference cycle from the typical control point.
 
+Reset too short after power-up
+   The dll bench starts from an operating point with rst_n low, in which vctrl already sits
+   on the reset diode, so the charge of the loop capacitor from 0 V was never simulated. In
+   reset the acquisition up source carries twice the replica's current, and at vctrl = 0 V
+   the replica is off and only its minimum leg conducts, so the 9.8 pF capacitor charges
+   slowly. After release the offset taken off the replica is larger than that leg, and the
+   acquisition current at low vctrl is zero. With the supply ramped from 0 V and rst_n
+   released 40 ns later (the dll_powerup deck with its hold cut to 40 ns, tt, outside CI),
+   vctrl stayed at 2 to 3.4 mV for 100 cycles, the line sat at 6.23 ns, and ``locked`` rose
+   after 49 cycles all the same. The circuit is unchanged. vctrl takes 2.1 to 3.4 us to
+   reach 90 % of its reset level over the corners and the slow-cold crossing, so the
+   datasheet asks for rst_n to be held low at least 5 us after power-up or a supply drop,
+   and the dll_powerup bench holds it exactly that long from a 0 V start with no operating
+   point and requires lock within 100 cycles of release (rows powerup_lock and
+   powerup_lock_cold). The bench first counted a loop stuck at a steady wrong delay as
+   locked, since it only looked for the edges to settle, and now also requires the settled
+   error within the 20 ps static phase error of one period.
+
 RC line
 -------
 

@@ -16,7 +16,8 @@ CONFIG = ROOT / "signoff" / "sectick.toml"
 
 # what each bench simulates
 NETLIST = {
-    "dll": "schematic", "dll_range": "schematic", "dll_mismatch": "schematic",
+    "dll": "schematic", "dll_powerup": "schematic", "dll_range": "schematic",
+    "dll_mismatch": "schematic",
     "pd_offset": "schematic", "ring": "schematic", "latch": "schematic",
     "rcline": "extracted line", "core": "extracted line, schematic blocks",
     "model": "model (schematic DLL, extracted line)", "drift": "extracted line",
@@ -24,6 +25,12 @@ NETLIST = {
 }
 # rows whose bench simulates more than one kind of netlist
 ROW_NETLIST = {"tap_inl": "extracted line at the codes found on the model"}
+# rows that hold under narrower conditions than their name says
+ROW_SCOPE = {
+    "power": "analog core alone, DLL locked, no hits, hit oscillator stopped; "
+             "the logic's supply is not included",
+    "cell_mismatch": "cell 4 alone, timed between its tap buffers",
+}
 CORNERS = ["tt", "ss", "ff"]
 
 
@@ -87,6 +94,8 @@ def table(values, run):
                 margins += [margin(row, value) for value in found]
         least = f"{min(margins):.4g}" if margins else "not measured"
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
+        if row["name"] in ROW_SCOPE:
+            name += f" ({ROW_SCOPE[row['name']]})"
         lines.append(f"| {name} | {row['limit']} | {' | '.join(cells)} | {'; '.join(others)} | "
                      f"{row['unit']} | {least} | "
                      f"{ROW_NETLIST.get(row['name'], NETLIST.get(row['bench'], row['bench']))} | "

@@ -21,6 +21,16 @@ def test_table_puts_each_corner_in_its_column():
     assert "not measured" in model
 
 
+def test_scoped_rows_carry_their_conditions():
+    values = datasheet.read_values("tests/cases/datasheet_values.csv")
+    lines = datasheet.table(values, "a test").splitlines()
+    power = next(line for line in lines if line.startswith("| power ("))
+    assert "analog core alone" in power and "logic's supply is not included" in power
+    cell = next(line for line in lines if line.startswith("| cell_mismatch ("))
+    assert "cell 4 alone" in cell
+    assert not any(line.startswith("| dll_lock (") for line in lines)
+
+
 def test_garbled_values_fail(tmp_path):
     bad = tmp_path / "values.csv"
     bad.write_text("name,value\nx,1\n")
