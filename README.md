@@ -23,39 +23,47 @@ of Solid-State Circuits, 1999, Sections II and III.
 
 ## Results
 
-This landing redrew the RC line's tap buffers and banks, rewrote the calibration for counting
-noise, took the model's figures from its own runs and the whole circuit, and closed the logic at
-250 MHz. Its figures below come from single benches run outside CI on the commits named, one
-corner at a time (`signoff sim signoff/sectick.toml BENCH --corner C`), and from a clean-clone
-`.ci/run` of commit ef16e26 (empty HOME), which took 283.2 CPU minutes in 50.8 minutes. In that
-run sectick's sign-off passed 31 of its 33 row items, its goal (9.71 ps) and its three planted
-faults, and failed two: model_agreement (16.95 ps at tt, 8.11 ps at ss), since the whole
-circuit's taps were timed over only three cycles of the loop's wander, and rms_error at ff
-sample 2, whose run was stopped by hand during the CI run. Both were mended after it (below),
-and the run that follows this landing's submission is the sign-off of record; rcline's sign-off
-did not run there, since `make test` stops at the first failure. Every rc_line figure, in the
-whole circuit and the model too, is simulated on Magic's resistance and capacitance extraction
-of the drawn line; every other block is its schematic. Rows not met stand in `signoff/pending`,
-and `doc/failures.rst` records the attempts behind each.
+This landing adds the DLL's start-up from a discharged loop capacitor, as at power-up, and the
+conditions behind three of the datasheet's statements. The circuit is unchanged. Rows, figures
+and verdicts below come from a clean-clone `.ci/run` of commit 145458d with an empty HOME and
+nothing beside the clone, unless a row names another run. It took 733.0 CPU minutes in
+110.3 minutes of this machine's eight cores. Both sign-offs ended SIGNOFF PASS: sectick passed
+its 35 row items, its goal (9.71 ps) and its three planted faults, and rcline its DRC, LVS,
+extraction and span and spacing rows. Every rc_line figure, in the whole circuit and the model
+too, is simulated on Magic's resistance and capacitance extraction of the drawn line; every
+other block is its schematic. Rows not met stand in `signoff/pending`, and `doc/failures.rst`
+records the attempts behind each.
 
 | row | tt | ss | ff | run |
 |---|---|---|---|---|
-| span_min, at most 306 ps | 149.4 | 190.6 | 119.3 | rcline bench, extracted line, at 644e786 |
-| span_max, at least 569 ps | 929.5 | 1387.1 | 634.9 | rcline bench, extracted line, at 644e786 |
-| tap_inl, at most 0.5 LSB | 0.043 | 0.025 | 0.028 | model bench, extracted line at the codes found, CI run of ef16e26 |
-| rms_error, at most 0.6 LSB, no mismatch | 0.307 | 0.293 | 0.323 | model, CI run of ef16e26 |
-| rms_error, fixed-seed samples 1 and 2 | 0.324, 0.304 | 0.309, 0.311 | 0.325, 0.328 | model, CI run of ef16e26 (ff sample 2: the model run on its fitted table at 81323df, outside CI) |
-| model_agreement, at most 8 ps | 1.42 | 0.84 | | model bench at e6c5e8d, outside CI (see below) |
-| dnl (stretch), at most 0.5 LSB | 0.14 | 0.13 | 0.15 | model, CI run of ef16e26 |
-| tap_inl_drift (stretch), at most 0.5 LSB | 0.097 | | | drift bench, CI run of ef16e26 |
-| flow_setup / flow_hold / flow_routed | +0.028 ns / +0.143 ns / 0 | | | flow bench at 81323df, outside CI; met in the CI run of ef16e26 |
-| copy spacing sigma, at most 7 ps (30 samples) | 4.57 to 6.00 | | | copy_spacing bench, extracted line, at 644e786 |
+| dll_lock, at most 100 cycles | 88 | 77 | 64 | dll bench, schematic, from an operating point in reset |
+| powerup_lock, at most 100 cycles | 60 | 75 | 66 | dll_powerup bench, schematic, 0 V start, rst_n held 5 us; 53 at ss, -40 C |
+| cell_mismatch (cell 4 alone, timed between its tap buffers), at most 15 ps | 6.96 | | | dll_mismatch bench, schematic, sigma of 30 samples |
+| span_min, at most 306 ps | 149.4 | 190.6 | 119.3 | rcline bench, extracted line |
+| span_max, at least 569 ps | 929.5 | 1387.1 | 634.8 | rcline bench, extracted line |
+| copy spacing sigma, at most 7 ps (30 samples) | 4.57 to 6.00 | | | copy_spacing bench, extracted line |
+| tap_inl, at most 0.5 LSB | 0.043 | 0.025 | 0.028 | model bench, extracted line at the codes found |
+| rms_error, at most 0.6 LSB, fixed-seed samples 1 and 2 | 0.324, 0.304 | 0.309, 0.311 | 0.325, 0.328 | model bench |
+| model_agreement, at most 8 ps | 1.42 | 0.84 | 5.81 | model bench against the whole circuit |
+| dnl (stretch), at most 0.5 LSB | 0.139 | 0.127 | 0.152 | model bench |
+| tap_inl_drift (stretch), at most 0.5 LSB | 0.097 | | | drift bench, codes found at 27 C, line at 57 C |
+| power (analog core alone, DLL locked, no hits, hit oscillator stopped; the logic's supply is not included), at most 1.5 mW | 1.287 | | | core bench, extracted line, schematic blocks |
+| function, at most 1 LSB | 0 | 0 | 0 | core bench, extracted line, schematic blocks |
+| flow_setup / flow_hold / flow_routed | +0.028 ns / +0.143 ns / 0 | | | flow bench |
 
-The RC line (`signoff run signoff/rcline.toml` on branch work merged at 644e786, outside CI:
-SIGNOFF PASS, DRC and LVS clean, both planted layout faults caught). The tap buffers' first
+After power-up or a supply drop, rst_n must be held low for at least 5 us. From 0 V the
+pump's reset current is smallest, and vctrl takes 2.6, 3.2 and 2.1 us at tt, ss and ff and
+3.4 us at ss, 1.62 V, -40 C to reach 90 % of its reset level (dll_powerup bench in the same
+run). The bench ramps the supply from 0 V with no operating point, holds rst_n for those 5 us
+and requires lock within 100 cycles of release. With rst_n released 40 ns after the supply ramp
+at tt (the same deck with its hold cut, outside CI), vctrl stayed near 3 mV and the line at
+6.23 ns, `locked` rose all the same, and the bench read 102 cycles.
+
+The RC line (`signoff run signoff/rcline.toml` in the CI run of 145458d: SIGNOFF PASS, DRC and
+LVS clean, both planted layout faults caught). The tap buffers' first
 stage is now a 3.6/0.3 um nfet and a 0.84/0.3 um pfet, each bank unit an 8 fF MIM, and the
 segments were refitted at 0.6 of their former resistance. On the extracted line span_min is
-149.4, 190.6 and 119.3 ps and span_max 929.5, 1387.1 and 634.9 ps at tt, ss and ff, with common
+149.4, 190.6 and 119.3 ps and span_max 929.5, 1387.1 and 634.8 ps at tt, ss and ff, with common
 trim codes 10, 6 and 18. Over 30 fixed-seed samples at tt and code 10 the seven copy spacings
 have sigmas of 4.57, 5.24, 5.32, 5.67, 5.06, 5.75 and 6.00 ps (own rows spacing1 to spacing7,
 at most 7 ps). Banks 6 and 7 can move their spacing by 21 ps (3.5 sigma) either way about every
@@ -73,20 +81,17 @@ from the lock run, spans 17.5 to 28 ps peak to peak.
 
 The model against the whole circuit (row model_agreement): the whole circuit's taps are timed at
 the latch inputs over eleven settled idle cycles, its copies at the latch clocks after one hit
-and its decision point from its own edges. At e6c5e8d the 64 bin edges agree within 1.42 ps rms
-at tt and 0.84 ps at ss (model bench, outside CI); ff was not rerun after that change, and gave
-2.5 ps with a shorter window on the line before its last redesign. The whole circuit started from
-the lock run's state takes about five cycles to settle, and the loop's bang-bang wander moves tap
-8 by about 20 ps over about eleven cycles, which is why the CI run of ef16e26, timing the taps
-over three cycles after two, read 16.95 ps at tt.
+and its decision point from its own edges. In the CI run of 145458d the 64 bin edges agree
+within 1.42, 0.84 and 5.81 ps rms at tt, ss and ff. The whole circuit started from the lock
+run's state takes about five cycles to settle, and the loop's bang-bang wander moves tap 8 by
+about 20 ps over about eleven cycles, so the taps are averaged over cycles 5 to 16.
 
-The whole circuit (core bench at e6c5e8d, outside CI, tt): every tap trimmed by the calibration
-on the model, the hits placed at bin centres from an idle run's taps, codes 31, 63 and 43 read
-exactly, the pair inside the dead time gives one report and an overrun, every hit carries its
-own cycle, the smallest flag margin is 24.1 LSB and the supply draws 1.29 mW; the lock run's
-taps lie within 0.3 ps of the whole circuit's. In the CI run of ef16e26, whose hits started at
-cycle 5 before the circuit had settled, tt read code 43 one low (the function row allows one)
-and ss read every code exactly.
+The whole circuit (core bench, CI run of 145458d): every tap is trimmed by the calibration on
+the model, and the hits are placed at bin centres from an idle run's taps. Every code reads
+exactly at tt, ss and ff, the pair inside the dead time gives one report and an overrun, every
+hit carries its own cycle, and the smallest flag margin is 24.1, 21.7 and 25.8 LSB. The analog
+core's supply draws 1.287 mW at tt with the DLL locked, no hits and the hit oscillator stopped;
+the logic's supply is not included.
 
 The logic (`sectick/flow_bench.py` at commit 81323df, outside CI, four cores): the stock flow with
 its repairs on routes `sectick_digital` (6,394 cells) with no violation, setup +0.028 ns and
@@ -98,7 +103,7 @@ cycles later than before, 8.5 to 10.5 cycles after its hit. The picture is the r
 ![routed logic](doc/flow_layout.png)
 
 The crossings (`make crossings`, doc/crossings.rst) and the full hit sweep (`make sweep`) were
-last run before this landing and have not been rerun on the redrawn line. The curves in the
+last run before the line was redrawn and have not been rerun on it. The curves in the
 datasheet still come from earlier runs of `make curves`, whose data was not kept; `make curves`,
 `make collect` and `make plots` now keep it in `doc/data`, but that has not been run yet.
 
