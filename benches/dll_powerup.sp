@@ -34,6 +34,7 @@ clocked locked 0 5f
 cosc iosc 0 100f
 
 * tap loads, eight latch inputs and 10 fF of wire each
+* The gates are one device with m=8, since only their capacitance matters here.
 .subckt latch_inputs tap vss
 xgate vss tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire tap vss 10f

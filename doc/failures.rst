@@ -215,15 +215,20 @@ Reset too short after power-up
    slowly. After release the offset taken off the replica is larger than that leg, and the
    acquisition current at low vctrl is zero. With the supply ramped from 0 V and rst_n
    released 40 ns later (the dll_powerup deck with its hold cut to 40 ns, tt, outside CI),
-   vctrl stayed at 2 to 3.4 mV for 100 cycles, the line sat at 6.23 ns, and ``locked`` rose
+   vctrl stayed at 2.5 to 3.3 mV for 100 cycles, the line sat at 6.21 ns, and ``locked`` rose
    after 49 cycles all the same. The circuit is unchanged. vctrl takes 2.1 to 3.4 us to
    reach 90 % of its reset level over the corners and the slow-cold crossing, so the
    datasheet asks for rst_n to be held low at least 5 us after power-up or a supply drop,
    and the dll_powerup bench holds it exactly that long from a 0 V start with no operating
    point and requires lock within 100 cycles of release (rows powerup_lock and
    powerup_lock_cold). The bench first counted a loop stuck at a steady wrong delay as
-   locked, since it only looked for the edges to settle, and now also requires the settled
-   error within the 20 ps static phase error of one period.
+   locked (89 cycles for the 40 ns hold), since it only looked for the edges to settle, and
+   now also requires the settled error within the 20 ps static phase error of one period and
+   runs at least 101 cycles, so that the same case reads 102 (its run is also void, since
+   cell 8 passed fewer edges than cell 0 and the last edge measures found nothing). Its first cut also kept the
+   dll bench's 20 ps largest step through the 5 us hold, at about 10 ms a step for the
+   3,263 equations, and had not left the hold after 13 CPU minutes; the step may now grow
+   to 2 ns, and a run takes 7 to 16 CPU minutes.
 
 RC line
 -------

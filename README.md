@@ -56,8 +56,10 @@ pump's reset current is smallest, and vctrl takes 2.6, 3.2 and 2.1 us at tt, ss 
 3.4 us at ss, 1.62 V, -40 C to reach 90 % of its reset level (dll_powerup bench in the same
 run). The bench ramps the supply from 0 V with no operating point, holds rst_n for those 5 us
 and requires lock within 100 cycles of release. With rst_n released 40 ns after the supply ramp
-at tt (the same deck with its hold cut, outside CI), vctrl stayed near 3 mV and the line at
-6.23 ns, `locked` rose all the same, and the bench read 102 cycles.
+at tt (the same deck with its hold cut, schematic, `signoff sim` outside CI), vctrl stayed
+at 2.5 to 3.3 mV and the line at 6.21 ns, and `locked` rose after 49 cycles all the same. The
+bench printed 102 cycles there, and since cell 8 had passed fewer edges than cell 0, its last
+edge measures found nothing and signoff voided the run, so the row fails either way.
 
 The RC line (`signoff run signoff/rcline.toml` in the CI run of 145458d: SIGNOFF PASS, DRC and
 LVS clean, both planted layout faults caught). The tap buffers' first
