@@ -745,6 +745,25 @@ CI time of the line, calibration and logic landing (third attempt)
    From single-bench runs outside CI the whole run is estimated at about 300 CPU minutes,
    against 200.
 
+Time-outs under a full machine
+   The CI run of commit 46df5d3, whose changes from the passing clean-clone run of 145458d were
+   documents and one deck comment, ended SIGNOFF FAIL in its spec check after 117.0 minutes and
+   774.0 CPU minutes; its report was not kept, so the failing row is not known from it. In the
+   run of 145458d, with every core busy, several runs had come within a few minutes of their
+   time-outs: the dll bench at ff took 29.8 minutes against signoff's 30, the model bench at ff
+   58.0 against 60, and the model fit's lock run at ff 34.3 against the bench's own 40. A
+   time-out fails its row, and a run 5 % busier is enough. The machine slows every run under
+   load: the lock deck at ff cut to 40 ns took 79 s alone and 116 to 121 s each with eight
+   copies at once. The time-outs now leave room (dll and dll_powerup 60 minutes, model 150,
+   core 180, a lock or whole-circuit run 90, a line run 60), and the longest chain is shorter:
+   in the model fit the oscillator runs beside the lock run and the latch beside the noise
+   deck, the core bench's idle run starts as soon as the lock run ends, with its banks at the
+   line fit's common code, since the idle line loads nothing the taps see, and the logic bench
+   runs four calibrations at once. Run through signoff sim at tt outside CI, the model bench
+   printed the same figures as in the run of 145458d, its two mismatch samples too, and the
+   core bench the same rows; its idle run's tap 1 moved by 0.6 ps and the flag margin by 0.01
+   LSB.
+
 The calibration's state decode (sixth attempt at flow_setup)
    The 20 endpoints left at -0.05 ns all began at the calibration's state decode. The last move's
    registers and the step's two parts now load on flags registered a cycle ahead, the scaled

@@ -56,7 +56,7 @@ STARVED_NODES += ["xline.xload.np", "xline.xload.nn"]
 ANALOG_STATE = ["vctrl", "vbn", "vbp"] + STARVED_NODES
 
 
-def run_deck(env, deck, folder, lines, minutes=40, core=False, owner="sectick/circuit.py"):
+def run_deck(env, deck, folder, lines, minutes=90, core=False, owner="sectick/circuit.py"):
     """Copy benches/DECK.sp into folder, write DECK.inc with lines, run it, return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

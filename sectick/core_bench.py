@@ -87,16 +87,16 @@ def pick_rise(code, flag_delay):
     return 16 <= guess < 48
 
 
-def run_deck(env, deck, folder, lines, minutes=40, core=False):
+def run_deck(env, deck, folder, lines, minutes=90, core=False):
     return circuit.run_deck(env, deck, folder, lines, minutes, core, owner="sectick/core_bench.py")
 
 
 # every tap trimmed on the line alone, by the calibration on the model
 
-def trim(env):
+def trim(env, after_lock=None):
     """Bank codes that the calibration finds on this corner's line, the copy delays (s), and the
     DLL's locked state from the model fit's lock run."""
-    found = model_bench.calibrate(env, 1)
+    found = model_bench.calibrate(env, 1, after_lock)
     delays = line.copy_arrivals(env, env["dir"] / "trim", [found["codes"]],
                                 stop=found["stop"] + model_bench.LATE_MARGIN)[0]
     return found["codes"], list(delays), found
@@ -120,11 +120,12 @@ def idle(env, folder):
 
 # whole circuit
 
-def idle_taps(env, bank_codes, state):
-    """Tap phases of the whole circuit in the cycle before the first hit, and where a latch decides.
+def idle_run(env, bank_codes, state):
+    """Tap phases of the whole circuit in the cycles before the first hit, and its tap 4 trace.
 
-    The decision point replays this run's tap 4 edge and the trim run's copy 3 edge into one
-    hit latch.
+    It starts as soon as the model fit's lock run ends, while the calibration still runs, so its
+    banks sit at the line fit's common code: with no hit the line is idle, and the banks load
+    only the line, which the taps don't see.
     """
     folder = env["dir"] / "idle"
     stop = REF_DELAY + (FIRST_HIT_CYCLE + 0.5) * PERIOD
@@ -132,9 +133,19 @@ def idle_taps(env, bank_codes, state):
     wave = waves.read_raw(folder / "core.raw")
     phases, _ = tap_phases(wave["time"], wave, env["vdd"],
                            REF_DELAY + (FIRST_HIT_CYCLE - 3.5) * PERIOD)
+    return phases, (wave["time"], wave["v(xcore.tap4)"])
+
+
+def idle_taps(env, idle):
+    """The idle run's tap phases, and where a latch decides.
+
+    The decision point replays the idle run's tap 4 edge and the trim run's copy 3 edge into one
+    hit latch.
+    """
+    phases, tap4 = idle.result()
     copy = waves.read_raw(env["dir"] / "trim" / "line00.raw")
-    decision, _, _ = latch.decision(env, (wave["time"], wave["v(xcore.tap4)"]),
-                                 (copy["time"], copy["v(copy3)"]), env["dir"] / "idle_latch")
+    decision, _, _ = latch.decision(env, tap4, (copy["time"], copy["v(copy3)"]),
+                                    env["dir"] / "idle_latch")
     return phases, decision
 
 
@@ -310,15 +321,20 @@ def main():
     flag_delay = flag_delay_setting()
     parts = hit_parts()
 
-    # the model fit's lock run gives the DLL's state for the core runs
-    bank_codes, delays, found = trim(env)
+    # The model fit's lock run gives the DLL's state for the core runs. The hits are placed from
+    # the whole circuit's own taps, not the lock run's, which sit 25 to 55 ps away with other
+    # loads: an idle run from the same state up to the first hit's cycle, started as soon as the
+    # lock run ends.
+    with ThreadPoolExecutor(max_workers=1) as idle_pool:
+        def start_idle(locked, centre):
+            return idle_pool.submit(idle_run, env, [centre] * line.BANKS, locked["state"])
+
+        bank_codes, delays, found = trim(env, start_idle)
+        placed, decision = idle_taps(env, found["after_lock"])
     state, planned, clock_lag = found["state"], found["lock_phases"], found["clock_lag"]
     offsets = [delay - delays[0] for delay in delays]
 
-    # The hits are placed from the whole circuit's own taps, not the lock run's, which sit 25 to
-    # 55 ps away with other loads: an idle run from the same state up to the first hit's cycle.
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    placed, decision = idle_taps(env, bank_codes, state)
     schedules = [hit_schedule(part, placed[0] + decision, delays[0]) for part in parts]
     folders = [env["dir"] / f"core{index + 1}" for index in range(len(parts))]
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:

@@ -74,7 +74,7 @@ def arrivals(wave, vdd):
     return found
 
 
-def copy_arrivals(env, folder, settings, minutes=30, temp=None, stop=STOP):
+def copy_arrivals(env, folder, settings, minutes=60, temp=None, stop=STOP):
     """Copy arrivals (s) for each setting of seven bank codes, from one ngspice run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -290,32 +290,41 @@ def edge_rms(model, transistors):
     return float(np.sqrt(np.mean(np.square(differences))))
 
 
-def fit(env):
-    """This corner's blocks simulated and the model's parameter file written from them."""
+def fit(env, after_lock=None):
+    """This corner's blocks simulated and the model's parameter file written from them.
+
+    The line and the oscillator run beside the lock run; the latch and the noise deck, which
+    take the locked DLL, run side by side once it ends. after_lock(locked, centre), where given,
+    is called as soon as the lock run ends, with the line fit's common bank code, and what it
+    returns is kept as found["after_lock"]: the core bench starts its idle run there.
+    """
     with ThreadPoolExecutor(max_workers=2) as pool:
         locking = pool.submit(circuit.lock, env, env["dir"] / "lock", LOCK_RUN_CYCLES,
                               "sectick/model_bench.py")
         base, step, copy_record, centre, stop = line_fit(env)
+        osc_mhz = oscillator(env)
         locked = locking.result()
-    decision, aperture, flag = latch.decision(env, locked["tap_record"], copy_record,
-                                              env["dir"] / "latch")
-    osc_mhz = oscillator(env)
-    line_wave = waves.read_raw(env["dir"] / "line" / "line00.raw")
-    estimate, parts = jitter(env, locked, (line_wave["time"], line_wave["v(xrc.tap3)"]))
+        started = after_lock(locked, centre) if after_lock else None
+        line_wave = waves.read_raw(env["dir"] / "line" / "line00.raw")
+        noise_run = pool.submit(jitter, env, locked,
+                                (line_wave["time"], line_wave["v(xrc.tap3)"]))
+        decision, aperture, flag = latch.decision(env, locked["tap_record"], copy_record,
+                                                  env["dir"] / "latch")
+        estimate, parts = noise_run.result()
     found = {"jitter_ps": estimate * 1e12, "jitter_parts": parts,"vctrl": locked["vctrl"], "rises": locked["rises"], "falls": locked["falls"],
              "decision_ps": decision * 1e12,
              "aperture_ps": aperture * 1e12, "flag_ps": flag * 1e12, "base": base, "step": step,
              "osc_mhz": osc_mhz, "params": env["dir"] / "model_params.txt", "centre": centre,
              "stop": stop, "lock_cycles": locked["lock_cycles"], "wander": locked["wander"],
              "state": locked["state"], "lock_phases": locked["phases"],
-             "clock_lag": locked["clock_lag"]}
+             "clock_lag": locked["clock_lag"], "after_lock": started}
     found["params"].write_text("\n".join(parameter_lines(env, found)) + "\n")
     return found
 
 
-def calibrate(env, seed):
+def calibrate(env, seed, after_lock=None):
     """Bank codes that the calibration logic finds on the model fitted at this corner."""
-    found = fit(env)
+    found = fit(env, after_lock)
     found["sweep"] = env["dir"] / "sweep.txt"
     codes, passes, status, edges = run_model(found["params"], seed, found["sweep"], env["dir"])
     # Saturated codes are the best the banks allow; tap_inl judges them.

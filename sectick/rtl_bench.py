@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = ROOT / "tests" / "cases"
 SEEDS = range(1, 21)
 FUNCTIONAL_SEED = 1
-WORKERS = 2
+WORKERS = 4
 INL_LIMIT_LSB = 0.5
 
 DIGITAL = ["rtl/encoder.sv", "rtl/readout.sv", "rtl/histogram.sv", "rtl/calibration.sv",

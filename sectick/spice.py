@@ -38,7 +38,7 @@ def environment():
         raise SimulationError(f"not run by signoff: {missing} is unset") from None
 
 
-def run(folder, name, minutes=40):
+def run(folder, name, minutes=90):
     """Run folder/name.sp in batch in its own folder and return the log text."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
