@@ -762,7 +762,10 @@ Time-outs under a full machine
    runs four calibrations at once. Run through signoff sim at tt outside CI, the model bench
    printed the same figures as in the run of 145458d, its two mismatch samples too, and the
    core bench the same rows; its idle run's tap 1 moved by 0.6 ps and the flag margin by 0.01
-   LSB.
+   LSB. The clean-clone run of ea415ac, with these changes, ended SIGNOFF PASS for both
+   sign-offs after 729.5 CPU minutes in 104.1 minutes: its spec check took 5,511 s against
+   5,631 in the run of 145458d and its faults 509 s against 770; every row's figure but
+   flag_margin's (24.13 and 25.71 LSB at tt and ff, from 24.14 and 25.75) read as in that run.
 
 The calibration's state decode (sixth attempt at flow_setup)
    The 20 endpoints left at -0.05 ns all began at the calibration's state decode. The last move's

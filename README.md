@@ -23,11 +23,12 @@ of Solid-State Circuits, 1999, Sections II and III.
 
 ## Results
 
-This landing adds the DLL's start-up from a discharged loop capacitor, as at power-up, and the
-conditions behind three of the datasheet's statements. The circuit is unchanged. Rows, figures
-and verdicts below come from a clean-clone `.ci/run` of commit 145458d with an empty HOME and
-nothing beside the clone, unless a row names another run. It took 733.0 CPU minutes in
-110.3 minutes of this machine's eight cores. Both sign-offs ended SIGNOFF PASS: sectick passed
+This landing adds the DLL's start-up from a discharged loop capacitor, as at power-up, the
+conditions behind three of the datasheet's statements, and sign-off time-outs with room for a
+full machine. The circuit is unchanged. Rows, figures and verdicts below come from a
+clean-clone `.ci/run` of commit ea415ac with an empty HOME and nothing beside the clone, unless
+a row names another run. It took 729.5 CPU minutes in 104.1 minutes of this machine's eight
+cores. Both sign-offs ended SIGNOFF PASS: sectick passed
 its 35 row items, its goal (9.71 ps) and its three planted faults, and rcline its DRC, LVS,
 extraction and span and spacing rows. Every rc_line figure, in the whole circuit and the model
 too, is simulated on Magic's resistance and capacitance extraction of the drawn line; every
@@ -61,7 +62,7 @@ at 2.5 to 3.3 mV and the line at 6.21 ns, and `locked` rose after 49 cycles all 
 bench printed 102 cycles there, and since cell 8 had passed fewer edges than cell 0, its last
 edge measures found nothing and signoff voided the run, so the row fails either way.
 
-The RC line (`signoff run signoff/rcline.toml` in the CI run of 145458d: SIGNOFF PASS, DRC and
+The RC line (`signoff run signoff/rcline.toml` in the CI run of ea415ac: SIGNOFF PASS, DRC and
 LVS clean, both planted layout faults caught). The tap buffers' first
 stage is now a 3.6/0.3 um nfet and a 0.84/0.3 um pfet, each bank unit an 8 fF MIM, and the
 segments were refitted at 0.6 of their former resistance. On the extracted line span_min is
@@ -83,15 +84,15 @@ from the lock run, spans 17.5 to 28 ps peak to peak.
 
 The model against the whole circuit (row model_agreement): the whole circuit's taps are timed at
 the latch inputs over eleven settled idle cycles, its copies at the latch clocks after one hit
-and its decision point from its own edges. In the CI run of 145458d the 64 bin edges agree
+and its decision point from its own edges. In the CI run of ea415ac the 64 bin edges agree
 within 1.42, 0.84 and 5.81 ps rms at tt, ss and ff. The whole circuit started from the lock
 run's state takes about five cycles to settle, and the loop's bang-bang wander moves tap 8 by
 about 20 ps over about eleven cycles, so the taps are averaged over cycles 5 to 16.
 
-The whole circuit (core bench, CI run of 145458d): every tap is trimmed by the calibration on
+The whole circuit (core bench, CI run of ea415ac): every tap is trimmed by the calibration on
 the model, and the hits are placed at bin centres from an idle run's taps. Every code reads
 exactly at tt, ss and ff, the pair inside the dead time gives one report and an overrun, every
-hit carries its own cycle, and the smallest flag margin is 24.1, 21.7 and 25.8 LSB. The analog
+hit carries its own cycle, and the smallest flag margin is 24.1, 21.7 and 25.7 LSB. The analog
 core's supply draws 1.287 mW at tt with the DLL locked, no hits and the hit oscillator stopped;
 the logic's supply is not included.
 

@@ -72,7 +72,7 @@ vctrl and is smallest at 0 V, so from a discharged capacitor vctrl takes 2.1 us 
 line longer than one and a half periods, where the detector compares against the wrong
 reference edge. The loop then does not lock, and `locked` may still rise. With the 5 us hold
 the DLL locks within 75 reference cycles of release (rows powerup_lock and powerup_lock_cold,
-dll_powerup bench, schematic, clean-clone CI run of 145458d).
+dll_powerup bench, schematic, clean-clone CI run of ea415ac).
 
 ### A hit
 
@@ -121,7 +121,7 @@ passes of 8,192 hits take 9.7 ms.
 
 The codes hold near the temperature and supply at which they were found. Codes found at 27 C
 and 1.8 V keep the extracted line's tap INL at 0.097 LSB at 57 C, against 0.5 LSB (drift bench
-at tt, clean-clone CI run of 145458d). No other temperature and no other supply has been run
+at tt, clean-clone CI run of ea415ac). No other temperature and no other supply has been run
 with fixed codes, so a larger change of temperature, or a change of supply, needs a new
 calibration.
 
@@ -134,48 +134,48 @@ are figures of the real-number model fitted at that corner to the schematic DLL 
 extracted line, except tap_inl, which is measured on the extracted line at the codes that the
 calibration found on the model.
 
-The table below is from a clean-clone CI run of commit 145458d (`.ci/run` with an empty HOME).
+The table below is from a clean-clone CI run of commit ea415ac (`.ci/run` with an empty HOME).
 
 <!-- results table: made by `python3 -m sectick.datasheet VALUES RUN` from the sign-off run it names -->
 | row | limit | tt | ss | ff | other | unit | least margin | simulated | run |
 |---|---|---|---|---|---|---|---|---|---|
-| dll_lock | at most 100 | 88 | 77 | 64 |  | cycles | 12 | schematic | dll bench, clean-clone CI run of 145458d |
-| dll_phase_error | at most 20 | 3.45 | 2.019 | 1.331 |  | ps | 16.55 | schematic | dll bench, clean-clone CI run of 145458d |
-| dll_wander | at most 31.25 | 17.6 | 11.93 | 18.63 |  | ps | 12.62 | schematic | dll bench, clean-clone CI run of 145458d |
-| cell_mismatch (cell 4 alone, timed between its tap buffers) | at most 15 |  |  |  | 6.961 (tt, sigma of 30 samples) | ps | 8.039 | schematic | dll_mismatch bench, clean-clone CI run of 145458d |
-| span_min | at most 306 | 149.4 | 190.6 | 119.3 |  | ps | 115.4 | extracted line | rcline bench, clean-clone CI run of 145458d |
-| span_max | at least 569 | 929.5 | 1387 | 634.8 |  | ps | 65.85 | extracted line | rcline bench, clean-clone CI run of 145458d |
-| ring_low | at most 20 | 12.1 | 11.94 | 12.52 |  | MHz | 7.483 | schematic | ring bench, clean-clone CI run of 145458d |
-| ring_high | at least 60 | 76.83 | 75.28 | 78.51 |  | MHz | 15.28 | schematic | ring bench, clean-clone CI run of 145458d |
-| ring_start | at most 100 | 43.91 | 45.47 | 40.84 |  | ns | 54.53 | schematic | ring bench, clean-clone CI run of 145458d |
-| function_typ | at most 1 | 0 |  |  |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| function | at most 1 | 0 | 0 | 0 |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| power (analog core alone, DLL locked, no hits, hit oscillator stopped; the logic's supply is not included) | at most 1.5 | 1.287 |  |  |  | mW | 0.213 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| tap_inl | at most 0.5 | 0.0433 | 0.0245 | 0.0275 |  | LSB | 0.4567 | extracted line at the codes found on the model | model bench, clean-clone CI run of 145458d |
-| rms_error | at most 0.6 |  |  |  | 0.3238 (tt sample 1); 0.3038 (tt sample 2); 0.3089 (ss sample 1); 0.3108 (ss sample 2); 0.3253 (ff sample 1); 0.3279 (ff sample 2) | LSB | 0.2721 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 145458d |
-| model_agreement | at most 8 | 1.42 | 0.843 | 5.812 |  | ps | 2.188 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 145458d |
-| dnl (stretch) | at most 0.5 | 0.1387 | 0.127 | 0.1523 |  | LSB | 0.3477 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of 145458d |
-| tap_inl_drift (stretch) | at most 0.5 | 0.0968 |  |  |  | LSB | 0.4032 | extracted line | drift bench, clean-clone CI run of 145458d |
-| logic_bench | at most 0 | 0 |  |  |  | failures | 0 | logic simulation | rtl bench, clean-clone CI run of 145458d |
-| logic_reset | at most 0 | 0 |  |  |  | outputs | 0 | logic simulation | rtl bench, clean-clone CI run of 145458d |
-| flow_routed | at most 0 | 0 |  |  |  | violations | 0 | routed logic | flow bench, clean-clone CI run of 145458d |
-| flow_setup | at least 0 | 0.0281 |  |  |  | ns | 0.0281 | routed logic | flow bench, clean-clone CI run of 145458d |
-| flow_hold | at least 0 | 0.1428 |  |  |  | ns | 0.1428 | routed logic | flow bench, clean-clone CI run of 145458d |
-| copy_states | at most 0 | 0 | 0 | 0 |  | copies | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| dead_time_pair | at most 0 | 0 | 0 | 0 |  | errors | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| hit_cycle | at most 0 | 0 | 0 | 0 |  | hits | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| dll_lock_cold | at most 80 |  |  |  | 52 (ss temp=-40) | cycles | 28 | schematic | dll bench, clean-clone CI run of 145458d |
-| powerup_lock | at most 100 | 60 | 75 | 66 |  | cycles | 25 | schematic | dll_powerup bench, clean-clone CI run of 145458d |
-| powerup_lock_cold | at most 100 |  |  |  | 53 (ss temp=-40) | cycles | 47 | schematic | dll_powerup bench, clean-clone CI run of 145458d |
-| dll_short_edge_cold | at most 3.6 |  |  |  | 3.432 (ss temp=-40) | ns | 0.1681 | schematic | dll_range bench, clean-clone CI run of 145458d |
-| long_edge_swing | at least 1.45 | 1.867 | 1.7 | 2.029 |  | V | 0.2501 | schematic | dll_range bench, clean-clone CI run of 145458d |
-| long_edge_swing_hot | at least 1.45 |  |  |  | 2.026 (ff temp=105) | V | 0.5762 | schematic | dll_range bench, clean-clone CI run of 145458d |
-| tap_duty_low | at least 0.25 | 0.5026 | 0.4961 | 0.5035 |  |  | 0.2461 | schematic | dll bench, clean-clone CI run of 145458d |
-| tap_duty_high | at most 0.75 | 0.5038 | 0.5 | 0.5051 |  |  | 0.2449 | schematic | dll bench, clean-clone CI run of 145458d |
-| flag_margin | at least 4 | 24.14 | 21.67 | 25.75 |  | LSB | 17.67 | extracted line, schematic blocks | core bench, clean-clone CI run of 145458d |
-| calibration_errors | at most 0 | 0 |  |  |  | runs | 0 | logic simulation | rtl bench, clean-clone CI run of 145458d |
-| calibration_inl | at most 0 | 0 |  |  |  | runs | 0 | logic simulation | rtl bench, clean-clone CI run of 145458d |
-| detector_offset | at most 8 |  |  |  | -7.721, 6.256 (tt, 3sigma of 30 samples) | ps | 1.744 | schematic | pd_offset bench, clean-clone CI run of 145458d |
+| dll_lock | at most 100 | 88 | 77 | 64 |  | cycles | 12 | schematic | dll bench, clean-clone CI run of ea415ac |
+| dll_phase_error | at most 20 | 3.45 | 2.019 | 1.331 |  | ps | 16.55 | schematic | dll bench, clean-clone CI run of ea415ac |
+| dll_wander | at most 31.25 | 17.6 | 11.93 | 18.63 |  | ps | 12.62 | schematic | dll bench, clean-clone CI run of ea415ac |
+| cell_mismatch (cell 4 alone, timed between its tap buffers) | at most 15 |  |  |  | 6.961 (tt, sigma of 30 samples) | ps | 8.039 | schematic | dll_mismatch bench, clean-clone CI run of ea415ac |
+| span_min | at most 306 | 149.4 | 190.6 | 119.3 |  | ps | 115.4 | extracted line | rcline bench, clean-clone CI run of ea415ac |
+| span_max | at least 569 | 929.5 | 1387 | 634.8 |  | ps | 65.85 | extracted line | rcline bench, clean-clone CI run of ea415ac |
+| ring_low | at most 20 | 12.1 | 11.94 | 12.52 |  | MHz | 7.483 | schematic | ring bench, clean-clone CI run of ea415ac |
+| ring_high | at least 60 | 76.83 | 75.28 | 78.51 |  | MHz | 15.28 | schematic | ring bench, clean-clone CI run of ea415ac |
+| ring_start | at most 100 | 43.91 | 45.47 | 40.84 |  | ns | 54.53 | schematic | ring bench, clean-clone CI run of ea415ac |
+| function_typ | at most 1 | 0 |  |  |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| function | at most 1 | 0 | 0 | 0 |  | LSB | 1 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| power (analog core alone, DLL locked, no hits, hit oscillator stopped; the logic's supply is not included) | at most 1.5 | 1.287 |  |  |  | mW | 0.213 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| tap_inl | at most 0.5 | 0.0433 | 0.0245 | 0.0275 |  | LSB | 0.4567 | extracted line at the codes found on the model | model bench, clean-clone CI run of ea415ac |
+| rms_error | at most 0.6 |  |  |  | 0.3238 (tt sample 1); 0.3038 (tt sample 2); 0.3089 (ss sample 1); 0.3108 (ss sample 2); 0.3253 (ff sample 1); 0.3279 (ff sample 2) | LSB | 0.2721 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of ea415ac |
+| model_agreement | at most 8 | 1.42 | 0.843 | 5.812 |  | ps | 2.188 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of ea415ac |
+| dnl (stretch) | at most 0.5 | 0.1387 | 0.127 | 0.1523 |  | LSB | 0.3477 | model (schematic DLL, extracted line) | model bench, clean-clone CI run of ea415ac |
+| tap_inl_drift (stretch) | at most 0.5 | 0.0968 |  |  |  | LSB | 0.4032 | extracted line | drift bench, clean-clone CI run of ea415ac |
+| logic_bench | at most 0 | 0 |  |  |  | failures | 0 | logic simulation | rtl bench, clean-clone CI run of ea415ac |
+| logic_reset | at most 0 | 0 |  |  |  | outputs | 0 | logic simulation | rtl bench, clean-clone CI run of ea415ac |
+| flow_routed | at most 0 | 0 |  |  |  | violations | 0 | routed logic | flow bench, clean-clone CI run of ea415ac |
+| flow_setup | at least 0 | 0.0281 |  |  |  | ns | 0.0281 | routed logic | flow bench, clean-clone CI run of ea415ac |
+| flow_hold | at least 0 | 0.1428 |  |  |  | ns | 0.1428 | routed logic | flow bench, clean-clone CI run of ea415ac |
+| copy_states | at most 0 | 0 | 0 | 0 |  | copies | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| dead_time_pair | at most 0 | 0 | 0 | 0 |  | errors | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| hit_cycle | at most 0 | 0 | 0 | 0 |  | hits | 0 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| dll_lock_cold | at most 80 |  |  |  | 52 (ss temp=-40) | cycles | 28 | schematic | dll bench, clean-clone CI run of ea415ac |
+| powerup_lock | at most 100 | 60 | 75 | 66 |  | cycles | 25 | schematic | dll_powerup bench, clean-clone CI run of ea415ac |
+| powerup_lock_cold | at most 100 |  |  |  | 53 (ss temp=-40) | cycles | 47 | schematic | dll_powerup bench, clean-clone CI run of ea415ac |
+| dll_short_edge_cold | at most 3.6 |  |  |  | 3.432 (ss temp=-40) | ns | 0.1681 | schematic | dll_range bench, clean-clone CI run of ea415ac |
+| long_edge_swing | at least 1.45 | 1.867 | 1.7 | 2.029 |  | V | 0.2501 | schematic | dll_range bench, clean-clone CI run of ea415ac |
+| long_edge_swing_hot | at least 1.45 |  |  |  | 2.026 (ff temp=105) | V | 0.5762 | schematic | dll_range bench, clean-clone CI run of ea415ac |
+| tap_duty_low | at least 0.25 | 0.5026 | 0.4961 | 0.5035 |  |  | 0.2461 | schematic | dll bench, clean-clone CI run of ea415ac |
+| tap_duty_high | at most 0.75 | 0.5038 | 0.5 | 0.5051 |  |  | 0.2449 | schematic | dll bench, clean-clone CI run of ea415ac |
+| flag_margin | at least 4 | 24.13 | 21.67 | 25.71 |  | LSB | 17.67 | extracted line, schematic blocks | core bench, clean-clone CI run of ea415ac |
+| calibration_errors | at most 0 | 0 |  |  |  | runs | 0 | logic simulation | rtl bench, clean-clone CI run of ea415ac |
+| calibration_inl | at most 0 | 0 |  |  |  | runs | 0 | logic simulation | rtl bench, clean-clone CI run of ea415ac |
+| detector_offset | at most 8 |  |  |  | -7.721, 6.256 (tt, 3sigma of 30 samples) | ps | 1.744 | schematic | pd_offset bench, clean-clone CI run of ea415ac |
 <!-- end of results table -->
 
 ## Curves
@@ -209,7 +209,7 @@ fitted to the schematic DLL and the extracted line):
 The line is one poly bar with its seven segments, each bank a 4 by 8 common-centroid tile of
 8 fF MIM units with a ring of dummies beside its tap, and the tap buffers beside the banks. It
 measures 88.8 by 141.1 um (12,525 um2, the bounding box of the GDS that `make layout` draws).
-In `signoff run signoff/rcline.toml`, in the clean-clone CI run of 145458d, it is clean in both
+In `signoff run signoff/rcline.toml`, in the clean-clone CI run of ea415ac, it is clean in both
 DRC decks and matches its schematic in LVS.
 
 ![rc_line layout](rc_line_layout.png)
