@@ -758,7 +758,7 @@ Time-outs under a full machine
    core 180, a lock or whole-circuit run 90, a line run 60), and the longest chain is shorter:
    in the model fit the oscillator runs beside the lock run and the latch beside the noise
    deck, the core bench's idle run starts as soon as the lock run ends, with its banks at the
-   line fit's common code, since the idle line loads nothing the taps see, and the logic bench
+   line fit's common code, since with no hit the banks load only the line, and the logic bench
    runs four calibrations at once. Run through signoff sim at tt outside CI, the model bench
    printed the same figures as in the run of 145458d, its two mismatch samples too, and the
    core bench the same rows; its idle run's tap 1 moved by 0.6 ps and the flag margin by 0.01
